@@ -1,0 +1,55 @@
+* Bottom-plate driver for one group of units, both sides, vcm-based switching
+.subckt bottom_driver up dn bot_p bot_n vrefp vrefn vcm vdd vss units=1
+
+* break before make
+* A reference switch turns on only once vcm_off is high, and vcm turns back on
+* only after both reference enables have fallen, so no edge makes and breaks together.
+xnor_up_n1 nor_up up vss vss sg13_lv_nmos w=0.3u l=0.13u
+xnor_up_n2 nor_up gu vss vss sg13_lv_nmos w=0.3u l=0.13u
+xnor_up_p1 nor_up_m up vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xnor_up_p2 nor_up gu nor_up_m vdd sg13_lv_pmos w=0.6u l=0.13u
+xnor_dn_n1 nor_dn dn vss vss sg13_lv_nmos w=0.3u l=0.13u
+xnor_dn_n2 nor_dn gd vss vss sg13_lv_nmos w=0.3u l=0.13u
+xnor_dn_p1 nor_dn_m dn vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xnor_dn_p2 nor_dn gd nor_dn_m vdd sg13_lv_pmos w=0.6u l=0.13u
+
+* vcm enables, vcm_off is taken after vcm_on so that it rises only once the nmos is off
+xvna_n1 vcm_nand nor_up vna_m vss sg13_lv_nmos w=0.4u l=0.13u
+xvna_n2 vna_m nor_dn vss vss sg13_lv_nmos w=0.4u l=0.13u
+xvna_p1 vcm_nand nor_up vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xvna_p2 vcm_nand nor_dn vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xvon_n vcm_on vcm_nand vss vss sg13_lv_nmos w={max(0.15u, 0.05u*units)} l=0.13u
+xvon_p vcm_on vcm_nand vdd vdd sg13_lv_pmos w={max(0.3u, 0.1u*units)} l=0.13u
+xvoff_n vcm_off vcm_on vss vss sg13_lv_nmos w={max(0.15u, 0.05u*units)} l=0.13u
+xvoff_p vcm_off vcm_on vdd vdd sg13_lv_pmos w={max(0.3u, 0.1u*units)} l=0.13u
+
+* reference enables, gu_b = nand(up, vcm_off), gu its inverse, same for dn
+xgub_n1 gu_b up gub_m vss sg13_lv_nmos w={max(0.3u, 0.2u*units)} l=0.13u
+xgub_n2 gub_m vcm_off vss vss sg13_lv_nmos w={max(0.3u, 0.2u*units)} l=0.13u
+xgub_p1 gu_b up vdd vdd sg13_lv_pmos w={max(0.3u, 0.1u*units)} l=0.13u
+xgub_p2 gu_b vcm_off vdd vdd sg13_lv_pmos w={max(0.3u, 0.1u*units)} l=0.13u
+xgu_n gu gu_b vss vss sg13_lv_nmos w={max(0.15u, 0.08u*units)} l=0.13u
+xgu_p gu gu_b vdd vdd sg13_lv_pmos w={max(0.3u, 0.16u*units)} l=0.13u
+xgdb_n1 gd_b dn gdb_m vss sg13_lv_nmos w={max(0.3u, 0.2u*units)} l=0.13u
+xgdb_n2 gdb_m vcm_off vss vss sg13_lv_nmos w={max(0.3u, 0.2u*units)} l=0.13u
+xgdb_p1 gd_b dn vdd vdd sg13_lv_pmos w={max(0.3u, 0.1u*units)} l=0.13u
+xgdb_p2 gd_b vcm_off vdd vdd sg13_lv_pmos w={max(0.3u, 0.1u*units)} l=0.13u
+xgd_n gd gd_b vss vss sg13_lv_nmos w={max(0.15u, 0.08u*units)} l=0.13u
+xgd_p gd gd_b vdd vdd sg13_lv_pmos w={max(0.3u, 0.16u*units)} l=0.13u
+
+* p side: vrefp on up, vrefn on dn
+* vrefp goes through a pmos alone (vsg = 1.0 V) and vrefn through an nmos alone (vgs >= 0.88 V).
+* 0.4 um pmos and 0.3 um nmos per unit keep the driver below 1/10 of the S_k resistance.
+xrp_p bot_p gu_b vrefp vdd sg13_lv_pmos w={0.4u*units} l=0.13u
+xrn_p bot_p gd vrefn vss sg13_lv_nmos w={0.3u*units} l=0.13u
+
+* n side: vrefn on up, vrefp on dn
+xrp_n bot_n gd_b vrefp vdd sg13_lv_pmos w={0.4u*units} l=0.13u
+xrn_n bot_n gu vrefn vss sg13_lv_nmos w={0.3u*units} l=0.13u
+
+* return to vcm, slow on purpose: it has 3.5 slots before the next sample
+xcn_p bot_p vcm_on vcm vss sg13_lv_nmos w={max(0.15u, 0.15u*units)} l=0.13u
+xcp_p bot_p vcm_off vcm vdd sg13_lv_pmos w={max(0.15u, 0.15u*units)} l=0.13u
+xcn_n bot_n vcm_on vcm vss sg13_lv_nmos w={max(0.15u, 0.15u*units)} l=0.13u
+xcp_n bot_n vcm_off vcm vdd sg13_lv_pmos w={max(0.15u, 0.15u*units)} l=0.13u
+.ends bottom_driver
