@@ -1,0 +1,231 @@
+* camshare_analog: analog core of camshare, both sides, with estimated wire loads
+* The common-mode input is called cm in here. ngspice turned a node named vcm, like the
+* global parameter, into a node of its own on the array's instance line.
+
+.subckt camshare_analog vinp vinn vrefp vrefn cm clk vdd vss trim0 trim1 trim2 trim3
++ clk_buf comp_q
++ in_a in_b rst_a rst_b hist_a hist_b sel_a sel_b share_a share_b crst stb
++ en_a0 en_a1 en_a2 en_a3 en_a4 en_a5 en_a6 en_a7 en_a8 en_a9 en_a10 en_a11 en_a12 en_a13 en_a14 en_a15
++ en_b0 en_b1 en_b2 en_b3 en_b4 en_b5 en_b6 en_b7 en_b8 en_b9 en_b10 en_b11 en_b12 en_b13 en_b14 en_b15
++ a8u a8d a4u a4d a2u a2d b8u b8d b4u b4d b2u b2d l4u l4d l2u l2d l1u l1d
+
+
+* switch sizes
+* in: the 500 ohm source dominates, so keep junctions off the line
+* rst: 440 fF to vcm in 37.5 ns; hist: 0.05 % sharing in 18.75 ns
+* sel: carries the DAC charge to the comparator node
+* crst: comparator and LSB nodes over 7 slots; trim: static
+.param w_in_n=1u w_in_p=2u
+.param w_rst_n=1u w_rst_p=2u
+.param w_hist_n=1u w_hist_p=2u
+.param w_sel_n=1u w_sel_p=2u
+.param w_crst_n=0.5u w_crst_p=1u
+.param w_trim_n=0.5u w_trim_p=1u
+
+* estimated wire: unit top plate to S_k
+.param c_track=0.25f
+
+* clock buffer and its distribution
+xclk clk clk_buf vdd vss clock_buffer
+cw_clk clk_buf vss 60f $ estimated wire: clock spine past 32 tap gates
+
+* capacitor array
+xcdac ta0_p ta1_p ta2_p ta3_p ta4_p ta5_p ta6_p ta7_p ta8_p ta9_p ta10_p ta11_p ta12_p ta13_p ta14_p ta15_p
++ tb0_p tb1_p tb2_p tb3_p tb4_p tb5_p tb6_p tb7_p tb8_p tb9_p tb10_p tb11_p tb12_p tb13_p tb14_p tb15_p
++ hist_p cmp_p lsb_p ba8_p ba4_p ba2_p bb8_p bb4_p bb2_p bl4_p bl2_p bl1_p
++ tra0_p tra1_p tra2_p tra3_p trb0_p trb1_p trb2_p trb3_p
++ ta0_n ta1_n ta2_n ta3_n ta4_n ta5_n ta6_n ta7_n ta8_n ta9_n ta10_n ta11_n ta12_n ta13_n ta14_n ta15_n
++ tb0_n tb1_n tb2_n tb3_n tb4_n tb5_n tb6_n tb7_n tb8_n tb9_n tb10_n tb11_n tb12_n tb13_n tb14_n tb15_n
++ hist_n cmp_n lsb_n ba8_n ba4_n ba2_n bb8_n bb4_n bb2_n bl4_n bl2_n bl1_n
++ tra0_n tra1_n tra2_n tra3_n trb0_n trb1_n trb2_n trb3_n
++ cm vss cdac_array
+
+* sampling switches S_k and their tap gates, both sides
+* Each tap gate sits beside its unit pair, so only a short track joins S_k to the top plate.
+xta0 clk_buf en_a0 share_a ta0_p line_a_p ta0_n line_a_n vdd vss tap_gate
+xta1 clk_buf en_a1 share_a ta1_p line_a_p ta1_n line_a_n vdd vss tap_gate
+xta2 clk_buf en_a2 share_a ta2_p line_a_p ta2_n line_a_n vdd vss tap_gate
+xta3 clk_buf en_a3 share_a ta3_p line_a_p ta3_n line_a_n vdd vss tap_gate
+xta4 clk_buf en_a4 share_a ta4_p line_a_p ta4_n line_a_n vdd vss tap_gate
+xta5 clk_buf en_a5 share_a ta5_p line_a_p ta5_n line_a_n vdd vss tap_gate
+xta6 clk_buf en_a6 share_a ta6_p line_a_p ta6_n line_a_n vdd vss tap_gate
+xta7 clk_buf en_a7 share_a ta7_p line_a_p ta7_n line_a_n vdd vss tap_gate
+xta8 clk_buf en_a8 share_a ta8_p line_a_p ta8_n line_a_n vdd vss tap_gate
+xta9 clk_buf en_a9 share_a ta9_p line_a_p ta9_n line_a_n vdd vss tap_gate
+xta10 clk_buf en_a10 share_a ta10_p line_a_p ta10_n line_a_n vdd vss tap_gate
+xta11 clk_buf en_a11 share_a ta11_p line_a_p ta11_n line_a_n vdd vss tap_gate
+xta12 clk_buf en_a12 share_a ta12_p line_a_p ta12_n line_a_n vdd vss tap_gate
+xta13 clk_buf en_a13 share_a ta13_p line_a_p ta13_n line_a_n vdd vss tap_gate
+xta14 clk_buf en_a14 share_a ta14_p line_a_p ta14_n line_a_n vdd vss tap_gate
+xta15 clk_buf en_a15 share_a ta15_p line_a_p ta15_n line_a_n vdd vss tap_gate
+
+xtb0 clk_buf en_b0 share_b tb0_p line_b_p tb0_n line_b_n vdd vss tap_gate
+xtb1 clk_buf en_b1 share_b tb1_p line_b_p tb1_n line_b_n vdd vss tap_gate
+xtb2 clk_buf en_b2 share_b tb2_p line_b_p tb2_n line_b_n vdd vss tap_gate
+xtb3 clk_buf en_b3 share_b tb3_p line_b_p tb3_n line_b_n vdd vss tap_gate
+xtb4 clk_buf en_b4 share_b tb4_p line_b_p tb4_n line_b_n vdd vss tap_gate
+xtb5 clk_buf en_b5 share_b tb5_p line_b_p tb5_n line_b_n vdd vss tap_gate
+xtb6 clk_buf en_b6 share_b tb6_p line_b_p tb6_n line_b_n vdd vss tap_gate
+xtb7 clk_buf en_b7 share_b tb7_p line_b_p tb7_n line_b_n vdd vss tap_gate
+xtb8 clk_buf en_b8 share_b tb8_p line_b_p tb8_n line_b_n vdd vss tap_gate
+xtb9 clk_buf en_b9 share_b tb9_p line_b_p tb9_n line_b_n vdd vss tap_gate
+xtb10 clk_buf en_b10 share_b tb10_p line_b_p tb10_n line_b_n vdd vss tap_gate
+xtb11 clk_buf en_b11 share_b tb11_p line_b_p tb11_n line_b_n vdd vss tap_gate
+xtb12 clk_buf en_b12 share_b tb12_p line_b_p tb12_n line_b_n vdd vss tap_gate
+xtb13 clk_buf en_b13 share_b tb13_p line_b_p tb13_n line_b_n vdd vss tap_gate
+xtb14 clk_buf en_b14 share_b tb14_p line_b_p tb14_n line_b_n vdd vss tap_gate
+xtb15 clk_buf en_b15 share_b tb15_p line_b_p tb15_n line_b_n vdd vss tap_gate
+
+* unit-side tracks, the track part of c_u
+cta0_p ta0_p vss {c_track}
+cta1_p ta1_p vss {c_track}
+cta2_p ta2_p vss {c_track}
+cta3_p ta3_p vss {c_track}
+cta4_p ta4_p vss {c_track}
+cta5_p ta5_p vss {c_track}
+cta6_p ta6_p vss {c_track}
+cta7_p ta7_p vss {c_track}
+cta8_p ta8_p vss {c_track}
+cta9_p ta9_p vss {c_track}
+cta10_p ta10_p vss {c_track}
+cta11_p ta11_p vss {c_track}
+cta12_p ta12_p vss {c_track}
+cta13_p ta13_p vss {c_track}
+cta14_p ta14_p vss {c_track}
+cta15_p ta15_p vss {c_track}
+ctb0_p tb0_p vss {c_track}
+ctb1_p tb1_p vss {c_track}
+ctb2_p tb2_p vss {c_track}
+ctb3_p tb3_p vss {c_track}
+ctb4_p tb4_p vss {c_track}
+ctb5_p tb5_p vss {c_track}
+ctb6_p tb6_p vss {c_track}
+ctb7_p tb7_p vss {c_track}
+ctb8_p tb8_p vss {c_track}
+ctb9_p tb9_p vss {c_track}
+ctb10_p tb10_p vss {c_track}
+ctb11_p tb11_p vss {c_track}
+ctb12_p tb12_p vss {c_track}
+ctb13_p tb13_p vss {c_track}
+ctb14_p tb14_p vss {c_track}
+ctb15_p tb15_p vss {c_track}
+cta0_n ta0_n vss {c_track}
+cta1_n ta1_n vss {c_track}
+cta2_n ta2_n vss {c_track}
+cta3_n ta3_n vss {c_track}
+cta4_n ta4_n vss {c_track}
+cta5_n ta5_n vss {c_track}
+cta6_n ta6_n vss {c_track}
+cta7_n ta7_n vss {c_track}
+cta8_n ta8_n vss {c_track}
+cta9_n ta9_n vss {c_track}
+cta10_n ta10_n vss {c_track}
+cta11_n ta11_n vss {c_track}
+cta12_n ta12_n vss {c_track}
+cta13_n ta13_n vss {c_track}
+cta14_n ta14_n vss {c_track}
+cta15_n ta15_n vss {c_track}
+ctb0_n tb0_n vss {c_track}
+ctb1_n tb1_n vss {c_track}
+ctb2_n tb2_n vss {c_track}
+ctb3_n tb3_n vss {c_track}
+ctb4_n tb4_n vss {c_track}
+ctb5_n tb5_n vss {c_track}
+ctb6_n tb6_n vss {c_track}
+ctb7_n tb7_n vss {c_track}
+ctb8_n tb8_n vss {c_track}
+ctb9_n tb9_n vss {c_track}
+ctb10_n tb10_n vss {c_track}
+ctb11_n tb11_n vss {c_track}
+ctb12_n tb12_n vss {c_track}
+ctb13_n tb13_n vss {c_track}
+ctb14_n tb14_n vss {c_track}
+ctb15_n tb15_n vss {c_track}
+
+* line switches
+xin_a_p vinp line_a_p in_a vdd vss tgate wn={w_in_n} wp={w_in_p}
+xrst_a_p line_a_p cm rst_a vdd vss tgate wn={w_rst_n} wp={w_rst_p}
+xhist_a_p line_a_p hist_p hist_a vdd vss tgate wn={w_hist_n} wp={w_hist_p}
+xsel_a_p line_a_p cmp_p sel_a vdd vss tgate wn={w_sel_n} wp={w_sel_p}
+xin_a_n vinn line_a_n in_a vdd vss tgate wn={w_in_n} wp={w_in_p}
+xrst_a_n line_a_n cm rst_a vdd vss tgate wn={w_rst_n} wp={w_rst_p}
+xhist_a_n line_a_n hist_n hist_a vdd vss tgate wn={w_hist_n} wp={w_hist_p}
+xsel_a_n line_a_n cmp_n sel_a vdd vss tgate wn={w_sel_n} wp={w_sel_p}
+
+xin_b_p vinp line_b_p in_b vdd vss tgate wn={w_in_n} wp={w_in_p}
+xrst_b_p line_b_p cm rst_b vdd vss tgate wn={w_rst_n} wp={w_rst_p}
+xhist_b_p line_b_p hist_p hist_b vdd vss tgate wn={w_hist_n} wp={w_hist_p}
+xsel_b_p line_b_p cmp_p sel_b vdd vss tgate wn={w_sel_n} wp={w_sel_p}
+xin_b_n vinn line_b_n in_b vdd vss tgate wn={w_in_n} wp={w_in_p}
+xrst_b_n line_b_n cm rst_b vdd vss tgate wn={w_rst_n} wp={w_rst_p}
+xhist_b_n line_b_n hist_n hist_b vdd vss tgate wn={w_hist_n} wp={w_hist_p}
+xsel_b_n line_b_n cmp_n sel_b vdd vss tgate wn={w_sel_n} wp={w_sel_p}
+
+* trim switches, line B from TRIM, line A tied to code 8
+xtrb0_p line_b_p trb0_p trim0 vdd vss tgate wn={w_trim_n} wp={w_trim_p}
+xtrb1_p line_b_p trb1_p trim1 vdd vss tgate wn={w_trim_n} wp={w_trim_p}
+xtrb2_p line_b_p trb2_p trim2 vdd vss tgate wn={w_trim_n} wp={w_trim_p}
+xtrb3_p line_b_p trb3_p trim3 vdd vss tgate wn={w_trim_n} wp={w_trim_p}
+xtra0_p line_a_p tra0_p vss vdd vss tgate wn={w_trim_n} wp={w_trim_p}
+xtra1_p line_a_p tra1_p vss vdd vss tgate wn={w_trim_n} wp={w_trim_p}
+xtra2_p line_a_p tra2_p vss vdd vss tgate wn={w_trim_n} wp={w_trim_p}
+xtra3_p line_a_p tra3_p vdd vdd vss tgate wn={w_trim_n} wp={w_trim_p}
+xtrb0_n line_b_n trb0_n trim0 vdd vss tgate wn={w_trim_n} wp={w_trim_p}
+xtrb1_n line_b_n trb1_n trim1 vdd vss tgate wn={w_trim_n} wp={w_trim_p}
+xtrb2_n line_b_n trb2_n trim2 vdd vss tgate wn={w_trim_n} wp={w_trim_p}
+xtrb3_n line_b_n trb3_n trim3 vdd vss tgate wn={w_trim_n} wp={w_trim_p}
+xtra0_n line_a_n tra0_n vss vdd vss tgate wn={w_trim_n} wp={w_trim_p}
+xtra1_n line_a_n tra1_n vss vdd vss tgate wn={w_trim_n} wp={w_trim_p}
+xtra2_n line_a_n tra2_n vss vdd vss tgate wn={w_trim_n} wp={w_trim_p}
+xtra3_n line_a_n tra3_n vdd vdd vss tgate wn={w_trim_n} wp={w_trim_p}
+
+* comparator and LSB node resets
+xcrst_p cmp_p cm crst vdd vss tgate wn={w_crst_n} wp={w_crst_p}
+xlrst_p lsb_p cm crst vdd vss tgate wn={w_crst_n} wp={w_crst_p}
+xcrst_n cmp_n cm crst vdd vss tgate wn={w_crst_n} wp={w_crst_p}
+xlrst_n lsb_n cm crst vdd vss tgate wn={w_crst_n} wp={w_crst_p}
+
+* bottom-plate drivers
+xda8 a8u a8d ba8_p ba8_n vrefp vrefn cm vdd vss bottom_driver units=8
+xda4 a4u a4d ba4_p ba4_n vrefp vrefn cm vdd vss bottom_driver units=4
+xda2 a2u a2d ba2_p ba2_n vrefp vrefn cm vdd vss bottom_driver units=2
+xdb8 b8u b8d bb8_p bb8_n vrefp vrefn cm vdd vss bottom_driver units=8
+xdb4 b4u b4d bb4_p bb4_n vrefp vrefn cm vdd vss bottom_driver units=4
+xdb2 b2u b2d bb2_p bb2_n vrefp vrefn cm vdd vss bottom_driver units=2
+xdl4 l4u l4d bl4_p bl4_n vrefp vrefn cm vdd vss bottom_driver units=4
+xdl2 l2u l2d bl2_p bl2_n vrefp vrefn cm vdd vss bottom_driver units=2
+xdl1 l1u l1d bl1_p bl1_n vrefp vrefn cm vdd vss bottom_driver units=1
+
+* comparator
+xcmp cmp_p cmp_n clk_buf stb comp_q comp_qb vdd vss strongarm
+
+* estimated wire loads
+cw_line_a_p line_a_p vss 15f $ estimated wire: bank line along 16 switches
+cw_line_b_p line_b_p vss 15f $ estimated wire: bank line along 16 switches
+cw_hist_p hist_p vss 5f $ estimated wire: history node
+cw_cmp_p cmp_p vss 10f $ estimated wire: comparator node
+cw_lsb_p lsb_p vss 5f $ estimated wire: LSB node
+cw_ba8_p ba8_p vss 8f $ estimated wire: bottom-plate group, 1 fF a unit
+cw_ba4_p ba4_p vss 4f $ estimated wire: bottom-plate group, 1 fF a unit
+cw_ba2_p ba2_p vss 2f $ estimated wire: bottom-plate group, 1 fF a unit
+cw_bb8_p bb8_p vss 8f $ estimated wire: bottom-plate group, 1 fF a unit
+cw_bb4_p bb4_p vss 4f $ estimated wire: bottom-plate group, 1 fF a unit
+cw_bb2_p bb2_p vss 2f $ estimated wire: bottom-plate group, 1 fF a unit
+cw_bl4_p bl4_p vss 4f $ estimated wire: bottom-plate group, 1 fF a unit
+cw_bl2_p bl2_p vss 2f $ estimated wire: bottom-plate group, 1 fF a unit
+cw_bl1_p bl1_p vss 1f $ estimated wire: bottom-plate group, 1 fF a unit
+cw_line_a_n line_a_n vss 15f $ estimated wire: bank line along 16 switches
+cw_line_b_n line_b_n vss 15f $ estimated wire: bank line along 16 switches
+cw_hist_n hist_n vss 5f $ estimated wire: history node
+cw_cmp_n cmp_n vss 10f $ estimated wire: comparator node
+cw_lsb_n lsb_n vss 5f $ estimated wire: LSB node
+cw_ba8_n ba8_n vss 8f $ estimated wire: bottom-plate group, 1 fF a unit
+cw_ba4_n ba4_n vss 4f $ estimated wire: bottom-plate group, 1 fF a unit
+cw_ba2_n ba2_n vss 2f $ estimated wire: bottom-plate group, 1 fF a unit
+cw_bb8_n bb8_n vss 8f $ estimated wire: bottom-plate group, 1 fF a unit
+cw_bb4_n bb4_n vss 4f $ estimated wire: bottom-plate group, 1 fF a unit
+cw_bb2_n bb2_n vss 2f $ estimated wire: bottom-plate group, 1 fF a unit
+cw_bl4_n bl4_n vss 4f $ estimated wire: bottom-plate group, 1 fF a unit
+cw_bl2_n bl2_n vss 2f $ estimated wire: bottom-plate group, 1 fF a unit
+cw_bl1_n bl1_n vss 1f $ estimated wire: bottom-plate group, 1 fF a unit
+.ends camshare_analog

@@ -1,0 +1,109 @@
+* cdac_array: charge-sharing CDAC of both sides, capacitors only
+
+* The fixed units' bottom plates sit on vcm_plate, not a node named vcm, because ngspice
+* takes a node named like a global parameter in a kit subcircuit call for that parameter.
+
+* One side. The unit is cap_cmim 4 x 4 um (24.6 fF): large enough for 0.25 % matching
+* and kT/C far below the LSB, small enough for the 30 uW clock and switch budget.
+* PLUS (top plate) is the signal plate on every unit, because the Metal5 bottom plate
+* carries the larger parasitic and sits on a driven node.
+.subckt cdac_side ta0 ta1 ta2 ta3 ta4 ta5 ta6 ta7 ta8 ta9 ta10 ta11 ta12 ta13 ta14 ta15
++ tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15
++ hist cmp lsb ba8 ba4 ba2 bb8 bb4 bb2 bl4 bl2 bl1
++ tra0 tra1 tra2 tra3 trb0 trb1 trb2 trb3 vcm_plate vss
+
+* bank A
+xua0 ta0 ba8 cap_cmim w=4u l=4u mm_ok=1
+xua1 ta1 ba4 cap_cmim w=4u l=4u mm_ok=1
+xua2 ta2 ba8 cap_cmim w=4u l=4u mm_ok=1
+xua3 ta3 ba2 cap_cmim w=4u l=4u mm_ok=1
+xua4 ta4 ba8 cap_cmim w=4u l=4u mm_ok=1
+xua5 ta5 ba4 cap_cmim w=4u l=4u mm_ok=1
+xua6 ta6 ba8 cap_cmim w=4u l=4u mm_ok=1
+xua7 ta7 vcm_plate cap_cmim w=4u l=4u mm_ok=1
+xua8 ta8 ba8 cap_cmim w=4u l=4u mm_ok=1
+xua9 ta9 ba4 cap_cmim w=4u l=4u mm_ok=1
+xua10 ta10 ba8 cap_cmim w=4u l=4u mm_ok=1
+xua11 ta11 ba2 cap_cmim w=4u l=4u mm_ok=1
+xua12 ta12 ba8 cap_cmim w=4u l=4u mm_ok=1
+xua13 ta13 ba4 cap_cmim w=4u l=4u mm_ok=1
+xua14 ta14 ba8 cap_cmim w=4u l=4u mm_ok=1
+xua15 ta15 vcm_plate cap_cmim w=4u l=4u mm_ok=1
+
+* bank B
+xub0 tb0 bb8 cap_cmim w=4u l=4u mm_ok=1
+xub1 tb1 bb4 cap_cmim w=4u l=4u mm_ok=1
+xub2 tb2 bb8 cap_cmim w=4u l=4u mm_ok=1
+xub3 tb3 bb2 cap_cmim w=4u l=4u mm_ok=1
+xub4 tb4 bb8 cap_cmim w=4u l=4u mm_ok=1
+xub5 tb5 bb4 cap_cmim w=4u l=4u mm_ok=1
+xub6 tb6 bb8 cap_cmim w=4u l=4u mm_ok=1
+xub7 tb7 vcm_plate cap_cmim w=4u l=4u mm_ok=1
+xub8 tb8 bb8 cap_cmim w=4u l=4u mm_ok=1
+xub9 tb9 bb4 cap_cmim w=4u l=4u mm_ok=1
+xub10 tb10 bb8 cap_cmim w=4u l=4u mm_ok=1
+xub11 tb11 bb2 cap_cmim w=4u l=4u mm_ok=1
+xub12 tb12 bb8 cap_cmim w=4u l=4u mm_ok=1
+xub13 tb13 bb4 cap_cmim w=4u l=4u mm_ok=1
+xub14 tb14 bb8 cap_cmim w=4u l=4u mm_ok=1
+xub15 tb15 vcm_plate cap_cmim w=4u l=4u mm_ok=1
+
+* history, 8 units plus compensation
+* The compensation part is (c + 16 c_u)/2, which puts the IIR coefficient at 1/3. The
+* estimate of c (45 fF) gave 28 fF and a = 0.343 in the step bench at typical, so the part
+* was cut to about 19 fF (3.47 um).
+xh0 hist vss cap_cmim w=4u l=4u mm_ok=1
+xh1 hist vss cap_cmim w=4u l=4u mm_ok=1
+xh2 hist vss cap_cmim w=4u l=4u mm_ok=1
+xh3 hist vss cap_cmim w=4u l=4u mm_ok=1
+xh4 hist vss cap_cmim w=4u l=4u mm_ok=1
+xh5 hist vss cap_cmim w=4u l=4u mm_ok=1
+xh6 hist vss cap_cmim w=4u l=4u mm_ok=1
+xh7 hist vss cap_cmim w=4u l=4u mm_ok=1
+xhc hist vss cap_cmim w=3.47u l=3.47u mm_ok=1
+
+* LSB section, 4 + 2 + 1 units and the termination unit
+xl0 lsb bl4 cap_cmim w=4u l=4u mm_ok=1
+xl1 lsb bl4 cap_cmim w=4u l=4u mm_ok=1
+xl2 lsb bl4 cap_cmim w=4u l=4u mm_ok=1
+xl3 lsb bl4 cap_cmim w=4u l=4u mm_ok=1
+xl4 lsb bl2 cap_cmim w=4u l=4u mm_ok=1
+xl5 lsb bl2 cap_cmim w=4u l=4u mm_ok=1
+xl6 lsb bl1 cap_cmim w=4u l=4u mm_ok=1
+xl7 lsb vcm_plate cap_cmim w=4u l=4u mm_ok=1
+
+* bridge, top plate on the LSB node
+* (8 Cu + 5 fF LSB-node parasitic)/3 = 67.3 fF gives the LSB section a weight of one unit.
+xbr lsb cmp cap_cmim w=6.645u l=6.645u mm_ok=1
+
+* trim capacitors 2, 4, 8 and 16 fF, both lines
+* Line A carries the same four with code 8 tied on, so both lines see the same junctions.
+xta0 tra0 vss cap_cmim w=1.14u l=1.14u mm_ok=1
+xta1 tra1 vss cap_cmim w=1.58u l=1.58u mm_ok=1
+xta2 tra2 vss cap_cmim w=2.26u l=2.26u mm_ok=1
+xta3 tra3 vss cap_cmim w=3.21u l=3.21u mm_ok=1
+xtb0 trb0 vss cap_cmim w=1.14u l=1.14u mm_ok=1
+xtb1 trb1 vss cap_cmim w=1.58u l=1.58u mm_ok=1
+xtb2 trb2 vss cap_cmim w=2.26u l=2.26u mm_ok=1
+xtb3 trb3 vss cap_cmim w=3.21u l=3.21u mm_ok=1
+.ends cdac_side
+
+* both sides
+.subckt cdac_array ta0_p ta1_p ta2_p ta3_p ta4_p ta5_p ta6_p ta7_p ta8_p ta9_p ta10_p ta11_p ta12_p ta13_p ta14_p ta15_p
++ tb0_p tb1_p tb2_p tb3_p tb4_p tb5_p tb6_p tb7_p tb8_p tb9_p tb10_p tb11_p tb12_p tb13_p tb14_p tb15_p
++ hist_p cmp_p lsb_p ba8_p ba4_p ba2_p bb8_p bb4_p bb2_p bl4_p bl2_p bl1_p
++ tra0_p tra1_p tra2_p tra3_p trb0_p trb1_p trb2_p trb3_p
++ ta0_n ta1_n ta2_n ta3_n ta4_n ta5_n ta6_n ta7_n ta8_n ta9_n ta10_n ta11_n ta12_n ta13_n 
++ ta14_n ta15_n tb0_n tb1_n tb2_n tb3_n tb4_n tb5_n tb6_n tb7_n tb8_n tb9_n tb10_n tb11_n tb12_n 
++ tb13_n tb14_n tb15_n hist_n cmp_n lsb_n ba8_n ba4_n ba2_n bb8_n bb4_n bb2_n bl4_n bl2_n bl1_n 
++ tra0_n tra1_n tra2_n tra3_n trb0_n trb1_n trb2_n trb3_n 
++ vcm_plate vss
+xp ta0_p ta1_p ta2_p ta3_p ta4_p ta5_p ta6_p ta7_p ta8_p ta9_p ta10_p ta11_p ta12_p ta13_p ta14_p ta15_p
++ tb0_p tb1_p tb2_p tb3_p tb4_p tb5_p tb6_p tb7_p tb8_p tb9_p tb10_p tb11_p tb12_p tb13_p tb14_p tb15_p
++ hist_p cmp_p lsb_p ba8_p ba4_p ba2_p bb8_p bb4_p bb2_p bl4_p bl2_p bl1_p
++ tra0_p tra1_p tra2_p tra3_p trb0_p trb1_p trb2_p trb3_p vcm_plate vss cdac_side
+xn ta0_n ta1_n ta2_n ta3_n ta4_n ta5_n ta6_n ta7_n ta8_n ta9_n ta10_n ta11_n ta12_n ta13_n ta14_n ta15_n
++ tb0_n tb1_n tb2_n tb3_n tb4_n tb5_n tb6_n tb7_n tb8_n tb9_n tb10_n tb11_n tb12_n tb13_n tb14_n tb15_n
++ hist_n cmp_n lsb_n ba8_n ba4_n ba2_n bb8_n bb4_n bb2_n bl4_n bl2_n bl1_n
++ tra0_n tra1_n tra2_n tra3_n trb0_n trb1_n trb2_n trb3_n vcm_plate vss cdac_side
+.ends cdac_array
