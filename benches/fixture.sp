@@ -1,0 +1,78 @@
+* camshare whole-circuit fixture: the macro, its controller and the bench sources
+* Benches include design/camshare_analog.sp and benches/controller.sp ahead of this,
+* set the parameters force, fcode and trim, preset the history nodes xana.hist_p and
+* xana.hist_n with .ic (numbers only, ngspice evaluates no expression there), and
+* drive the nodes srcp and srcn.
+
+.options method=gear reltol=1e-4 rshunt=1e11
+
+* rshunt puts 100 Gohm from every node to ground. Unit top plates, lines and the comparator
+* node have no DC path but off-switch leakage, which the PSP models leave out, so the operating
+* point was singular without it (all nodes NaN). At 0.4 V differential it drains a held unit by
+* under 20 uV in the 230 ns that the unit holds.
+
+* controller output delay after the buffered CLK
+* The controller's outputs must leave between 0.1 and 0.75 ns after the buffered CLK
+* edge: the late bound leaves the DAC 5 ns to settle before the strobe, and the early
+* bound keeps a tap enable from moving before the tap gate's own CLK has fallen.
+* Each corner runs at its bound: slow at the late one, fast at the early one.
+.param ctrl_tco={vdd < 1.14 ? 0.75n : (vdd > 1.26 ? 0.1n : 0.4n)}
+
+* supplies, analog and controller apart
+vdd vdd 0 {vdd}
+vddd vddd 0 {vdd}
+
+* references and common mode through 20 ohm
+vrefp_src vrefp_s 0 {vrefp}
+rrefp vrefp_s vrefp 20
+vrefn_src vrefn_s 0 {vrefn}
+rrefn vrefn_s vrefn 20
+vcm_src vcm_s 0 {vcm}
+rvcm vcm_s vcm 20
+
+* 80 MHz clock through 50 ohm, 100 ps edges, falling edges at 6.3 ns + k 12.5 ns
+vclk clk_s 0 pulse(0 {vdd} 0 100p 100p 6.15n 12.5n)
+rclk clk_s clk 50
+
+* reset pulse, released in the low half before F0 of frame 0 (18.8 ns)
+* RST_N starts high and falls at 1 ns, because the co-simulated flops see a reset only on its
+* falling edge, and a level held low from time zero left them unknown.
+vrst rst_n 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 9.4n 0 9.5n {vdd})
+
+* input, 500 ohm a side
+rinp srcp vinp 500
+rinn srcn vinn 500
+
+* test mode and trim code, static
+vforce force 0 {vdd*force}
+vfcode6 fcode6 0 {vdd*(floor(fcode/64) - 2*floor(fcode/128))}
+vfcode5 fcode5 0 {vdd*(floor(fcode/32) - 2*floor(fcode/64))}
+vfcode4 fcode4 0 {vdd*(floor(fcode/16) - 2*floor(fcode/32))}
+vfcode3 fcode3 0 {vdd*(floor(fcode/8) - 2*floor(fcode/16))}
+vfcode2 fcode2 0 {vdd*(floor(fcode/4) - 2*floor(fcode/8))}
+vfcode1 fcode1 0 {vdd*(floor(fcode/2) - 2*floor(fcode/4))}
+vfcode0 fcode0 0 {vdd*(floor(fcode/1) - 2*floor(fcode/2))}
+vtrim0 trim0 0 {vdd*(floor(trim/1) - 2*floor(trim/2))}
+vtrim1 trim1 0 {vdd*(floor(trim/2) - 2*floor(trim/4))}
+vtrim2 trim2 0 {vdd*(floor(trim/4) - 2*floor(trim/8))}
+vtrim3 trim3 0 {vdd*(floor(trim/8) - 2*floor(trim/16))}
+
+* macro
+xana vinp vinn vrefp vrefn vcm clk vdd 0 trim0 trim1 trim2 trim3 clk_buf comp_q
++ in_a in_b rst_a rst_b hist_a hist_b sel_a sel_b share_a share_b crst stb
++ en_a0 en_a1 en_a2 en_a3 en_a4 en_a5 en_a6 en_a7 en_a8 en_a9 en_a10 en_a11 en_a12 en_a13 en_a14 en_a15
++ en_b0 en_b1 en_b2 en_b3 en_b4 en_b5 en_b6 en_b7 en_b8 en_b9 en_b10 en_b11 en_b12 en_b13 en_b14 en_b15
++ a8u a8d a4u a4d a2u a2d b8u b8d b4u b4d b2u b2d l4u l4d l2u l2d l1u l1d
++ camshare_analog
+
+* comparator decision into the controller's first standard cell
+xcin comp comp_q vddd 0 sg13g2_buf_1
+
+* controller
+xctrl clk_buf rst_n comp force fcode6 fcode5 fcode4 fcode3 fcode2 fcode1 fcode0
++ in_a in_b rst_a rst_b hist_a hist_b sel_a sel_b share_a share_b crst stb
++ en_a0 en_a1 en_a2 en_a3 en_a4 en_a5 en_a6 en_a7 en_a8 en_a9 en_a10 en_a11 en_a12 en_a13 en_a14 en_a15
++ en_b0 en_b1 en_b2 en_b3 en_b4 en_b5 en_b6 en_b7 en_b8 en_b9 en_b10 en_b11 en_b12 en_b13 en_b14 en_b15
++ a8u a8d a4u a4d a2u a2d b8u b8d b4u b4d b2u b2d l4u l4d l2u l2d l1u l1d
++ dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid dbank vddd 0 controller tco={ctrl_tco}
+

@@ -1,0 +1,35 @@
+camshare step: IIR coefficient from the held voltages after an input step
+* The input steps from 0 to +0.4 V differential at t = 0 against a history preset
+* at vcm, so each share adds a^n of the step. We read the held line voltage just
+* before F4 of frames 1 to 4 (A, B, A, B) and take the ratio of successive changes.
+
+.include design/camshare_analog.sp
+.include benches/controller.sp
+.include benches/fixture.sp
+
+.param force=0 fcode=64 trim=8
+.ic v(xana.hist_p)=0.6 v(xana.hist_n)=0.6
+vsrcp srcp 0 {vcm + 0.2}
+vsrcn srcn 0 {vcm - 0.2}
+
+.control
+save v(xana.line_a_p) v(xana.line_a_n) v(xana.line_b_p) v(xana.line_b_n)
+tran 0.1n 870n 0 0.5n
+meas tran y1p find v(xana.line_a_p) at=268.7n
+meas tran y1n find v(xana.line_a_n) at=268.7n
+meas tran y2p find v(xana.line_b_p) at=468.7n
+meas tran y2n find v(xana.line_b_n) at=468.7n
+meas tran y3p find v(xana.line_a_p) at=668.7n
+meas tran y3n find v(xana.line_a_n) at=668.7n
+meas tran y4p find v(xana.line_b_p) at=868.7n
+meas tran y4n find v(xana.line_b_n) at=868.7n
+let y1 = y1p - y1n
+let y2 = y2p - y2n
+let y3 = y3p - y3n
+let y4 = y4p - y4n
+let iir_coeff = ((y3 - y2)/(y2 - y1) + (y4 - y3)/(y3 - y2))/2
+let held_gain = (y4 + (y4 - y3)*iir_coeff/(1 - iir_coeff))/0.4
+echo "iir_coeff = $&iir_coeff"
+echo "held_gain = $&held_gain"
+.endc
+.end

@@ -1,0 +1,108 @@
+"""The bank bench: both banks held at the same forced code near +-90 % of full scale.
+
+With FORCE the DAC jumps to FCODE at F5 and holds, so the comparator-node
+voltage just before R10 is the residue of the input against the threshold
+that FCODE sets. The same input and code on both banks leave only their
+difference. Frame 0 samples into A; A converts in frames 1 and 3 and B in
+frames 2 and 4, and we read A in frame 3 and B in frame 4, three and four
+shares after the history was preset.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from camshare import deck, frames, measure, wave
+
+LEVEL = 0.9 * measure.FULL_SCALE / 2           # differential input, 90 % of full scale
+FCODES = {"plus": 120, "minus": 6}            # thresholds 121 and 7, near +-0.9 FS
+MID_TRIM = 8
+READS = {"a": 3, "b": 4}
+STOP = frames.falling(5, 0)
+# Steady-state held value over input, 16 (Cu + c_u) / (16 (Cu + c_u) + c). The step bench
+# gives 0.884 at typical, where the estimate from the capacitances was 0.90.
+HELD_RATIO = 0.884
+SAVES = ["v(xana.cmp_p)", "v(xana.cmp_n)"]
+TRIM_FILE = Path(__file__).resolve().parent.parent / "design/trim_codes.txt"
+
+
+def trim_code(seed, path=TRIM_FILE):
+    """The fused code for a seed ('nominal' where the run draws no mismatch)."""
+    codes = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        line = line.split("#")[0].strip()
+        if not line:
+            continue
+        fields = line.split()
+        if len(fields) != 2 or not fields[1].isdigit() or not 0 <= int(fields[1]) <= 15:
+            raise ValueError(f"{path}:{number}: expected 'seed code' with a code from 0 to 15")
+        if fields[0] in codes:
+            raise ValueError(f"{path}:{number}: seed {fields[0]} is listed twice")
+        codes[fields[0]] = int(fields[1])
+    key = seed or "nominal"
+    if key not in codes:
+        raise ValueError(f"{path}: no trim code for seed {key}")
+    return codes[key]
+
+
+def residues(record, fcode):
+    """Residue in LSB of each bank, each scaled by its own measured LSB step."""
+    threshold = measure.force_threshold(fcode)
+    result = {}
+    for bank, frame in READS.items():
+        if frames.converting_bank(frame) != bank:
+            raise RuntimeError(f"frame {frame} is not a conversion of bank {bank.upper()}")
+        node = [wave.value_at(record, "v(xana.cmp_p)", at) - wave.value_at(record, "v(xana.cmp_n)", at)
+                for at in (frames.falling(frame, 5) - 0.1e-9, frames.rising(frame, 10) - 0.1e-9)]
+        result[bank], _ = measure.residue_lsb(node[0], node[1], threshold)
+    return result
+
+
+def bank_difference(readings):
+    """Largest |A - B| over the readings {level: {'a': r, 'b': r}}."""
+    return abs(measure.largest_magnitude([reading["a"] - reading["b"] for reading in readings.values()]))
+
+
+def decks(header, netlist, trim, vcm):
+    result = {}
+    for level, fcode in FCODES.items():
+        differential = LEVEL if level == "plus" else -LEVEL
+        text = deck.whole_circuit(
+            f"camshare bank, {level} 90 %, trim {trim}", header, netlist,
+            {"force": 1, "fcode": fcode, "trim": trim},
+            [f"vsrcp srcp 0 {{vcm + {differential / 2:.6f}}}", f"vsrcn srcn 0 {{vcm - {differential / 2:.6f}}}"],
+            STOP, SAVES, f"{level}_{trim}.txt", vcm, HELD_RATIO * differential)
+        result[f"{level}_{trim}"] = (text, f"{level}_{trim}.txt")
+    return result
+
+
+def main():
+    folder = Path(deck.environment("SIGNOFF_DIR"))
+    header, netlist = deck.environment("SIGNOFF_HEADER"), deck.environment("SIGNOFF_NETLIST")
+    vcm = float(deck.environment("SIGNOFF_VCM"))
+    fused = trim_code(os.environ.get("SIGNOFF_SEED", ""))
+    figures = {}
+    for name, trim in (("untrimmed_lsb", MID_TRIM), ("trimmed_lsb", fused)):
+        if trim == MID_TRIM and "untrimmed_lsb" in figures:
+            # same circuit, same code: the readings are those just made
+            figures[name] = figures["untrimmed_lsb"]
+            continue
+        runs = decks(header, netlist, trim, vcm)
+        deck.run_all(folder, runs)
+        readings = {}
+        for key, (_, output) in runs.items():
+            level = key.split("_")[0]
+            readings[level] = residues(wave.read_wrdata(folder / output, SAVES), FCODES[level])
+            print(f"trim {trim} {level}: residue A {readings[level]['a']:.4f}, B {readings[level]['b']:.4f} LSB")
+        figures[name] = bank_difference(readings)
+    print(f"trim_code = {fused}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"bank: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,142 @@
+"""The tones bench: a passband tone and an alias tone through the whole converter.
+
+Each tone is applied alone at -1 dBFS. Frame 0 samples, frames 1 to 3 warm
+the history up and frames 4 to 11 are measured. The start phase puts the
+first measured output at the positive peak of the 312.5 kHz output, so the
+eight outputs run down to the negative peak and both signs are converted.
+"""
+
+import cmath
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from camshare import deck, frames, measure, wave
+
+PASSBAND = 312.5e3
+ALIAS = 5.3125e6
+OUTPUT_ALIAS = 312.5e3            # where both tones land at 5 MS/s
+AMPLITUDE = measure.FULL_SCALE / 2 * 10 ** (-1 / 20)   # differential peak, -1 dBFS
+FIRST, LAST = 4, 11               # measured frames
+STOP = frames.falling(LAST + 1, 0)
+HELD_READ = 0.1e-9                # before F4
+POWER_SOURCES = {"vdd": "v(vdd)", "vrefp_src": "v(vrefp_s)", "vrefn_src": "v(vrefn_s)", "vcm_src": "v(vcm_s)"}
+BITS = [f"v(dout{bit})" for bit in range(6, -1, -1)]
+SAVES = (["v(xana.line_a_p)", "v(xana.line_a_n)", "v(xana.line_b_p)", "v(xana.line_b_n)",
+          "v(dvalid)", "v(dbank)", "v(clk_s)", "i(vclk)"] + BITS
+         + list(POWER_SOURCES.values()) + [f"i({name})" for name in POWER_SOURCES])
+
+
+def start_phase(frequency):
+    """Input phase (rad) of cos(2 pi f t + phase) that peaks the ideal output at frame FIRST."""
+    omega = 2 * math.pi * frequency
+    taps = sum(cmath.exp(1j * omega * t) for t in frames.sample_times(FIRST - 1)) * measure.FIR_WEIGHT
+    held = taps / (1 - measure.IIR_COEFF * cmath.exp(-1j * omega * frames.FRAME))
+    return -cmath.phase(held)
+
+
+def input_samples(frequency, phase, count):
+    """Differential source values at the end of each sample, frames 0 to count - 1."""
+    return np.array([[AMPLITUDE * math.cos(2 * math.pi * frequency * t + phase)
+                      for t in frames.sample_times(frame)] for frame in range(count)])
+
+
+def sources(frequency, phase):
+    """The two input sources, cos written as ngspice's sin with 90 degrees more phase."""
+    degrees = math.degrees(phase + math.pi / 2)
+    half = AMPLITUDE / 2
+    return [f"vsrcp srcp 0 sin({{vcm}} {half:.6f} {frequency:.6g} 0 0 {degrees:.6f})",
+            f"vsrcn srcn 0 sin({{vcm}} {-half:.6f} {frequency:.6g} 0 0 {degrees:.6f})"]
+
+
+def read_frames(record):
+    """Held differential voltage before F4 and the code of each measured frame."""
+    vdd_half = float(np.median(record["v(vdd)"])) / 2
+    held, codes = [], []
+    for frame in range(FIRST, LAST + 1):
+        bank = frames.converting_bank(frame)
+        at = frames.falling(frame, 4) - HELD_READ
+        held.append(wave.value_at(record, f"v(xana.line_{bank}_p)", at)
+                    - wave.value_at(record, f"v(xana.line_{bank}_n)", at))
+        at = frames.rising(frame, 11)
+        if wave.value_at(record, "v(dvalid)", at) < vdd_half:
+            raise RuntimeError(f"frame {frame}: DVALID is low where a code is due")
+        if (wave.value_at(record, "v(dbank)", at) > vdd_half) != (bank == "b"):
+            raise RuntimeError(f"frame {frame}: DBANK does not name bank {bank.upper()}")
+        code = 0
+        for name in BITS:
+            code = 2 * code + (wave.value_at(record, name, at) > vdd_half)
+        codes.append(code)
+    return np.array(held), np.array(codes)
+
+
+def both_signs(codes, name):
+    """Fail unless both values of b6 occur, so both halves of the range are converted."""
+    if not (np.any(codes >= measure.MID_CODE) and np.any(codes < measure.MID_CODE)):
+        raise RuntimeError(f"{name}: the measured codes never change b6 ({codes.tolist()}), "
+                           "so one half of the range was not converted")
+
+
+def frame_power(record, names):
+    start, stop = frames.falling(FIRST, 0), frames.falling(LAST + 1, 0)
+    return sum(measure.average_power(record["time"], record[POWER_SOURCES.get(name, "v(clk_s)")],
+                                     record[f"i({name})"], start, stop) for name in names)
+
+
+def figures(records):
+    """All figures of the bench from the two records {'pass': ..., 'alias': ...}."""
+    result, held, codes, ideal = {}, {}, {}, {}
+    output_times = [frames.falling(frame, 4) for frame in range(FIRST, LAST + 1)]
+    for name, frequency in (("pass", PASSBAND), ("alias", ALIAS)):
+        held[name], codes[name] = read_frames(records[name])
+        samples = input_samples(frequency, start_phase(frequency), LAST)
+        ideal[name] = measure.ideal_filter(samples)[FIRST - 1:LAST]
+    # The alias tone reaches the quantizer 24 dB down, a few LSB around mid code, so only the
+    # passband tone is held to converting both signs.
+    both_signs(codes["pass"], "pass")
+    amplitude = {name: measure.sine_fit(output_times, held[name], OUTPUT_ALIAS)[0] for name in held}
+    ideal_amplitude = {name: measure.sine_fit(output_times, ideal[name], OUTPUT_ALIAS)[0] for name in ideal}
+    result["reject_db"] = measure.rejection_db(amplitude["pass"], amplitude["alias"])
+    result["ideal_reject_db"] = measure.rejection_db(ideal_amplitude["pass"], ideal_amplitude["alias"])
+
+    # gain and offset from the large tone, held for both
+    gain, offset = measure.fit_gain_offset(codes["pass"], ideal["pass"])
+    result["code_err_lsb"] = max(measure.code_error(codes[name], ideal[name], gain, offset)
+                                 for name in codes)
+    result["gain_err_pct"] = 100 * (gain - 1)
+    result["offset_lsb"] = offset
+
+    result["power_uw"] = 1e6 * max(frame_power(records[name], POWER_SOURCES) for name in records)
+    result["clock_source_uw"] = 1e6 * max(frame_power(records[name], ["vclk"]) for name in records)
+    return result, codes
+
+
+def main():
+    folder = Path(deck.environment("SIGNOFF_DIR"))
+    header, netlist = deck.environment("SIGNOFF_HEADER"), deck.environment("SIGNOFF_NETLIST")
+    vcm = float(deck.environment("SIGNOFF_VCM"))
+    decks = {}
+    for name, frequency in (("pass", PASSBAND), ("alias", ALIAS)):
+        text = deck.whole_circuit(f"camshare tones, {frequency:g} Hz", header, netlist,
+                                  {"force": 0, "fcode": 64, "trim": 8},
+                                  sources(frequency, start_phase(frequency)), STOP, SAVES,
+                                  f"{name}.txt", vcm)
+        decks[name] = (text, f"{name}.txt")
+    deck.run_all(folder, decks)
+    records = {name: wave.read_wrdata(folder / output, SAVES) for name, (_, output) in decks.items()}
+    result, codes = figures(records)
+    for name in codes:
+        print(f"{name} codes: {' '.join(str(code) for code in codes[name])}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"tones: {error}", file=sys.stderr)
+        sys.exit(1)

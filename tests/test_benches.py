@@ -1,0 +1,148 @@
+import re
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+from camshare import bank, frames, measure, tones, wave
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def record_with(code, bank_name, dvalid=1.2):
+    """A record in which every measured frame reports one code."""
+    times = np.linspace(0, tones.STOP, 4001)
+    record = {"time": times, "v(vdd)": np.full_like(times, 1.2),
+              "v(dvalid)": np.full_like(times, dvalid)}
+    for side in "ab":
+        for pole in "pn":
+            record[f"v(xana.line_{side}_{pole})"] = np.full_like(times, 0.6)
+    record["v(dbank)"] = np.array([1.2 if bank_name(t) == "b" else 0.0 for t in times])
+    for position, name in enumerate(tones.BITS):
+        bit = (code >> (6 - position)) & 1
+        record[name] = np.full_like(times, 1.2 * bit)
+    return record
+
+
+def bank_of_time(t):
+    frame = int((t - frames.FIRST_F0) // frames.FRAME)
+    return frames.converting_bank(frame) if frame >= 1 else "a"
+
+
+class Records(unittest.TestCase):
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(Path(handle.name).unlink)
+        return handle.name
+
+    def test_read(self):
+        path = self.write(" time v(a) i(v1)\n 0 1 -1\n 1e-9 2 -2\n")
+        record = wave.read_wrdata(path, ["v(a)", "i(v1)"])
+        self.assertEqual(record["v(a)"].tolist(), [1.0, 2.0])
+        self.assertAlmostEqual(wave.value_at(record, "i(v1)", 0.5e-9), -1.5)
+
+    def test_bad_records(self):
+        for text in ("", " v(a) time\n 0 1\n 1 2\n", " time v(a)\n 0 1\n 1e-9\n",
+                     " time v(a)\n 0 1\n 1e-9 x\n", " time v(a)\n 1e-9 1\n 0 2\n", " time v(a)\n 0 1\n"):
+            with self.assertRaises(ValueError):
+                wave.read_wrdata(self.write(text), ["v(a)"])
+        with self.assertRaises(ValueError):
+            wave.read_wrdata(self.write(" time v(a)\n 0 1\n 1e-9 2\n"), ["v(b)"])
+        with self.assertRaises(OSError):
+            wave.read_wrdata("/nonexistent/record.txt", ["v(a)"])
+        record = wave.read_wrdata(self.write(" time v(a)\n 0 1\n 1e-9 2\n"), ["v(a)"])
+        with self.assertRaises(ValueError):
+            wave.value_at(record, "v(a)", 2e-9)
+
+
+class Tones(unittest.TestCase):
+    def test_code_bit_order(self):
+        _, codes = tones.read_frames(record_with(100, bank_of_time))
+        self.assertEqual(codes.tolist(), [100] * 8)
+
+    def test_dvalid_and_dbank_checked(self):
+        with self.assertRaises(RuntimeError):
+            tones.read_frames(record_with(100, bank_of_time, dvalid=0.0))
+        with self.assertRaises(RuntimeError):
+            tones.read_frames(record_with(100, lambda t: "b" if bank_of_time(t) == "a" else "a"))
+
+    def test_start_phase_runs_peak_to_peak(self):
+        for frequency in (tones.PASSBAND, tones.ALIAS):
+            held = measure.ideal_filter(tones.input_samples(frequency, tones.start_phase(frequency), 11))[3:11]
+            self.assertEqual(int(np.argmax(held)), 0)
+            self.assertLess(held[-1], -0.9 * held[0])
+
+    def test_both_signs_required(self):
+        tones.both_signs(np.array([100, 80, 64, 63, 30]), "pass")
+        for codes in ([100, 80, 64], [63, 10, 0]):
+            with self.assertRaises(RuntimeError):
+                tones.both_signs(np.array(codes), "pass")
+
+    def test_ideal_rejection(self):
+        held = {}
+        for name, frequency in (("pass", tones.PASSBAND), ("alias", tones.ALIAS)):
+            samples = tones.input_samples(frequency, tones.start_phase(frequency), 40)
+            held[name] = measure.ideal_filter(samples)[30:38]
+        times = [frames.falling(frame, 4) for frame in range(30, 38)]
+        ratio = measure.rejection_db(measure.sine_fit(times, held["pass"], 312.5e3)[0],
+                                     measure.sine_fit(times, held["alias"], 312.5e3)[0])
+        self.assertAlmostEqual(ratio, 24.55, delta=0.01)
+
+
+class Bank(unittest.TestCase):
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(Path(handle.name).unlink)
+        return handle.name
+
+    def test_trim_codes(self):
+        path = self.write("# fuse map\nnominal 8\n1 5\n2 11\n")
+        self.assertEqual(bank.trim_code("1", path), 5)
+        self.assertEqual(bank.trim_code("2", path), 11)
+        self.assertEqual(bank.trim_code("", path), 8)
+        with self.assertRaises(ValueError):
+            bank.trim_code("3", path)
+        for text in ("1 16\n", "1 x\n", "1\n", "1 5\n1 6\n"):
+            with self.assertRaises(ValueError):
+                bank.trim_code("1", self.write(text))
+        with self.assertRaises(OSError):
+            bank.trim_code("1", "/nonexistent/trim_codes.txt")
+
+    def test_committed_fuse_map_reads(self):
+        for seed in ("", "1", "2"):
+            self.assertIn(bank.trim_code(seed), range(16))
+
+    def test_difference_in_both_orders(self):
+        first = {"plus": {"a": 0.5, "b": 0.1}, "minus": {"a": -0.2, "b": 0.0}}
+        second = {"plus": {"a": -0.2, "b": 0.0}, "minus": {"a": 0.5, "b": 0.1}}
+        self.assertAlmostEqual(bank.bank_difference(first), 0.4)
+        self.assertAlmostEqual(bank.bank_difference(second), 0.4)
+        swapped = {"plus": {"a": 0.1, "b": 0.5}, "minus": {"a": 0.0, "b": -0.2}}
+        self.assertAlmostEqual(bank.bank_difference(swapped), 0.4)
+
+
+class Fixture(unittest.TestCase):
+    def test_clock_and_reset_match_frame_times(self):
+        text = (ROOT / "benches/fixture.sp").read_text()
+        delay, rise, fall, width, period = [float(value) * 1e-9 for value in re.search(
+            r"^vclk clk_s 0 pulse\(0 \{vdd\} (\S+?)n? (\S+)p (\S+)p (\S+)n (\S+)n\)", text, re.M).groups()]
+        rise, fall = rise * 1e-3, fall * 1e-3
+        first_fall = delay + rise + width + fall / 2
+        self.assertAlmostEqual(period, frames.SLOT, places=15)
+        cycles = (frames.FIRST_F0 - first_fall) / period
+        self.assertAlmostEqual(cycles, round(cycles), places=9)
+        fall, release = [float(value) * 1e-9 for value in re.search(
+            r"^vrst rst_n 0 pwl\(0 \{vdd\} \S+ \{vdd\} (\S+)n 0 (\S+)n 0 ", text, re.M).groups()]
+        self.assertLess(0, fall)
+        self.assertLess(fall, release)
+        self.assertLess(frames.FIRST_F0 - frames.SLOT, release)
+        self.assertLess(release, frames.FIRST_F0 - frames.HALF)
+
+
+if __name__ == "__main__":
+    unittest.main()
