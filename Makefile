@@ -23,7 +23,7 @@ tables:
 test: all unit logic smoke signoff
 
 unit:
-	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -t .
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
 # controller schedule and codes in Icarus
 logic: $(BUILD)/rtl/schedule_tb.vvp

@@ -4,7 +4,9 @@
 * xana.hist_n with .ic (numbers only, ngspice evaluates no expression there), and
 * drive the nodes srcp and srcn.
 
-.options method=gear reltol=1e-4 rshunt=1e11
+* reltol=1e-3 halves the time of a frame against 1e-4. At typical it moved the held voltage of
+* the first conversion by 0.12 mV (0.01 LSB) and left its code unchanged.
+.options method=gear reltol=1e-3 rshunt=1e11
 
 * rshunt puts 100 Gohm from every node to ground. Unit top plates, lines and the comparator
 * node have no DC path but off-switch leakage, which the PSP models leave out, so the operating

@@ -30,7 +30,7 @@ def bank_of_time(t):
     return frames.converting_bank(frame) if frame >= 1 else "a"
 
 
-class Records(unittest.TestCase):
+class FileCase(unittest.TestCase):
     def write(self, text):
         handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
         handle.write(text)
@@ -38,6 +38,8 @@ class Records(unittest.TestCase):
         self.addCleanup(Path(handle.name).unlink)
         return handle.name
 
+
+class Records(FileCase):
     def test_read(self):
         path = self.write(" time v(a) i(v1)\n 0 1 -1\n 1e-9 2 -2\n")
         record = wave.read_wrdata(path, ["v(a)", "i(v1)"])
@@ -92,14 +94,7 @@ class Tones(unittest.TestCase):
         self.assertAlmostEqual(ratio, 24.55, delta=0.01)
 
 
-class Bank(unittest.TestCase):
-    def write(self, text):
-        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
-        handle.write(text)
-        handle.close()
-        self.addCleanup(Path(handle.name).unlink)
-        return handle.name
-
+class Bank(FileCase):
     def test_trim_codes(self):
         path = self.write("# fuse map\nnominal 8\n1 5\n2 11\n")
         self.assertEqual(bank.trim_code("1", path), 5)
