@@ -41,7 +41,27 @@ has its own array. The clock buffer, tap gates, drivers, comparator and controll
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `make test` on a clean clone of commit 91d2b11 (signoff 1.6c,
+its spec/table.md and the benches' logs). Every one is from the schematic, with estimated wire
+loads; no layout is drawn yet and the model is not built. Only the typical corner is closed in
+this first cut, and the rows that miss at ss_cold are listed in signoff/pending.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| reject: 5.3125 MHz against 312.5 kHz (ideal 24.55 dB) | at least 22 dB | 24.55 dB | 26.07 dB | 24.56 dB | schematic |
+| iir: IIR coefficient from a step | 0.313 to 0.353 | 0.333 | 0.432 | 0.329 | schematic |
+| bank: bank difference at +-90 %, seeds 1 and 2, trim code 8 | at most 0.5 LSB | 0.012, 0.037 LSB | 0.52, 0.79 LSB | 0.023, 0.031 LSB | schematic |
+| power: VDD, VREFP, VREFN and VCM | at most 150 uW (tt) | 27.6 uW | 22.0 uW | 35.7 uW | schematic |
+| convert_tt and convert: largest code error | at most 1 LSB | 1 LSB | 6 LSB | 1 LSB | schematic |
+| gain: signed gain error (project row) | -1 % to +3 % | +2.17 % | -11.5 % | +2.57 % | schematic |
+| sample_settle: sampling error before the edge (project row) | at most 0.1 LSB | 0.011 LSB | 3.3 LSB | 0.00002 LSB | schematic |
+| dac_settle: DAC error at the strobe (project row) | at most 0.25 LSB | 0.006 LSB | 4.0 LSB | 0.0001 LSB | schematic |
+| alias, sndr, model_gap | | not built | | | model |
+| logic_bench, logic_reset, flow_route, flow_setup, flow_hold | | not built | | | |
+
+Printed beside the rows at tt: offset -0.11 LSB, the CLK source's own power 0.58 uW, the held
+voltage 0.885 of the input at steady state, and a held sampling error after the edge (charge
+injection included) of 0.22 LSB.
 
 ## Sign-off
 
