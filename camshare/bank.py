@@ -9,7 +9,6 @@ shares after the history was preset.
 """
 
 import os
-import sys
 from pathlib import Path
 
 from camshare import deck, frames, measure, wave
@@ -77,9 +76,7 @@ def decks(header, netlist, trim, vcm):
 
 
 def main():
-    folder = Path(deck.environment("SIGNOFF_DIR"))
-    header, netlist = deck.environment("SIGNOFF_HEADER"), deck.environment("SIGNOFF_NETLIST")
-    vcm = float(deck.environment("SIGNOFF_VCM"))
+    folder, header, netlist, vcm = deck.signoff_inputs()
     fused = trim_code(os.environ.get("SIGNOFF_SEED", ""))
     figures = {}
     for name, trim in (("untrimmed_lsb", MID_TRIM), ("trimmed_lsb", fused)):
@@ -101,8 +98,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, ValueError, OSError) as error:
-        print(f"bank: {error}", file=sys.stderr)
-        sys.exit(1)
+    deck.command(main, "bank")

@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,6 +15,21 @@ def environment(name):
     if not value:
         raise RuntimeError(f"{name} is not set: run this bench through signoff")
     return value
+
+
+def signoff_inputs():
+    """Run folder, corner header, leaf netlist and VCM that signoff hands a command bench."""
+    return (Path(environment("SIGNOFF_DIR")), environment("SIGNOFF_HEADER"),
+            environment("SIGNOFF_NETLIST"), float(environment("SIGNOFF_VCM")))
+
+
+def command(main, name):
+    """Run a bench's main, turning a failure into one line on stderr and exit status 1."""
+    try:
+        main()
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def inline(path):

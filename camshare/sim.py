@@ -4,8 +4,6 @@ It writes its own typical-corner header and prints the codes beside the
 ideal filter and quantizer. Only `signoff run` signs anything off.
 """
 
-import os
-import sys
 from pathlib import Path
 
 from camshare import deck, measure, tones, wave
@@ -46,8 +44,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, ValueError, OSError) as error:
-        print(f"sim: {error}", file=sys.stderr)
-        sys.exit(1)
+    deck.command(main, "sim")

@@ -8,9 +8,6 @@ eight outputs run down to the negative peak and both signs are converted.
 
 import cmath
 import math
-import os
-import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -115,9 +112,7 @@ def figures(records):
 
 
 def main():
-    folder = Path(deck.environment("SIGNOFF_DIR"))
-    header, netlist = deck.environment("SIGNOFF_HEADER"), deck.environment("SIGNOFF_NETLIST")
-    vcm = float(deck.environment("SIGNOFF_VCM"))
+    folder, header, netlist, vcm = deck.signoff_inputs()
     decks = {}
     for name, frequency in (("pass", PASSBAND), ("alias", ALIAS)):
         text = deck.whole_circuit(f"camshare tones, {frequency:g} Hz", header, netlist,
@@ -135,8 +130,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, ValueError, OSError) as error:
-        print(f"tones: {error}", file=sys.stderr)
-        sys.exit(1)
+    deck.command(main, "tones")
