@@ -41,7 +41,7 @@ has its own array. The clock buffer, tap gates, drivers, comparator and controll
 
 ## Results
 
-The figures below come from `make test` on a clean clone of commit 91d2b11 (signoff 1.6c,
+The figures below come from `make test` on a clean clone of commit 57f8168 (signoff 1.6c,
 its spec/table.md and the benches' logs). Every one is from the schematic, with estimated wire
 loads; no layout is drawn yet and the model is not built. Only the typical corner is closed in
 this first cut, and the rows that miss at ss_cold are listed in signoff/pending.

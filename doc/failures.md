@@ -44,6 +44,17 @@ each tone. The 5.3125 MHz tone reaches the quantizer 24 dB down, a few LSB aroun
 where an offset of a few LSB alone keeps b6 constant. Fix: the check applies to the passband
 tone, whose eight outputs run from the positive to the negative peak.
 
+**IIR coefficient high.** The first step run at typical read a = 0.343. The history
+compensation part had been sized from the estimated line parasitic (45 fF), which gave 28 fF.
+Fix: the part was cut to 3.47 um (about 19 fF), and the step bench then read 0.3336.
+
+**Switches at ss_cold (not fixed).** At ss_cold (1.08 V, -20 C) the whole-circuit benches read
+a = 0.432, a gain error of -11.5 %, a code error of 6 LSB and a bank difference of 0.79 LSB.
+The sampling bench shows 3.3 LSB of error before the sample ends and the DAC settling bench 4.0
+LSB at the strobe. Cause: S_k is at minimum width to keep c_u small, and at VCM both of its
+devices have little overdrive at this corner, as do the first-cut line switches. These rows
+are open in signoff/pending.
+
 ## Comparator and clock buffer
 
 **SR latch hysteresis.** The first StrongARM used a NAND SR latch straight on its latch nodes,
