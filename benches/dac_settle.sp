@@ -1,5 +1,6 @@
-DAC settling testbench: one 8-unit bottom driver through 16 tap switches to the comparator node
+DAC settling testbench: one 8-unit bottom driver through 16 tap switches and SEL to the comparator node
 .include $ROOT/design/tgate.sp
+.include $ROOT/design/camshare_analog.sp
 .include $ROOT/design/tap_gate.sp
 .include $ROOT/design/bottom_driver.sp
 
@@ -25,9 +26,9 @@ xbrst rst rst_s vdd 0 sg13g2_buf_1
 xbup up up_s vdd 0 sg13g2_buf_1
 vdn dn 0 0
 
-* node preset, then released before the step
-xrst_p node_p init_p rst vdd 0 tgate wn=0.3u wp=0.3u
-xrst_n node_n init_n rst vdd 0 tgate wn=0.3u wp=0.3u
+* comparator node preset, then released before the step
+xrst_p cmp_p init_p rst vdd 0 node_reset_switch
+xrst_n cmp_n init_n rst vdd 0 node_reset_switch
 
 * the group under test and its 8 units a side
 xbd up dn bot_p bot_n vrefp vrefn vcm vdd 0 bottom_driver units=8
@@ -84,22 +85,29 @@ xt14 0 0 vdd top_p14 node_p top_n14 node_n vdd 0 tap_gate
 xt15 0 0 vdd top_p15 node_p top_n15 node_n vdd 0 tap_gate
 xt16 0 0 vdd top_p16 node_p top_n16 node_n vdd 0 tap_gate
 
-* line estimate 47 fF and comparator node 100 fF a side
-xline_p node_p 0 cap_cmim w=5.55u l=5.55u mm_ok=0
-xline_n node_n 0 cap_cmim w=5.55u l=5.55u mm_ok=0
-xcmp_p node_p 0 cap_cmim w=8.1u l=8.1u mm_ok=0
-xcmp_n node_n 0 cap_cmim w=8.1u l=8.1u mm_ok=0
+* the group's line-side DAC capacitor, as in the array
+xk_p node_p bot_p cap_cmim w=4.736u l=4.736u mm_ok=1
+xk_n node_n bot_n cap_cmim w=4.736u l=4.736u mm_ok=1
+
+* line estimate 90 fF (switch junctions, trim, wire), select switch, comparator node 70 fF
+* (bridge into the LSB section, comparator input and wire)
+xline_p node_p 0 cap_cmim w=7.7u l=7.7u mm_ok=0
+xline_n node_n 0 cap_cmim w=7.7u l=7.7u mm_ok=0
+xsel_p node_p cmp_p vdd vdd 0 sel_switch
+xsel_n node_n cmp_n vdd vdd 0 sel_switch
+xcmp_p cmp_p 0 cap_cmim w=6.8u l=6.8u mm_ok=0
+xcmp_n cmp_n 0 cap_cmim w=6.8u l=6.8u mm_ok=0
 
 .control
-save vdd node_p node_n bot_p bot_n up xbd.gu_b xbd.gu xbd.vcm_on xbd.vcm_off i(vrefp_src) i(vrefn_src) i(vdd)
+save vdd cmp_p cmp_n node_p node_n bot_p bot_n up xbd.gu_b xbd.gu xbd.vcm_on xbd.vcm_off i(vrefp_src) i(vrefn_src) i(vdd)
 tran 10p 80n
 
-meas tran start_p find v(node_p) at=20n
-meas tran start_n find v(node_n) at=20n
-meas tran late_p find v(node_p) at=26.25n
-meas tran late_n find v(node_n) at=26.25n
-meas tran final_p find v(node_p) at=58n
-meas tran final_n find v(node_n) at=58n
+meas tran start_p find v(cmp_p) at=20n
+meas tran start_n find v(cmp_n) at=20n
+meas tran late_p find v(cmp_p) at=26.25n
+meas tran late_n find v(cmp_n) at=26.25n
+meas tran final_p find v(cmp_p) at=58n
+meas tran final_n find v(cmp_n) at=58n
 let step = (final_p - final_n) - (start_p - start_n)
 let step_mv = step*1e3
 let lsb_node = step/32

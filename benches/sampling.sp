@@ -1,6 +1,9 @@
 Sampling testbench: in_x and one tap_gate onto a 4x4 um unit, both sides
 .include $ROOT/design/tgate.sp
+.include $ROOT/design/camshare_analog.sp
 .include $ROOT/design/tap_gate.sp
+.include $ROOT/design/clock_buffer.sp
+.include $ROOT/design/bottom_driver.sp
 
 .options method=gear reltol=1e-4
 .param step0=0.4 step1=0.1 step2=0.03 step3=-0.2
@@ -18,11 +21,12 @@ vinn_src inn_s 0 pwl(0 {vcm} 15n {vcm} 15.1n {vcm-step0} 65n {vcm-step0} 65.1n {
 rinp inp_s inp 500
 rinn inn_s inn 500
 
-* clock, 50 ohm and 100 ps edges, through a kit buffer standing in for the clock buffer
+* clock, 50 ohm and 100 ps edges, through the macro's clock buffer
 vclk clk_s 0 pulse(0 {vdd} 6.25n 100p 100p 6.15n 12.5n)
 rclk clk_s clk_in 50
-xclkbuf clk clk_in vdd 0 sg13g2_buf_8
-* clk inputs of the other 31 tap gates
+xclkbuf clk_in clk vdd 0 clock_buffer
+cw_clk clk 0 60f
+* clk inputs of the other 31 tap gates, about 1.2 fF each
 xclkload clk 0 cap_cmim w=5.0u l=5.0u mm_ok=0
 
 * controls, 0.5 ns after their clock edge, through kit buffers
@@ -49,19 +53,38 @@ xbin in_en in_en_s vdd 0 sg13g2_buf_1
 xbtap tap_en tap_en_s vdd 0 sg13g2_buf_1
 
 * line switches of both sides
-xin_p inp line_p in_en vdd 0 tgate wn=1.5u wp=1.5u
-xin_n inn line_n in_en vdd 0 tgate wn=1.5u wp=1.5u
-xrst_p line_p vcm rst vdd 0 tgate wn=0.6u wp=0.6u
-xrst_n line_n vcm rst vdd 0 tgate wn=0.6u wp=0.6u
+xin_p inp line_p in_en vdd 0 in_switch
+xin_n inn line_n in_en vdd 0 in_switch
+xrst_p line_p vcm rst vdd 0 reset_switch
+xrst_n line_n vcm rst vdd 0 reset_switch
 
-* line estimate, 47 fF a side
-xline_p line_p 0 cap_cmim w=5.55u l=5.55u mm_ok=0
-xline_n line_n 0 cap_cmim w=5.55u l=5.55u mm_ok=0
+* the rest of the line: 15 idle taps, their units held at vcm, and about 110 fF of line-side
+* DAC capacitors, history, select and trim switch junctions and wire
+xline_p line_p 0 cap_cmim w=8.5u l=8.5u mm_ok=0
+xline_n line_n 0 cap_cmim w=8.5u l=8.5u mm_ok=0
+xidle1 0 0 0 vcm line_p vcm line_n vdd 0 tap_gate
+xidle2 0 0 0 vcm line_p vcm line_n vdd 0 tap_gate
+xidle3 0 0 0 vcm line_p vcm line_n vdd 0 tap_gate
+xidle4 0 0 0 vcm line_p vcm line_n vdd 0 tap_gate
+xidle5 0 0 0 vcm line_p vcm line_n vdd 0 tap_gate
+xidle6 0 0 0 vcm line_p vcm line_n vdd 0 tap_gate
+xidle7 0 0 0 vcm line_p vcm line_n vdd 0 tap_gate
+xidle8 0 0 0 vcm line_p vcm line_n vdd 0 tap_gate
+xidle9 0 0 0 vcm line_p vcm line_n vdd 0 tap_gate
+xidle10 0 0 0 vcm line_p vcm line_n vdd 0 tap_gate
+xidle11 0 0 0 vcm line_p vcm line_n vdd 0 tap_gate
+xidle12 0 0 0 vcm line_p vcm line_n vdd 0 tap_gate
+xidle13 0 0 0 vcm line_p vcm line_n vdd 0 tap_gate
+xidle14 0 0 0 vcm line_p vcm line_n vdd 0 tap_gate
+xidle15 0 0 0 vcm line_p vcm line_n vdd 0 tap_gate
 
-* the tap under test and its units, bottom plates at vcm
+* the tap under test and its units, bottom plates at vcm through a group's VCM switch
 xtap clk tap_en share top_p line_p top_n line_n vdd 0 tap_gate
-xunit_p top_p vcm cap_cmim w=4u l=4u mm_ok=1
-xunit_n top_n vcm cap_cmim w=4u l=4u mm_ok=1
+xunit_p top_p bot_p cap_cmim w=4u l=4u mm_ok=1
+xunit_n top_n bot_n cap_cmim w=4u l=4u mm_ok=1
+xbottom 0 0 bot_p bot_n vrefp vrefn vcm vdd 0 bottom_driver units=2
+vrefp_src vrefp 0 {vrefp}
+vrefn_src vrefn 0 {vrefn}
 
 * taps for the capacitance of S_k, open (share low) and closed (share high)
 vac_ot ot vcm dc 0 ac 1

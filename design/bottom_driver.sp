@@ -1,4 +1,5 @@
 * Bottom-plate driver for one group of units, both sides, vcm-based switching
+
 .subckt bottom_driver up dn bot_p bot_n vrefp vrefn vcm vdd vss units=1
 
 * break before make
@@ -14,14 +15,14 @@ xnor_dn_p1 nor_dn_m dn vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xnor_dn_p2 nor_dn gd nor_dn_m vdd sg13_lv_pmos w=0.6u l=0.13u
 
 * vcm enables, vcm_off is taken after vcm_on so that it rises only once the nmos is off
-xvna_n1 vcm_nand nor_up vna_m vss sg13_lv_nmos w=0.4u l=0.13u
-xvna_n2 vna_m nor_dn vss vss sg13_lv_nmos w=0.4u l=0.13u
-xvna_p1 vcm_nand nor_up vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xvna_p2 vcm_nand nor_dn vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xvon_n vcm_on vcm_nand vss vss sg13_lv_nmos w={max(0.15u, 0.05u*units)} l=0.13u
-xvon_p vcm_on vcm_nand vdd vdd sg13_lv_pmos w={max(0.3u, 0.1u*units)} l=0.13u
-xvoff_n vcm_off vcm_on vss vss sg13_lv_nmos w={max(0.15u, 0.05u*units)} l=0.13u
-xvoff_p vcm_off vcm_on vdd vdd sg13_lv_pmos w={max(0.3u, 0.1u*units)} l=0.13u
+xvna_n1 vcm_nand nor_up vna_m vss sg13_lv_nmos w=2u l=0.13u
+xvna_n2 vna_m nor_dn vss vss sg13_lv_nmos w=2u l=0.13u
+xvna_p1 vcm_nand nor_up vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xvna_p2 vcm_nand nor_dn vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xvon_n vcm_on vcm_nand vss vss sg13_lv_nmos w=5u l=0.13u         $ 64 um of VCM switch gate
+xvon_p vcm_on vcm_nand vdd vdd sg13_lv_pmos w=10u l=0.13u
+xvoff_n vcm_off vcm_on vss vss sg13_lv_nmos w=5u l=0.13u
+xvoff_p vcm_off vcm_on vdd vdd sg13_lv_pmos w=10u l=0.13u
 
 * reference enables, gu_b = nand(up, vcm_off), gu its inverse, same for dn
 xgub_n1 gu_b up gub_m vss sg13_lv_nmos w={max(0.3u, 0.2u*units)} l=0.13u
@@ -47,9 +48,20 @@ xrn_p bot_p gd vrefn vss sg13_lv_nmos w={0.3u*units} l=0.13u
 xrp_n bot_n gd_b vrefp vdd sg13_lv_pmos w={0.4u*units} l=0.13u
 xrn_n bot_n gu vrefn vss sg13_lv_nmos w={0.3u*units} l=0.13u
 
-* return to vcm, slow on purpose: it has 3.5 slots before the next sample
-xcn_p bot_p vcm_on vcm vss sg13_lv_nmos w={max(0.15u, 0.15u*units)} l=0.13u
-xcp_p bot_p vcm_off vcm vdd sg13_lv_pmos w={max(0.15u, 0.15u*units)} l=0.13u
-xcn_n bot_n vcm_on vcm vss sg13_lv_nmos w={max(0.15u, 0.15u*units)} l=0.13u
-xcp_n bot_n vcm_off vcm vdd sg13_lv_pmos w={max(0.15u, 0.15u*units)} l=0.13u
+xvcm bot_p bot_n vcm_on vcm_off vcm vdd vss vcm_switch
 .ends bottom_driver
+
+* VCM switch of every group and of the fixed units
+* While a bank samples, each unit draws its charge through its own group's VCM switch,
+* one unit at a time, so every group gets the same switch whatever its size. Otherwise a
+* unit of the 2-unit group samples through four times the resistance of one in the 8-unit
+* group and the even and odd taps differ. The switch must also hold the bottom node while
+* S_k opens: the bottom's bounce under S_k's charge depends on the group's capacitance, and
+* c_u keeps 14 % of it in the held value. At ss_cold the taps bench read a spread of 2.2 %
+* at 6 um, 1.3 % at 16 um, 0.78 % at 24 um and 0.40 % at 32 um.
+.subckt vcm_switch bot_p bot_n on off cm vdd vss
+xn_p bot_p on cm vss sg13_lv_nmos w=32u l=0.13u
+xp_p bot_p off cm vdd sg13_lv_pmos w=32u l=0.13u
+xn_n bot_n on cm vss sg13_lv_nmos w=32u l=0.13u
+xp_n bot_n off cm vdd sg13_lv_pmos w=32u l=0.13u
+.ends vcm_switch

@@ -2,6 +2,49 @@
 * The common-mode input is called cm in here. ngspice turned a node named vcm, like the
 * global parameter, into a node of its own on the array's instance line.
 
+* line switches
+* These switches conduct near VCM, where at ss_cold (1.08 V, -20 C) neither device has
+* more than about 0.05 V of overdrive and the gate reads 55 to 120 kohm um (doc/sizing_tables.png).
+* Their junctions sit on the input, line, history and comparator nodes, which are driven or
+* reset, so only the line's share of them moves the IIR coefficient, and the history
+* compensation takes it up.
+
+* IN_X: 500 ohm source, line and one unit settle in the 6.25 ns sample
+.subckt in_switch a b en vdd vss
+x a b en vdd vss tgate wn=12u wp=12u
+.ends in_switch
+
+* line reset: 150 fF of line to VCM in the 6.25 ns of F1 to R1
+.subckt reset_switch a b en vdd vss
+x a b en vdd vss tgate wn=8u wp=8u
+.ends reset_switch
+
+* H_X: 0.05 % sharing with the history in 18.75 ns
+.subckt hist_switch a b en vdd vss
+x a b en vdd vss tgate wn=6u wp=6u
+.ends hist_switch
+
+* SEL_X: carries the DAC charge of the comparator node within 5 ns
+.subckt sel_switch a b en vdd vss
+x a b en vdd vss tgate wn=8u wp=8u
+.ends sel_switch
+
+* comparator and LSB node resets: 250 fF over 3.5 slots
+.subckt node_reset_switch a b en vdd vss
+x a b en vdd vss tgate wn=3u wp=3u
+.ends node_reset_switch
+
+* trim: static, 16 fF follows the line within 0.5 ns
+.subckt trim_switch a b en vdd vss
+x a b en vdd vss tgate wn=1.5u wp=1.5u
+.ends trim_switch
+
+* The fixed units' bottoms, held at VCM through the same switch as a group's
+.subckt fixed_bottom bot_p bot_n cm vdd vss
+xvcm bot_p bot_n vdd vss cm vdd vss vcm_switch
+.ends fixed_bottom
+
+* analog core
 .subckt camshare_analog vinp vinn vrefp vrefn cm clk vdd vss trim0 trim1 trim2 trim3
 + clk_buf comp_q
 + in_a in_b rst_a rst_b hist_a hist_b sel_a sel_b share_a share_b crst stb
@@ -9,18 +52,6 @@
 + en_b0 en_b1 en_b2 en_b3 en_b4 en_b5 en_b6 en_b7 en_b8 en_b9 en_b10 en_b11 en_b12 en_b13 en_b14 en_b15
 + a8u a8d a4u a4d a2u a2d b8u b8d b4u b4d b2u b2d l4u l4d l2u l2d l1u l1d
 
-
-* switch sizes
-* in: the 500 ohm source dominates, so keep junctions off the line
-* rst: 440 fF to vcm in 37.5 ns; hist: 0.05 % sharing in 18.75 ns
-* sel: carries the DAC charge to the comparator node
-* crst: comparator and LSB nodes over 7 slots; trim: static
-.param w_in_n=1u w_in_p=2u
-.param w_rst_n=1u w_rst_p=2u
-.param w_hist_n=1u w_hist_p=2u
-.param w_sel_n=1u w_sel_p=2u
-.param w_crst_n=0.5u w_crst_p=1u
-.param w_trim_n=0.5u w_trim_p=1u
 
 * estimated wire: unit top plate to S_k
 .param c_track=0.25f
@@ -32,12 +63,12 @@ cw_clk clk_buf vss 60f $ estimated wire: clock spine past 32 tap gates
 * capacitor array
 xcdac ta0_p ta1_p ta2_p ta3_p ta4_p ta5_p ta6_p ta7_p ta8_p ta9_p ta10_p ta11_p ta12_p ta13_p ta14_p ta15_p
 + tb0_p tb1_p tb2_p tb3_p tb4_p tb5_p tb6_p tb7_p tb8_p tb9_p tb10_p tb11_p tb12_p tb13_p tb14_p tb15_p
-+ hist_p cmp_p lsb_p ba8_p ba4_p ba2_p bb8_p bb4_p bb2_p bl4_p bl2_p bl1_p
-+ tra0_p tra1_p tra2_p tra3_p trb0_p trb1_p trb2_p trb3_p
++ hist_p cmp_p lsb_p ba8_p ba4_p ba2_p bb8_p bb4_p bb2_p bfa_p bfb_p bl4_p bl2_p bl1_p
++ tra0_p tra1_p tra2_p tra3_p trb0_p trb1_p trb2_p trb3_p line_a_p line_b_p
 + ta0_n ta1_n ta2_n ta3_n ta4_n ta5_n ta6_n ta7_n ta8_n ta9_n ta10_n ta11_n ta12_n ta13_n ta14_n ta15_n
 + tb0_n tb1_n tb2_n tb3_n tb4_n tb5_n tb6_n tb7_n tb8_n tb9_n tb10_n tb11_n tb12_n tb13_n tb14_n tb15_n
-+ hist_n cmp_n lsb_n ba8_n ba4_n ba2_n bb8_n bb4_n bb2_n bl4_n bl2_n bl1_n
-+ tra0_n tra1_n tra2_n tra3_n trb0_n trb1_n trb2_n trb3_n
++ hist_n cmp_n lsb_n ba8_n ba4_n ba2_n bb8_n bb4_n bb2_n bfa_n bfb_n bl4_n bl2_n bl1_n
++ tra0_n tra1_n tra2_n tra3_n trb0_n trb1_n trb2_n trb3_n line_a_n line_b_n
 + cm vss cdac_array
 
 * sampling switches S_k and their tap gates, both sides
@@ -143,49 +174,51 @@ ctb14_n tb14_n vss {c_track}
 ctb15_n tb15_n vss {c_track}
 
 * line switches
-xin_a_p vinp line_a_p in_a vdd vss tgate wn={w_in_n} wp={w_in_p}
-xrst_a_p line_a_p cm rst_a vdd vss tgate wn={w_rst_n} wp={w_rst_p}
-xhist_a_p line_a_p hist_p hist_a vdd vss tgate wn={w_hist_n} wp={w_hist_p}
-xsel_a_p line_a_p cmp_p sel_a vdd vss tgate wn={w_sel_n} wp={w_sel_p}
-xin_a_n vinn line_a_n in_a vdd vss tgate wn={w_in_n} wp={w_in_p}
-xrst_a_n line_a_n cm rst_a vdd vss tgate wn={w_rst_n} wp={w_rst_p}
-xhist_a_n line_a_n hist_n hist_a vdd vss tgate wn={w_hist_n} wp={w_hist_p}
-xsel_a_n line_a_n cmp_n sel_a vdd vss tgate wn={w_sel_n} wp={w_sel_p}
+xin_a_p vinp line_a_p in_a vdd vss in_switch
+xrst_a_p line_a_p cm rst_a vdd vss reset_switch
+xhist_a_p line_a_p hist_p hist_a vdd vss hist_switch
+xsel_a_p line_a_p cmp_p sel_a vdd vss sel_switch
+xin_a_n vinn line_a_n in_a vdd vss in_switch
+xrst_a_n line_a_n cm rst_a vdd vss reset_switch
+xhist_a_n line_a_n hist_n hist_a vdd vss hist_switch
+xsel_a_n line_a_n cmp_n sel_a vdd vss sel_switch
 
-xin_b_p vinp line_b_p in_b vdd vss tgate wn={w_in_n} wp={w_in_p}
-xrst_b_p line_b_p cm rst_b vdd vss tgate wn={w_rst_n} wp={w_rst_p}
-xhist_b_p line_b_p hist_p hist_b vdd vss tgate wn={w_hist_n} wp={w_hist_p}
-xsel_b_p line_b_p cmp_p sel_b vdd vss tgate wn={w_sel_n} wp={w_sel_p}
-xin_b_n vinn line_b_n in_b vdd vss tgate wn={w_in_n} wp={w_in_p}
-xrst_b_n line_b_n cm rst_b vdd vss tgate wn={w_rst_n} wp={w_rst_p}
-xhist_b_n line_b_n hist_n hist_b vdd vss tgate wn={w_hist_n} wp={w_hist_p}
-xsel_b_n line_b_n cmp_n sel_b vdd vss tgate wn={w_sel_n} wp={w_sel_p}
+xin_b_p vinp line_b_p in_b vdd vss in_switch
+xrst_b_p line_b_p cm rst_b vdd vss reset_switch
+xhist_b_p line_b_p hist_p hist_b vdd vss hist_switch
+xsel_b_p line_b_p cmp_p sel_b vdd vss sel_switch
+xin_b_n vinn line_b_n in_b vdd vss in_switch
+xrst_b_n line_b_n cm rst_b vdd vss reset_switch
+xhist_b_n line_b_n hist_n hist_b vdd vss hist_switch
+xsel_b_n line_b_n cmp_n sel_b vdd vss sel_switch
 
 * trim switches, line B from TRIM, line A tied to code 8
-xtrb0_p line_b_p trb0_p trim0 vdd vss tgate wn={w_trim_n} wp={w_trim_p}
-xtrb1_p line_b_p trb1_p trim1 vdd vss tgate wn={w_trim_n} wp={w_trim_p}
-xtrb2_p line_b_p trb2_p trim2 vdd vss tgate wn={w_trim_n} wp={w_trim_p}
-xtrb3_p line_b_p trb3_p trim3 vdd vss tgate wn={w_trim_n} wp={w_trim_p}
-xtra0_p line_a_p tra0_p vss vdd vss tgate wn={w_trim_n} wp={w_trim_p}
-xtra1_p line_a_p tra1_p vss vdd vss tgate wn={w_trim_n} wp={w_trim_p}
-xtra2_p line_a_p tra2_p vss vdd vss tgate wn={w_trim_n} wp={w_trim_p}
-xtra3_p line_a_p tra3_p vdd vdd vss tgate wn={w_trim_n} wp={w_trim_p}
-xtrb0_n line_b_n trb0_n trim0 vdd vss tgate wn={w_trim_n} wp={w_trim_p}
-xtrb1_n line_b_n trb1_n trim1 vdd vss tgate wn={w_trim_n} wp={w_trim_p}
-xtrb2_n line_b_n trb2_n trim2 vdd vss tgate wn={w_trim_n} wp={w_trim_p}
-xtrb3_n line_b_n trb3_n trim3 vdd vss tgate wn={w_trim_n} wp={w_trim_p}
-xtra0_n line_a_n tra0_n vss vdd vss tgate wn={w_trim_n} wp={w_trim_p}
-xtra1_n line_a_n tra1_n vss vdd vss tgate wn={w_trim_n} wp={w_trim_p}
-xtra2_n line_a_n tra2_n vss vdd vss tgate wn={w_trim_n} wp={w_trim_p}
-xtra3_n line_a_n tra3_n vdd vdd vss tgate wn={w_trim_n} wp={w_trim_p}
+xtrb0_p line_b_p trb0_p trim0 vdd vss trim_switch
+xtrb1_p line_b_p trb1_p trim1 vdd vss trim_switch
+xtrb2_p line_b_p trb2_p trim2 vdd vss trim_switch
+xtrb3_p line_b_p trb3_p trim3 vdd vss trim_switch
+xtra0_p line_a_p tra0_p vss vdd vss trim_switch
+xtra1_p line_a_p tra1_p vss vdd vss trim_switch
+xtra2_p line_a_p tra2_p vss vdd vss trim_switch
+xtra3_p line_a_p tra3_p vdd vdd vss trim_switch
+xtrb0_n line_b_n trb0_n trim0 vdd vss trim_switch
+xtrb1_n line_b_n trb1_n trim1 vdd vss trim_switch
+xtrb2_n line_b_n trb2_n trim2 vdd vss trim_switch
+xtrb3_n line_b_n trb3_n trim3 vdd vss trim_switch
+xtra0_n line_a_n tra0_n vss vdd vss trim_switch
+xtra1_n line_a_n tra1_n vss vdd vss trim_switch
+xtra2_n line_a_n tra2_n vss vdd vss trim_switch
+xtra3_n line_a_n tra3_n vdd vdd vss trim_switch
 
 * comparator and LSB node resets
-xcrst_p cmp_p cm crst vdd vss tgate wn={w_crst_n} wp={w_crst_p}
-xlrst_p lsb_p cm crst vdd vss tgate wn={w_crst_n} wp={w_crst_p}
-xcrst_n cmp_n cm crst vdd vss tgate wn={w_crst_n} wp={w_crst_p}
-xlrst_n lsb_n cm crst vdd vss tgate wn={w_crst_n} wp={w_crst_p}
+xcrst_p cmp_p cm crst vdd vss node_reset_switch
+xlrst_p lsb_p cm crst vdd vss node_reset_switch
+xcrst_n cmp_n cm crst vdd vss node_reset_switch
+xlrst_n lsb_n cm crst vdd vss node_reset_switch
 
 * bottom-plate drivers
+xdfa bfa_p bfa_n cm vdd vss fixed_bottom
+xdfb bfb_p bfb_n cm vdd vss fixed_bottom
 xda8 a8u a8d ba8_p ba8_n vrefp vrefn cm vdd vss bottom_driver units=8
 xda4 a4u a4d ba4_p ba4_n vrefp vrefn cm vdd vss bottom_driver units=4
 xda2 a2u a2d ba2_p ba2_n vrefp vrefn cm vdd vss bottom_driver units=2
@@ -211,6 +244,8 @@ cw_ba2_p ba2_p vss 2f $ estimated wire: bottom-plate group, 1 fF a unit
 cw_bb8_p bb8_p vss 8f $ estimated wire: bottom-plate group, 1 fF a unit
 cw_bb4_p bb4_p vss 4f $ estimated wire: bottom-plate group, 1 fF a unit
 cw_bb2_p bb2_p vss 2f $ estimated wire: bottom-plate group, 1 fF a unit
+cw_bfa_p bfa_p vss 2f $ estimated wire: bottom-plate group, 1 fF a unit
+cw_bfb_p bfb_p vss 2f $ estimated wire: bottom-plate group, 1 fF a unit
 cw_bl4_p bl4_p vss 4f $ estimated wire: bottom-plate group, 1 fF a unit
 cw_bl2_p bl2_p vss 2f $ estimated wire: bottom-plate group, 1 fF a unit
 cw_bl1_p bl1_p vss 1f $ estimated wire: bottom-plate group, 1 fF a unit
@@ -225,6 +260,8 @@ cw_ba2_n ba2_n vss 2f $ estimated wire: bottom-plate group, 1 fF a unit
 cw_bb8_n bb8_n vss 8f $ estimated wire: bottom-plate group, 1 fF a unit
 cw_bb4_n bb4_n vss 4f $ estimated wire: bottom-plate group, 1 fF a unit
 cw_bb2_n bb2_n vss 2f $ estimated wire: bottom-plate group, 1 fF a unit
+cw_bfa_n bfa_n vss 2f $ estimated wire: bottom-plate group, 1 fF a unit
+cw_bfb_n bfb_n vss 2f $ estimated wire: bottom-plate group, 1 fF a unit
 cw_bl4_n bl4_n vss 4f $ estimated wire: bottom-plate group, 1 fF a unit
 cw_bl2_n bl2_n vss 2f $ estimated wire: bottom-plate group, 1 fF a unit
 cw_bl1_n bl1_n vss 1f $ estimated wire: bottom-plate group, 1 fF a unit

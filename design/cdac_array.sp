@@ -1,7 +1,10 @@
 * cdac_array: charge-sharing CDAC of both sides, capacitors only
 
-* The fixed units' bottom plates sit on vcm_plate, not a node named vcm, because ngspice
+* The LSB termination unit sits on vcm_plate, not a node named vcm, because ngspice
 * takes a node named like a global parameter in a kit subcircuit call for that parameter.
+* The fixed bank units have their own bottom nodes (bfa, bfb), which the analog top joins to
+* VCM through a switch equal to the group drivers' VCM switch, so every unit samples through
+* the same bottom resistance.
 
 * One side. The unit is cap_cmim 4 x 4 um (24.6 fF): large enough for 0.25 % matching
 * and kT/C far below the LSB, small enough for the 30 uW clock and switch budget.
@@ -9,8 +12,8 @@
 * carries the larger parasitic and sits on a driven node.
 .subckt cdac_side ta0 ta1 ta2 ta3 ta4 ta5 ta6 ta7 ta8 ta9 ta10 ta11 ta12 ta13 ta14 ta15
 + tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15
-+ hist cmp lsb ba8 ba4 ba2 bb8 bb4 bb2 bl4 bl2 bl1
-+ tra0 tra1 tra2 tra3 trb0 trb1 trb2 trb3 vcm_plate vss
++ hist cmp lsb ba8 ba4 ba2 bb8 bb4 bb2 bfa bfb bl4 bl2 bl1
++ tra0 tra1 tra2 tra3 trb0 trb1 trb2 trb3 la lb vcm_plate vss
 
 * bank A
 xua0 ta0 ba8 cap_cmim w=4u l=4u mm_ok=1
@@ -20,7 +23,7 @@ xua3 ta3 ba2 cap_cmim w=4u l=4u mm_ok=1
 xua4 ta4 ba8 cap_cmim w=4u l=4u mm_ok=1
 xua5 ta5 ba4 cap_cmim w=4u l=4u mm_ok=1
 xua6 ta6 ba8 cap_cmim w=4u l=4u mm_ok=1
-xua7 ta7 vcm_plate cap_cmim w=4u l=4u mm_ok=1
+xua7 ta7 bfa cap_cmim w=4u l=4u mm_ok=1
 xua8 ta8 ba8 cap_cmim w=4u l=4u mm_ok=1
 xua9 ta9 ba4 cap_cmim w=4u l=4u mm_ok=1
 xua10 ta10 ba8 cap_cmim w=4u l=4u mm_ok=1
@@ -28,7 +31,7 @@ xua11 ta11 ba2 cap_cmim w=4u l=4u mm_ok=1
 xua12 ta12 ba8 cap_cmim w=4u l=4u mm_ok=1
 xua13 ta13 ba4 cap_cmim w=4u l=4u mm_ok=1
 xua14 ta14 ba8 cap_cmim w=4u l=4u mm_ok=1
-xua15 ta15 vcm_plate cap_cmim w=4u l=4u mm_ok=1
+xua15 ta15 bfa cap_cmim w=4u l=4u mm_ok=1
 
 * bank B
 xub0 tb0 bb8 cap_cmim w=4u l=4u mm_ok=1
@@ -38,7 +41,7 @@ xub3 tb3 bb2 cap_cmim w=4u l=4u mm_ok=1
 xub4 tb4 bb8 cap_cmim w=4u l=4u mm_ok=1
 xub5 tb5 bb4 cap_cmim w=4u l=4u mm_ok=1
 xub6 tb6 bb8 cap_cmim w=4u l=4u mm_ok=1
-xub7 tb7 vcm_plate cap_cmim w=4u l=4u mm_ok=1
+xub7 tb7 bfb cap_cmim w=4u l=4u mm_ok=1
 xub8 tb8 bb8 cap_cmim w=4u l=4u mm_ok=1
 xub9 tb9 bb4 cap_cmim w=4u l=4u mm_ok=1
 xub10 tb10 bb8 cap_cmim w=4u l=4u mm_ok=1
@@ -46,7 +49,7 @@ xub11 tb11 bb2 cap_cmim w=4u l=4u mm_ok=1
 xub12 tb12 bb8 cap_cmim w=4u l=4u mm_ok=1
 xub13 tb13 bb4 cap_cmim w=4u l=4u mm_ok=1
 xub14 tb14 bb8 cap_cmim w=4u l=4u mm_ok=1
-xub15 tb15 vcm_plate cap_cmim w=4u l=4u mm_ok=1
+xub15 tb15 bfb cap_cmim w=4u l=4u mm_ok=1
 
 * history, 8 units plus compensation
 * The compensation part is (c + 16 c_u)/2, which puts the IIR coefficient at 1/3. The
@@ -60,7 +63,7 @@ xh4 hist vss cap_cmim w=4u l=4u mm_ok=1
 xh5 hist vss cap_cmim w=4u l=4u mm_ok=1
 xh6 hist vss cap_cmim w=4u l=4u mm_ok=1
 xh7 hist vss cap_cmim w=4u l=4u mm_ok=1
-xhc hist vss cap_cmim w=3.47u l=3.47u mm_ok=1
+xhc hist vss cap_cmim w=9.04u l=9.04u mm_ok=1
 
 * LSB section, 4 + 2 + 1 units and the termination unit
 xl0 lsb bl4 cap_cmim w=4u l=4u mm_ok=1
@@ -73,8 +76,23 @@ xl6 lsb bl1 cap_cmim w=4u l=4u mm_ok=1
 xl7 lsb vcm_plate cap_cmim w=4u l=4u mm_ok=1
 
 * bridge, top plate on the LSB node
-* (8 Cu + 5 fF LSB-node parasitic)/3 = 67.3 fF gives the LSB section a weight of one unit.
-xbr lsb cmp cap_cmim w=6.645u l=6.645u mm_ok=1
+* The 4-unit LSB group must weigh one switched bank unit, Cu plus its line-side DAC part
+* (1 + e with e = 0.175), so Cb = (8 Cu + 5 fF LSB-node parasitic)(1 + e)/(3 - e) = 83.9 fF.
+xbr lsb cmp cap_cmim w=7.426u l=7.426u mm_ok=1
+
+* line-side DAC capacitors
+* Each unit samples with its unit-side parasitic c_u (S_k junctions and gate overlap, the
+* track, and the charge S_k leaves behind), which the units alone would convert as a gain
+* error of c_u/Cu. These capacitors sit between the bank line and the group's bottom plates,
+* so they carry no signal (the line is reset before sharing) but add c_u to each switched
+* unit's DAC weight. 4.3 fF a unit: c_u of 3.6 fF and the charge that S_k leaves on its
+* unit, less 1 % of gain. Top plate on the line, Metal5 plate on the driven node.
+xka8 la ba8 cap_cmim w=4.736u l=4.736u mm_ok=1
+xka4 la ba4 cap_cmim w=3.333u l=3.333u mm_ok=1
+xka2 la ba2 cap_cmim w=2.342u l=2.342u mm_ok=1
+xkb8 lb bb8 cap_cmim w=4.736u l=4.736u mm_ok=1
+xkb4 lb bb4 cap_cmim w=3.333u l=3.333u mm_ok=1
+xkb2 lb bb2 cap_cmim w=2.342u l=2.342u mm_ok=1
 
 * trim capacitors 2, 4, 8 and 16 fF, both lines
 * Line A carries the same four with code 8 tied on, so both lines see the same junctions.
@@ -91,19 +109,19 @@ xtb3 trb3 vss cap_cmim w=3.21u l=3.21u mm_ok=1
 * both sides
 .subckt cdac_array ta0_p ta1_p ta2_p ta3_p ta4_p ta5_p ta6_p ta7_p ta8_p ta9_p ta10_p ta11_p ta12_p ta13_p ta14_p ta15_p
 + tb0_p tb1_p tb2_p tb3_p tb4_p tb5_p tb6_p tb7_p tb8_p tb9_p tb10_p tb11_p tb12_p tb13_p tb14_p tb15_p
-+ hist_p cmp_p lsb_p ba8_p ba4_p ba2_p bb8_p bb4_p bb2_p bl4_p bl2_p bl1_p
-+ tra0_p tra1_p tra2_p tra3_p trb0_p trb1_p trb2_p trb3_p
++ hist_p cmp_p lsb_p ba8_p ba4_p ba2_p bb8_p bb4_p bb2_p bfa_p bfb_p bl4_p bl2_p bl1_p
++ tra0_p tra1_p tra2_p tra3_p trb0_p trb1_p trb2_p trb3_p la_p lb_p
 + ta0_n ta1_n ta2_n ta3_n ta4_n ta5_n ta6_n ta7_n ta8_n ta9_n ta10_n ta11_n ta12_n ta13_n 
 + ta14_n ta15_n tb0_n tb1_n tb2_n tb3_n tb4_n tb5_n tb6_n tb7_n tb8_n tb9_n tb10_n tb11_n tb12_n 
-+ tb13_n tb14_n tb15_n hist_n cmp_n lsb_n ba8_n ba4_n ba2_n bb8_n bb4_n bb2_n bl4_n bl2_n bl1_n 
-+ tra0_n tra1_n tra2_n tra3_n trb0_n trb1_n trb2_n trb3_n 
++ tb13_n tb14_n tb15_n hist_n cmp_n lsb_n ba8_n ba4_n ba2_n bb8_n bb4_n bb2_n bfa_n bfb_n bl4_n bl2_n bl1_n
++ tra0_n tra1_n tra2_n tra3_n trb0_n trb1_n trb2_n trb3_n la_n lb_n
 + vcm_plate vss
 xp ta0_p ta1_p ta2_p ta3_p ta4_p ta5_p ta6_p ta7_p ta8_p ta9_p ta10_p ta11_p ta12_p ta13_p ta14_p ta15_p
 + tb0_p tb1_p tb2_p tb3_p tb4_p tb5_p tb6_p tb7_p tb8_p tb9_p tb10_p tb11_p tb12_p tb13_p tb14_p tb15_p
-+ hist_p cmp_p lsb_p ba8_p ba4_p ba2_p bb8_p bb4_p bb2_p bl4_p bl2_p bl1_p
-+ tra0_p tra1_p tra2_p tra3_p trb0_p trb1_p trb2_p trb3_p vcm_plate vss cdac_side
++ hist_p cmp_p lsb_p ba8_p ba4_p ba2_p bb8_p bb4_p bb2_p bfa_p bfb_p bl4_p bl2_p bl1_p
++ tra0_p tra1_p tra2_p tra3_p trb0_p trb1_p trb2_p trb3_p la_p lb_p vcm_plate vss cdac_side
 xn ta0_n ta1_n ta2_n ta3_n ta4_n ta5_n ta6_n ta7_n ta8_n ta9_n ta10_n ta11_n ta12_n ta13_n ta14_n ta15_n
 + tb0_n tb1_n tb2_n tb3_n tb4_n tb5_n tb6_n tb7_n tb8_n tb9_n tb10_n tb11_n tb12_n tb13_n tb14_n tb15_n
-+ hist_n cmp_n lsb_n ba8_n ba4_n ba2_n bb8_n bb4_n bb2_n bl4_n bl2_n bl1_n
-+ tra0_n tra1_n tra2_n tra3_n trb0_n trb1_n trb2_n trb3_n vcm_plate vss cdac_side
++ hist_n cmp_n lsb_n ba8_n ba4_n ba2_n bb8_n bb4_n bb2_n bfa_n bfb_n bl4_n bl2_n bl1_n
++ tra0_n tra1_n tra2_n tra3_n trb0_n trb1_n trb2_n trb3_n la_n lb_n vcm_plate vss cdac_side
 .ends cdac_array
