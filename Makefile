@@ -5,7 +5,7 @@ BUILD := build
 VVP := $(BUILD)/rtl/camshare_ctrl.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl tables test unit logic smoke signoff sim clean
+.PHONY: all rtl tables layout test unit logic smoke signoff sim trim crossings clean
 
 all: rtl
 
@@ -19,6 +19,10 @@ $(VVP): rtl/camshare_ctrl.sv rtl/camshare_ctrl_cosim.sv
 # gm/ID, switch and delay tables, and doc/sizing_tables.png
 tables:
 	$(PYTHON) design/tables/make_tables.py
+
+# the capacitor array's GDS from design/cdac_array.sp, and doc/cdac_array.png
+layout:
+	$(PYTHON) layout/cdac_array.py
 
 test: all unit logic smoke signoff
 
@@ -46,7 +50,7 @@ smoke: $(VVP)
 	  test $$status -eq 0 && grep -q '^smoke_failures = 0$$' cosim_smoke.log
 
 # sign-off of every configuration, then the open items
-signoff: $(VVP)
+signoff: $(VVP) layout
 	test -n "$(CONFIGS)"
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	  echo '--- signoff/pending'; cat signoff/pending; exit $$status
@@ -54,6 +58,22 @@ signoff: $(VVP)
 # the whole converter at typical on a 312.5 kHz sine
 sim: $(VVP)
 	$(PYTHON) -m camshare.sim
+
+# bank-B trim code of every mismatch seed at typical, into design/trim_codes.txt (not part of test)
+trim: $(VVP)
+	$(PYTHON) -m camshare.trim
+
+# each block's shortest bench at the crossings of the ranges, outside test; logs in build/crossings
+CROSSING_BENCHES := sampling dac_settle taps comparator clock
+CROSSING_CORNERS := ss_hot_low ff_hot_low ss_cold_high ss_cold_bcs ff_hot_wcs
+
+crossings: $(VVP)
+	rm -rf $(BUILD)/crossings && mkdir -p $(BUILD)/crossings
+	printf '%s\n' $(CROSSING_BENCHES) | xargs -P 3 -I BENCH sh -c \
+	  'status=0; for corner in $(CROSSING_CORNERS); do \
+	     signoff sim benches/crossings.toml BENCH --corner $$corner > $(BUILD)/crossings/BENCH.$$corner.log 2>&1 || status=1; \
+	   done; exit $$status'; \
+	  status=$$?; grep -h '^row ' $(BUILD)/crossings/*.log; exit $$status
 
 clean:
 	rm -rf $(BUILD)

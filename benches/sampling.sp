@@ -6,7 +6,7 @@ Sampling testbench: in_x and one tap_gate onto a 4x4 um unit, both sides
 .include $ROOT/design/bottom_driver.sp
 
 .options method=gear reltol=1e-4
-.param step0=0.4 step1=0.1 step2=0.03 step3=-0.2
+.param step0=0.4 step1=0.05 step2=0.03 step3=-0.2
 
 * supplies and references, 20 ohm from the bench
 vdd vdd 0 {vdd}
@@ -82,6 +82,8 @@ xidle15 0 0 0 vcm line_p vcm line_n vdd 0 tap_gate
 xtap clk tap_en share top_p line_p top_n line_n vdd 0 tap_gate
 xunit_p top_p bot_p cap_cmim w=4u l=4u mm_ok=1
 xunit_n top_n bot_n cap_cmim w=4u l=4u mm_ok=1
+ctrack_p top_p 0 4.1f $ estimated wire: track from the unit to S_k, as in the analog top
+ctrack_n top_n 0 4.1f
 xbottom 0 0 bot_p bot_n vrefp vrefn vcm vdd 0 bottom_driver units=2
 vrefp_src vrefp 0 {vrefp}
 vrefn_src vrefn 0 {vrefn}

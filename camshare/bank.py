@@ -19,8 +19,8 @@ MID_TRIM = 8
 READS = {"a": 3, "b": 4}
 STOP = frames.falling(5, 0)
 # Steady-state held value over input, 16 (Cu + c_u) / (16 (Cu + c_u) + c). The step bench
-# gives 0.884 at typical, where the estimate from the capacitances was 0.90.
-HELD_RATIO = 0.884
+# gives 0.683 at typical, with the line-side DAC capacitors and the wide line switches in c.
+HELD_RATIO = 0.683
 SAVES = ["v(xana.cmp_p)", "v(xana.cmp_n)"]
 TRIM_FILE = Path(__file__).resolve().parent.parent / "design/trim_codes.txt"
 
@@ -57,9 +57,14 @@ def residues(record, fcode):
     return result
 
 
+def differences(readings):
+    """A - B at each level of the readings {level: {'a': r, 'b': r}}."""
+    return {level: reading["a"] - reading["b"] for level, reading in readings.items()}
+
+
 def bank_difference(readings):
-    """Largest |A - B| over the readings {level: {'a': r, 'b': r}}."""
-    return abs(measure.largest_magnitude([reading["a"] - reading["b"] for reading in readings.values()]))
+    """Largest |A - B| over the readings."""
+    return abs(measure.largest_magnitude(list(differences(readings).values())))
 
 
 def decks(header, netlist, trim, vcm):
@@ -75,6 +80,21 @@ def decks(header, netlist, trim, vcm):
     return result
 
 
+def run(folder, runs):
+    """Run the decks of one trim code and read {level: {'a': r, 'b': r}}, residues in LSB."""
+    deck.run_all(folder, runs)
+    readings = {}
+    for key, (_, output) in runs.items():
+        level = key.split("_")[0]
+        readings[level] = residues(wave.read_wrdata(Path(folder) / output, SAVES), FCODES[level])
+    return readings
+
+
+def describe(trim, readings):
+    return [f"trim {trim} {level}: residue A {reading['a']:.4f}, B {reading['b']:.4f} LSB"
+            for level, reading in readings.items()]
+
+
 def main():
     folder, header, netlist, vcm = deck.signoff_inputs()
     fused = trim_code(os.environ.get("SIGNOFF_SEED", ""))
@@ -84,13 +104,8 @@ def main():
             # same circuit, same code: the readings are those just made
             figures[name] = figures["untrimmed_lsb"]
             continue
-        runs = decks(header, netlist, trim, vcm)
-        deck.run_all(folder, runs)
-        readings = {}
-        for key, (_, output) in runs.items():
-            level = key.split("_")[0]
-            readings[level] = residues(wave.read_wrdata(folder / output, SAVES), FCODES[level])
-            print(f"trim {trim} {level}: residue A {readings[level]['a']:.4f}, B {readings[level]['b']:.4f} LSB")
+        readings = run(folder, decks(header, netlist, trim, vcm))
+        print("\n".join(describe(trim, readings)))
         figures[name] = bank_difference(readings)
     print(f"trim_code = {fused}")
     for name, value in figures.items():

@@ -27,8 +27,14 @@ def read_wrdata(path, names):
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise ValueError(f"{path}: holds a value that is not a finite number")
-    if np.any(np.diff(table[:, 0]) <= 0):
+    steps = np.diff(table[:, 0])
+    if np.any(steps < 0):
         raise ValueError(f"{path}: time does not increase")
+    # wrdata prints time to nine digits, so points closer than that share a time stamp. We
+    # keep the last point of each such run.
+    table = table[np.append(steps > 0, True)]
+    if len(table) < 2:
+        raise ValueError(f"{path}: fewer than two distinct time points")
     columns = {"time": table[:, 0]}
     lowered = [name.lower() for name in header]
     for name in names:

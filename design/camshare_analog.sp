@@ -11,7 +11,7 @@
 
 * IN_X: 500 ohm source, line and one unit settle in the 6.25 ns sample
 .subckt in_switch a b en vdd vss
-x a b en vdd vss tgate wn=12u wp=12u
+x a b en vdd vss tgate wn=16u wp=16u
 .ends in_switch
 
 * line reset: 150 fF of line to VCM in the 6.25 ns of F1 to R1
@@ -35,8 +35,11 @@ x a b en vdd vss tgate wn=3u wp=3u
 .ends node_reset_switch
 
 * trim: static, 16 fF follows the line within 0.5 ns
-.subckt trim_switch a b en vdd vss
-x a b en vdd vss tgate wn=1.5u wp=1.5u
+* A switch that is on adds its own far-side junctions to the line, about 2.7 fF per um, so
+* each bit's switch scales with its capacitor. Equal 1.5 um switches made the 2 and 4 fF bits
+* act like 6 and 8 fF, and the code stepped backwards at every carry.
+.subckt trim_switch a b en vdd vss bit=3
+x a b en vdd vss tgate wn={1.5u*pwr(2, bit - 3)} wp={1.5u*pwr(2, bit - 3)}
 .ends trim_switch
 
 * The fixed units' bottoms, held at VCM through the same switch as a group's
@@ -54,7 +57,8 @@ xvcm bot_p bot_n vdd vss cm vdd vss vcm_switch
 
 
 * estimated wire: unit top plate to S_k
-.param c_track=0.25f
+* The drawn array gives each bank unit's top plate about 4.1 fF of track to its edge.
+.param c_track=4.1f
 
 * clock buffer and its distribution
 xclk clk clk_buf vdd vss clock_buffer
@@ -193,22 +197,22 @@ xhist_b_n line_b_n hist_n hist_b vdd vss hist_switch
 xsel_b_n line_b_n cmp_n sel_b vdd vss sel_switch
 
 * trim switches, line B from TRIM, line A tied to code 8
-xtrb0_p line_b_p trb0_p trim0 vdd vss trim_switch
-xtrb1_p line_b_p trb1_p trim1 vdd vss trim_switch
-xtrb2_p line_b_p trb2_p trim2 vdd vss trim_switch
-xtrb3_p line_b_p trb3_p trim3 vdd vss trim_switch
-xtra0_p line_a_p tra0_p vss vdd vss trim_switch
-xtra1_p line_a_p tra1_p vss vdd vss trim_switch
-xtra2_p line_a_p tra2_p vss vdd vss trim_switch
-xtra3_p line_a_p tra3_p vdd vdd vss trim_switch
-xtrb0_n line_b_n trb0_n trim0 vdd vss trim_switch
-xtrb1_n line_b_n trb1_n trim1 vdd vss trim_switch
-xtrb2_n line_b_n trb2_n trim2 vdd vss trim_switch
-xtrb3_n line_b_n trb3_n trim3 vdd vss trim_switch
-xtra0_n line_a_n tra0_n vss vdd vss trim_switch
-xtra1_n line_a_n tra1_n vss vdd vss trim_switch
-xtra2_n line_a_n tra2_n vss vdd vss trim_switch
-xtra3_n line_a_n tra3_n vdd vdd vss trim_switch
+xtrb0_p line_b_p trb0_p trim0 vdd vss trim_switch bit=0
+xtrb1_p line_b_p trb1_p trim1 vdd vss trim_switch bit=1
+xtrb2_p line_b_p trb2_p trim2 vdd vss trim_switch bit=2
+xtrb3_p line_b_p trb3_p trim3 vdd vss trim_switch bit=3
+xtra0_p line_a_p tra0_p vss vdd vss trim_switch bit=0
+xtra1_p line_a_p tra1_p vss vdd vss trim_switch bit=1
+xtra2_p line_a_p tra2_p vss vdd vss trim_switch bit=2
+xtra3_p line_a_p tra3_p vdd vdd vss trim_switch bit=3
+xtrb0_n line_b_n trb0_n trim0 vdd vss trim_switch bit=0
+xtrb1_n line_b_n trb1_n trim1 vdd vss trim_switch bit=1
+xtrb2_n line_b_n trb2_n trim2 vdd vss trim_switch bit=2
+xtrb3_n line_b_n trb3_n trim3 vdd vss trim_switch bit=3
+xtra0_n line_a_n tra0_n vss vdd vss trim_switch bit=0
+xtra1_n line_a_n tra1_n vss vdd vss trim_switch bit=1
+xtra2_n line_a_n tra2_n vss vdd vss trim_switch bit=2
+xtra3_n line_a_n tra3_n vdd vdd vss trim_switch bit=3
 
 * comparator and LSB node resets
 xcrst_p cmp_p cm crst vdd vss node_reset_switch
@@ -233,6 +237,20 @@ xdl1 l1u l1d bl1_p bl1_n vrefp vrefn cm vdd vss bottom_driver units=1
 xcmp cmp_p cmp_n clk_buf stb comp_q comp_qb vdd vss strongarm
 
 * estimated wire loads
+* The track part of c_u is wire capacitance, so the DAC carries it back through drawn finger
+* capacitors from each line to its groups rather than MIM, and the two follow each other.
+cw_ka8_p line_a_p ba8_p 32.8f $ estimated wire: finger capacitor, line to group, 4.1 fF a unit
+cw_ka4_p line_a_p ba4_p 16.4f $ estimated wire: finger capacitor, line to group, 4.1 fF a unit
+cw_ka2_p line_a_p ba2_p 8.2f $ estimated wire: finger capacitor, line to group, 4.1 fF a unit
+cw_kb8_p line_b_p bb8_p 32.8f $ estimated wire: finger capacitor, line to group, 4.1 fF a unit
+cw_kb4_p line_b_p bb4_p 16.4f $ estimated wire: finger capacitor, line to group, 4.1 fF a unit
+cw_kb2_p line_b_p bb2_p 8.2f $ estimated wire: finger capacitor, line to group, 4.1 fF a unit
+cw_ka8_n line_a_n ba8_n 32.8f $ estimated wire: finger capacitor, line to group, 4.1 fF a unit
+cw_ka4_n line_a_n ba4_n 16.4f $ estimated wire: finger capacitor, line to group, 4.1 fF a unit
+cw_ka2_n line_a_n ba2_n 8.2f $ estimated wire: finger capacitor, line to group, 4.1 fF a unit
+cw_kb8_n line_b_n bb8_n 32.8f $ estimated wire: finger capacitor, line to group, 4.1 fF a unit
+cw_kb4_n line_b_n bb4_n 16.4f $ estimated wire: finger capacitor, line to group, 4.1 fF a unit
+cw_kb2_n line_b_n bb2_n 8.2f $ estimated wire: finger capacitor, line to group, 4.1 fF a unit
 cw_line_a_p line_a_p vss 15f $ estimated wire: bank line along 16 switches
 cw_line_b_p line_b_p vss 15f $ estimated wire: bank line along 16 switches
 cw_hist_p hist_p vss 5f $ estimated wire: history node

@@ -52,9 +52,11 @@ xub14 tb14 bb8 cap_cmim w=4u l=4u mm_ok=1
 xub15 tb15 bfb cap_cmim w=4u l=4u mm_ok=1
 
 * history, 8 units plus compensation
-* The compensation part is (c + 16 c_u)/2, which puts the IIR coefficient at 1/3. The
-* estimate of c (45 fF) gave 28 fF and a = 0.343 in the step bench at typical, so the part
-* was cut to about 19 fF (3.47 um).
+* The compensation part is (c + 16 c_u)/2, which puts the IIR coefficient at 1/3. It was cut
+* to 19 fF for the first-cut switches, grew to 124 fF with the wide line switches and the
+* line-side DAC capacitors (a = 0.3326 at typical), and to 186 fF with the drawn tracks and
+* their finger capacitors (61 fF more of c_u and 57 fF more of c), and to 211 fF with S_k at
+* 2.5 um and IN_X at 16 um.
 xh0 hist vss cap_cmim w=4u l=4u mm_ok=1
 xh1 hist vss cap_cmim w=4u l=4u mm_ok=1
 xh2 hist vss cap_cmim w=4u l=4u mm_ok=1
@@ -63,7 +65,7 @@ xh4 hist vss cap_cmim w=4u l=4u mm_ok=1
 xh5 hist vss cap_cmim w=4u l=4u mm_ok=1
 xh6 hist vss cap_cmim w=4u l=4u mm_ok=1
 xh7 hist vss cap_cmim w=4u l=4u mm_ok=1
-xhc hist vss cap_cmim w=9.04u l=9.04u mm_ok=1
+xhc hist vss cap_cmim w=11.807u l=11.807u mm_ok=1
 
 * LSB section, 4 + 2 + 1 units and the termination unit
 xl0 lsb bl4 cap_cmim w=4u l=4u mm_ok=1
@@ -77,30 +79,34 @@ xl7 lsb vcm_plate cap_cmim w=4u l=4u mm_ok=1
 
 * bridge, top plate on the LSB node
 * The 4-unit LSB group must weigh one switched bank unit, Cu plus its line-side DAC part
-* (1 + e with e = 0.175), so Cb = (8 Cu + 5 fF LSB-node parasitic)(1 + e)/(3 - e) = 83.9 fF.
-xbr lsb cmp cap_cmim w=7.426u l=7.426u mm_ok=1
+* (1 + e with e = 0.402 for the 5.8 fF of MIM and the 4.1 fF finger capacitor a unit), so
+* Cb = (8 Cu + 5 fF LSB-node parasitic)(1 + e)/(3 - e) = 108.9 fF.
+xbr lsb cmp cap_cmim w=8.467u l=8.467u mm_ok=1
 
 * line-side DAC capacitors
 * Each unit samples with its unit-side parasitic c_u (S_k junctions and gate overlap, the
 * track, and the charge S_k leaves behind), which the units alone would convert as a gain
 * error of c_u/Cu. These capacitors sit between the bank line and the group's bottom plates,
-* so they carry no signal (the line is reset before sharing) but add c_u to each switched
-* unit's DAC weight. 4.3 fF a unit: c_u of 3.6 fF and the charge that S_k leaves on its
-* unit, less 1 % of gain. Top plate on the line, Metal5 plate on the driven node.
-xka8 la ba8 cap_cmim w=4.736u l=4.736u mm_ok=1
-xka4 la ba4 cap_cmim w=3.333u l=3.333u mm_ok=1
-xka2 la ba2 cap_cmim w=2.342u l=2.342u mm_ok=1
-xkb8 lb bb8 cap_cmim w=4.736u l=4.736u mm_ok=1
-xkb4 lb bb4 cap_cmim w=3.333u l=3.333u mm_ok=1
-xkb2 lb bb2 cap_cmim w=2.342u l=2.342u mm_ok=1
+* so they carry no signal (the line is reset before sharing) but add to each switched unit's
+* DAC weight. The MIM part here covers S_k, 5.8 fF a unit: 4.3 fF of junction and overlap and
+* the charge that S_k leaves, less about 1.6 % of gain so that ff_hot, where the unit is
+* smallest, stays below +3 %. The track part is drawn as finger capacitors next to these.
+* Top plate on the line, Metal5 plate on the driven node.
+xka8 la ba8 cap_cmim w=5.509u l=5.509u mm_ok=1
+xka4 la ba4 cap_cmim w=3.88u l=3.88u mm_ok=1
+xka2 la ba2 cap_cmim w=2.728u l=2.728u mm_ok=1
+xkb8 lb bb8 cap_cmim w=5.509u l=5.509u mm_ok=1
+xkb4 lb bb4 cap_cmim w=3.88u l=3.88u mm_ok=1
+xkb2 lb bb2 cap_cmim w=2.728u l=2.728u mm_ok=1
 
 * trim capacitors 2, 4, 8 and 16 fF, both lines
 * Line A carries the same four with code 8 tied on, so both lines see the same junctions.
-xta0 tra0 vss cap_cmim w=1.14u l=1.14u mm_ok=1
+* The 2 fF part is 1.145 um long, because the smallest MIM is 1.30 um2.
+xta0 tra0 vss cap_cmim w=1.14u l=1.145u mm_ok=1
 xta1 tra1 vss cap_cmim w=1.58u l=1.58u mm_ok=1
 xta2 tra2 vss cap_cmim w=2.26u l=2.26u mm_ok=1
 xta3 tra3 vss cap_cmim w=3.21u l=3.21u mm_ok=1
-xtb0 trb0 vss cap_cmim w=1.14u l=1.14u mm_ok=1
+xtb0 trb0 vss cap_cmim w=1.14u l=1.145u mm_ok=1
 xtb1 trb1 vss cap_cmim w=1.58u l=1.58u mm_ok=1
 xtb2 trb2 vss cap_cmim w=2.26u l=2.26u mm_ok=1
 xtb3 trb3 vss cap_cmim w=3.21u l=3.21u mm_ok=1

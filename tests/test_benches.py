@@ -46,6 +46,13 @@ class Records(FileCase):
         self.assertEqual(record["v(a)"].tolist(), [1.0, 2.0])
         self.assertAlmostEqual(wave.value_at(record, "i(v1)", 0.5e-9), -1.5)
 
+    def test_repeated_time(self):
+        record = wave.read_wrdata(self.write(" time v(a)\n 0 1\n 1e-9 2\n 1e-9 3\n 2e-9 4\n"), ["v(a)"])
+        self.assertEqual(record["time"].tolist(), [0.0, 1e-9, 2e-9])
+        self.assertEqual(record["v(a)"].tolist(), [1.0, 3.0, 4.0])
+        with self.assertRaises(ValueError):
+            wave.read_wrdata(self.write(" time v(a)\n 1e-9 1\n 1e-9 2\n"), ["v(a)"])
+
     def test_bad_records(self):
         for text in ("", " v(a) time\n 0 1\n 1 2\n", " time v(a)\n 0 1\n 1e-9\n",
                      " time v(a)\n 0 1\n 1e-9 x\n", " time v(a)\n 1e-9 1\n 0 2\n", " time v(a)\n 0 1\n"):
