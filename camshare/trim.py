@@ -61,8 +61,8 @@ def search(evaluate, slope=SLOPE):
         if candidate in CODES:
             difference(candidate)
 
-    # The trim steps are not monotonic where a carry turns switches off (7 to 8, 11 to 12),
-    # so a trial away from the crossing can still be the best. Keep any code run.
+    # Uneven steps at a carry can leave a trial away from the crossing the best one, as equal
+    # trim switches once did (7 to 8, 11 to 12), so we keep the best code run.
     best = min(measured, key=lambda candidate: (worst(*measured[candidate]), candidate != code))
     return best, measured
 

@@ -121,3 +121,90 @@ Second reading
        corner (benches/fixture.sp).
      - Every whole-circuit bench at its corner. The flow's output constraints wait for the
        flow (pending).
+
+Closing the slow and cold corner
+--------------------------------
+
+The first cut missed every row at ss_cold, because near VCM a transmission gate has almost no
+overdrive there. The fix widens S_k and the line switches, gives the DAC capacitors on the
+line side that carry the unit-side parasitic back, and gives every bottom group the same VCM
+switch. It keeps the frame schedule, the switching scheme and the list of blocks. The changed
+plan went to a reviewer with the specification and nothing else, who worked cases through it
+in schematic runs of their own. Their three findings come first below. The rows after them
+were found while building and drawing the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - A level that ends near 0.55 V on one side is the slowest sample at ss_cold (about
+       120 kohm um). With S_k at 2 um and IN_X at 12 um, a 0.05 V step from VCM (0.65 and
+       0.55 V) read 0.187 LSB before the edge, where the sampling bench's own levels read
+       0.097 LSB. A unit that starts from an old held value instead of VCM is slower still.
+     - blocks sample_settle, iir
+     - S_k at 2.5 um and IN_X at 16 um (0.079 LSB on that level). The schedule already
+       resets every unit to VCM (line reset with all S_k closed, R12 to F15) before it
+       samples again, so the held-value start does not occur.
+     - benches/sampling.sp now holds the 0.05 V level among its four, at every corner
+       (sample_settle). step at every corner for the IIR coefficient.
+   * - 13
+     - S_k's channel charge is a gain of 3 to 8 % that depends on the level and on the
+       corner, larger at ff_hot with cap bcs, where the unit is also smallest. The
+       reviewer's estimate of gain spread was about 6 % from ss_cold to ff_hot, and the
+       compression gives HD3 of -44 to -48 dBc at -1 dBFS at ff_hot.
+     - threatens gain, convert and sndr
+     - The line-side DAC capacitors are set so that the three corners sit inside the gain
+       window (tones: ss_cold -0.14 %, tt +0.20 %, ff_hot +1.77 % with S_k at 2.5 um). The
+       distortion is left to the model, which needs its own injection curve at each corner.
+       Half-size dummy switches are the fix if the model's sndr misses.
+     - tones at every corner (gain, convert). The model's sndr row is not built yet
+       (pending).
+   * - 14
+     - The 32 um VCM switches of the bottom groups still sit at VCM, about 1.8 kohm at
+       ss_cold. A -1 dBFS tone at 75.078 MHz (k = 15) finds the bottom nodes 17 to 81 mV
+       off VCM at the sampling edges, and the reviewer's frame output lost about 3 dB of
+       rejection (33.1 dB against 35.9 dB ideal). The DC taps bench cannot see it.
+     - threatens alias
+     - Not fixed. Wider switches (about 300 um) cost an estimated 50 uW. A boosted gate
+       during sampling is the better fix.
+     - Not covered yet. A transistor run at k = 15 at ss_cold with a phase sweep is listed
+       in signoff/pending (alias_tone).
+   * - 15
+     - Taps by group. On one DC level, bank A's 16 tap weights spread by 2.2 % at ss_cold,
+       each bottom group alike and the fixed units highest. When S_k opens, its charge moves
+       the bottom node of its group by an amount that depends on the group's capacitance,
+       and c_u keeps 14 % of that bounce in the held value. An alternating pattern of the
+       same size leaks half of it at 40 MHz.
+     - blocks alias
+     - The same VCM switch, 32 um a device, for every group and for the fixed units, which
+       sat on VCM directly before (0.40 % at ss_cold).
+     - benches/taps.sp at every corner, project row tap_spread (1 %, which leaks at most
+       0.5 % at an alias and keeps the worst k of row 4 at 33.5 dB against the ideal
+       35.9 dB).
+   * - 16
+     - The drawn array gives each bank unit's top plate about 4.1 fF of track and fringe,
+       where the schematic had assumed 0.25 fF. Wire capacitance does not follow the MIM
+       corner, so MIM compensation alone would let the gain move by about 3 % between
+       cap bcs and cap wcs. Tracks of bank A beside tracks of bank B also coupled 1.3 fF,
+       which carries the sampling bank's input into the converting bank's comparator node.
+     - blocks gain, convert
+     - The track part of c_u is given back by drawn metal finger capacitors from each line
+       to its groups, equal to it within 1 %, and the MIM part covers S_k only. Every
+       channel carries one bank's tracks between grounded shields. The schematic carries
+       both as estimated wire loads (4.1 fF a unit).
+     - signoff/cdac_array.toml on the extracted array: finger_ratio (0.95 to 1.05),
+       ab_coupling (0.05 fF), top_spread (0.1 fF). The whole converter does not yet run on
+       the extracted array (pending).
+   * - 17
+     - Every trim switch that is on adds about 4 fF of its own to line B, so the 2 and 4 fF
+       bits acted like 6 and 8 fF and the code stepped backwards at every carry (code 7
+       about equal to code 9).
+     - costs trim range
+     - Each bit's switch scales with its capacitor (1.5 um for 16 fF down to 0.19 um).
+     - make trim, whose log lists the figure of every code it ran.

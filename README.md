@@ -38,30 +38,42 @@ has its own array. The clock buffer, tap gates, drivers, comparator and controll
 | StrongARM comparator | design/strongarm.sp |
 | Analog top, with estimated wire loads | design/camshare_analog.sp |
 | Controller | rtl/camshare_ctrl.sv |
+| Drawn capacitor array (gdstk) | layout/cdac_array.py |
 
 ## Results
 
-The figures below come from `make test` on a clean clone of commit 57f8168 (signoff 1.6c,
-its spec/table.md and the benches' logs). Every one is from the schematic, with estimated wire
-loads; no layout is drawn yet and the model is not built. Only the typical corner is closed in
-this first cut, and the rows that miss at ss_cold are listed in signoff/pending.
+The whole-circuit figures below come from `signoff sim signoff/camshare.toml BENCH --corner C`
+on the circuit of commit 933dcca, one run per bench and corner (signoff 1.6c). Every one is from
+the schematic, with the estimated wire loads that the drawn array gave (4.1 fF of track and
+4.1 fF of finger capacitor a unit). The array is drawn and signed off on its own
+(signoff/cdac_array.toml), but the whole converter has not yet run on the extracted array, and
+the model is not built. CI's own figures are in its log, beside signoff/pending. The fused codes come from `make trim`
+on the same circuit (design/trim_codes.txt). They were found at tt and hold at the other
+corners, where ss_cold reads more after trim than before on both seeds (still within the
+limit), because the line's junctions and wires do not follow the MIM corner as the trim
+capacitors do.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| reject: 5.3125 MHz against 312.5 kHz (ideal 24.55 dB) | at least 22 dB | 24.55 dB | 26.07 dB | 24.56 dB | schematic |
-| iir: IIR coefficient from a step | 0.313 to 0.353 | 0.333 | 0.432 | 0.329 | schematic |
-| bank: bank difference at +-90 %, seeds 1 and 2, trim code 8 | at most 0.5 LSB | 0.012, 0.037 LSB | 0.52, 0.79 LSB | 0.023, 0.031 LSB | schematic |
-| power: VDD, VREFP, VREFN and VCM | at most 150 uW (tt) | 27.6 uW | 22.0 uW | 35.7 uW | schematic |
-| convert_tt and convert: largest code error | at most 1 LSB | 1 LSB | 6 LSB | 1 LSB | schematic |
-| gain: signed gain error (project row) | -1 % to +3 % | +2.17 % | -11.5 % | +2.57 % | schematic |
-| sample_settle: sampling error before the edge (project row) | at most 0.1 LSB | 0.011 LSB | 3.3 LSB | 0.00002 LSB | schematic |
-| dac_settle: DAC error at the strobe (project row) | at most 0.25 LSB | 0.006 LSB | 4.0 LSB | 0.0001 LSB | schematic |
+| reject: 5.3125 MHz against 312.5 kHz (ideal 24.55 dB) | at least 22 dB | 24.48 dB | 22.87 dB | 24.53 dB | schematic |
+| iir: IIR coefficient from a step | 0.313 to 0.353 | 0.333 | 0.343 | 0.320 | schematic |
+| bank: bank difference at +-90 %, seeds 1 and 2, fused codes 9 and 10 | at most 0.5 LSB | 0.024, 0.027 LSB | 0.146, 0.188 LSB | 0.065, 0.034 LSB | schematic |
+| bank_untrimmed: the same at code 8 (printed) | | 0.088, 0.157 LSB | 0.039, 0.132 LSB | 0.144, 0.187 LSB | schematic |
+| power: VDD, VREFP, VREFN and VCM | at most 150 uW (tt) | 46.7 uW | 37.0 uW | 61.5 uW | schematic |
+| convert_tt and convert: largest code error | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | schematic |
+| gain: signed gain error (project row) | -1 % to +3 % | +0.20 % | -0.14 % | +1.77 % | schematic |
+| sample_settle: sampling error before the edge (project row) | at most 0.1 LSB | 0.00002 LSB | 0.079 LSB | 0.0002 LSB | schematic |
+| dac_settle: DAC error at the strobe (project row) | at most 0.25 LSB | 0.0003 LSB | 0.013 LSB | 0.0026 LSB | schematic |
+| tap_spread: spread of the 16 tap weights (project row) | at most 1 % | 0.063 % | 0.55 % | 0.036 % | schematic |
 | alias, sndr, model_gap | | not built | | | model |
 | logic_bench, logic_reset, flow_route, flow_setup, flow_hold | | not built | | | |
 
-Printed beside the rows at tt: offset -0.11 LSB, the CLK source's own power 0.58 uW, the held
-voltage 0.885 of the input at steady state, and a held sampling error after the edge (charge
-injection included) of 0.22 LSB.
+The drawn array, from `signoff run signoff/cdac_array.toml` on the same commit (extracted):
+zero DRC errors, LVS matched, 244.7 x 69.7 um for both sides, 0.078 fF of top-plate spread
+between the 32 units of a side, no coupling between bank A and bank B top plates in the
+extraction, and finger capacitors within 1 % of the track part of c_u. Each unit's top plate
+carries 4.07 fF of track and fringe, which the stretch row top_parasitic (1.5 fF) prints as
+missed. The crossings of the ranges are in doc/crossings.md.
 
 ## Sign-off
 
@@ -72,20 +84,36 @@ that is not met and every part of the specification that is not built, each with
 and CI prints that list.
 
 It also needs ngspice 45 with XSPICE and its Icarus shim (ivlng.so), Icarus Verilog 13, the
-IHP SG13G2 PDK under `$PDK_ROOT`, and Python 3 with NumPy.
+IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with NumPy and gdstk, KLayout, Magic and netgen
+(which signoff runs on the drawn array).
 
 ## Use
 
     make sim      # the whole converter at typical on a 312.5 kHz sine, codes beside the ideal ones
     make test     # unit tests, controller tests, then signoff run on every configuration
+    make trim     # bank-B trim code of every mismatch seed at typical, into design/trim_codes.txt
+    make layout   # the capacitor array's GDS (build/layout) and doc/cdac_array.png
+    make crossings  # each block's shortest bench at the crossings of the ranges (build/crossings)
 
 `make` builds the controller for d_cosim, and `make tables` remakes the gm/ID, switch and
 delay tables (build/tables) and doc/sizing_tables.png. A whole-circuit frame of 200 ns costs
 about a minute on one thread, so a whole-circuit bench takes 5 to 20 minutes and a full
 `make test` about 25 minutes on 8 cores.
 
+The trim codes come from `make trim` (camshare/trim.py), which `make test` never runs. For each
+seed of the bank row it holds the DAC near +-90 % of full scale as the bank bench does,
+binary-searches TRIM[3:0] from code 8 on the difference of the two banks' residues, tries the
+neighbours of the code found, and keeps the best code run. It writes the tt header that signoff
+writes for that seed, so each code belongs to signoff's draw, and doc/mismatch_seeds.md shows
+that a seed draws the same mismatch at every corner. The two seeds run side by side on four
+ngspice processes in 35 to 40 minutes. Run it again whenever the array, the lines or the
+switches change, and commit design/trim_codes.txt with them.
+
 ## Documents
 
 - doc/design_review.rst: the review of the plan, with the test that covers each finding
 - doc/failures.md: design failures met so far, with their causes and fixes
+- doc/mismatch_seeds.md: the check that a mismatch seed draws the same at every corner
+- doc/crossings.md: the blocks at the crossings of the specification's ranges
+- doc/cdac_array.png: the drawn capacitor array
 - signoff/pending: what is open

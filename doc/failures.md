@@ -48,12 +48,59 @@ tone, whose eight outputs run from the positive to the negative peak.
 compensation part had been sized from the estimated line parasitic (45 fF), which gave 28 fF.
 Fix: the part was cut to 3.47 um (about 19 fF), and the step bench then read 0.3336.
 
-**Switches at ss_cold (not fixed).** At ss_cold (1.08 V, -20 C) the whole-circuit benches read
-a = 0.432, a gain error of -11.5 %, a code error of 6 LSB and a bank difference of 0.79 LSB.
-The sampling bench shows 3.3 LSB of error before the sample ends and the DAC settling bench 4.0
-LSB at the strobe. Cause: S_k is at minimum width to keep c_u small, and at VCM both of its
-devices have little overdrive at this corner, as do the first-cut line switches. These rows
-are open in signoff/pending.
+**Switches at ss_cold.** At ss_cold (1.08 V, -20 C) the first cut read a = 0.432, a gain
+error of -11.5 %, a code error of 6 LSB and a bank difference of 0.79 LSB. The sampling bench
+showed 3.3 LSB of error before the sample ends and the DAC settling bench 4.0 LSB at the strobe.
+Cause: near VCM neither device of a transmission gate has more than about 0.05 V of overdrive at
+this corner. The gate reads 55 kohm um at 0.6 V and 120 kohm um at 0.55 V (build/tables/ron.csv),
+and S_k was at minimum width (0.15 um) to keep c_u small. The worst sampling case is a level that
+ends near 0.55 V on one side (the 0.03 V step of the sampling bench), not the full-scale step.
+Fix, first attempt: S_k at 2 um a device, with line-side DAC capacitors of 4.3 fF a unit that
+give every switched unit back the c_u that it samples with, so the gain stays near zero. The
+line switches were widened (IN_X 12 um, line reset 8 um, history 6 um, select 8 um a device)
+and the history compensation grew to 124 fF for the larger line parasitic. With these the
+sampling bench reads 0.089 LSB and the DAC settling bench 0.019 LSB at ss_cold, and the step
+bench 0.3326 at typical. The whole-circuit rows at each corner are in the README.
+
+**Charge of a wide S_k.** At 2 um a device S_k leaves 3.5 % to 7.8 % of the sampled voltage
+on its unit when it opens (sampling bench, held error after the edge), more near mid scale
+than at full scale. Slower S_k gate edges made it worse (0.3 and 0.15 um drivers: 4.3 % and
+4.5 % at full scale against 3.5 %), so the drivers stay at 0.8 and 1 um. The linear part is a
+gain, which the line-side DAC capacitors take up. The rest is a compression of about 1 LSB at
+full scale, which the convert row sees.
+
+**Tap weights by group.** The first taps bench at ss_cold read a tap-weight spread of 2.2 %,
+with the units of each bottom-plate group alike and the fixed units highest. When S_k opens,
+its charge moves the bottom node of the unit's group by an amount set by the group's
+capacitance, and c_u keeps 14 % of that bounce in the held value. Fix: the VCM switch of every
+group and of the fixed units at 32 um a device, which read 0.40 % at ss_cold (6 um 2.2 %,
+16 um 1.3 %, 24 um 0.78 %). Without the line-side DAC capacitors the spread at 6 um was 1.25 %.
+
+**The slowest sampling level was not in the bench.** With S_k at 2 um the sampling bench read
+0.089 LSB at ss_cold, and 0.097 LSB once the 4.1 fF track was added, on its own four levels.
+A level that ends at 0.55 V on one side (0.65 and 0.55 V) read 0.187 LSB, because the gate
+is weakest there. Fix: that level replaced the 0.1 V one in the bench, and S_k went to 2.5 um
+and IN_X to 16 um, which read 0.079 LSB on it (3 um alone 0.056 LSB, 2.5 um alone 0.096 LSB).
+
+**Gain at ff_hot.** With the line-side DAC capacitors at 4.3 fF a unit, tones read a gain
+error of +1.9 % at tt, +1.6 % at ss_cold and +4.1 % at ff_hot, above the project's +3 %. At
+ff_hot the unit is smallest (cap bcs) and S_k's channel charge largest, and neither follows
+the MIM of the compensation. Fix: 4.7 fF a unit, which read -0.26 %, +0.20 % and +1.37 %, and
+5.8 fF once S_k went to 2.5 um (-0.14 %, +0.20 %, +1.77 %).
+
+**Tracks of the drawn array.** The first drawn array gave each unit 4.4 fF of track and
+fringe, where the schematic had 0.25 fF, and 1.3 fF of coupling between tracks of bank A and
+bank B in a shared channel. Fix: one bank's tracks to a channel between grounded shields
+(4.07 fF, no A-to-B coupling in the extraction), metal finger capacitors from each line to its
+groups that carry the track part of c_u, and the schematic's estimates raised to match.
+
+**Trim code stepped backwards.** The first `make trim` found that each trim switch that is on
+adds about 4 fF of its own to line B, so codes 7 and 9 read alike and the smallest step was
+0.25 LSB. Fix: each bit's switch scales with its capacitor.
+
+**Repeated time stamps.** A tones run at tt stopped with "time does not increase". ngspice's
+wrdata prints time to nine digits, and three points 10 fs apart came out equal. Fix: the
+reader keeps the last point of each equal run and still fails on time that goes back.
 
 ## Comparator and clock buffer
 

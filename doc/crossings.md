@@ -1,0 +1,35 @@
+# Crossings
+
+The sign-off corners pair slow transistors with cold, low supply and slow passives, and fast
+transistors with hot, high supply and fast passives. The specification's ranges allow other
+pairings, so each block's shortest bench was run once at five more. `make crossings` runs them
+from benches/crossings.toml, outside CI, and keeps each run's log in build/crossings. Passives
+are typical unless the corner names them.
+
+| Crossing | Process | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| ss_hot_low | ss | 1.08 V | 85 C | typ |
+| ff_hot_low | ff | 1.08 V | 85 C | typ |
+| ss_cold_high | ss | 1.32 V | -20 C | typ |
+| ss_cold_bcs | ss | 1.08 V | -20 C | res and cap bcs |
+| ff_hot_wcs | ff | 1.32 V | 85 C | res and cap wcs |
+
+## Results
+
+`make crossings` on commit 933dcca, schematic with estimated wire loads. The array's bench is
+the taps bench, which holds the drawn array's schematic. Every row met its limit at every
+crossing, so no block was mended and no crossing became a row.
+
+| Figure (limit) | ss_hot_low | ff_hot_low | ss_cold_high | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|
+| sample_settle, LSB (0.1) | 0.00002 | 0.0006 | 0.0000 | 0.044 | 0.0002 |
+| dac_settle, LSB (0.25) | 0.0002 | 0.0013 | 0.0001 | 0.013 | 0.0025 |
+| tap_spread, % (1) | 0.078 | 0.108 | 0.161 | 0.595 | 0.062 |
+| comparator decision, ns (strobe half 6.25) | 0.96 | 0.53 | 0.79 | 1.25 | 0.38 |
+| comparator offset, mV | 0.31 | 0.31 | 0.31 | 0.31 | 0.31 |
+| clock edge at the taps, ps | 96 | 73 | 63 | 79 | 69 |
+| clock buffer delay, ps | 157 | 110 | 108 | 152 | 90 |
+
+The whole-circuit benches (tones, step, bank) were not run at the crossings. Their blocks'
+settling at ss_cold_bcs, the slowest crossing, is better than at ss_cold, where the sign-off
+runs them, because the capacitors are smaller.
