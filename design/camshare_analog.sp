@@ -76,7 +76,8 @@ xcdac ta0_p ta1_p ta2_p ta3_p ta4_p ta5_p ta6_p ta7_p ta8_p ta9_p ta10_p ta11_p 
 + cm vss cdac_array
 
 * sampling switches S_k and their tap gates, both sides
-* Each tap gate sits beside its unit pair, so only a short track joins S_k to the top plate.
+* Each S_k sits where its unit's track leaves the drawn array (c_track). The array mirrors
+* the p and n sides, so a tap gate's s and sb run to both of its S_k.
 xta0 clk_buf en_a0 share_a ta0_p line_a_p ta0_n line_a_n vdd vss tap_gate
 xta1 clk_buf en_a1 share_a ta1_p line_a_p ta1_n line_a_n vdd vss tap_gate
 xta2 clk_buf en_a2 share_a ta2_p line_a_p ta2_n line_a_n vdd vss tap_gate
