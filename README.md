@@ -97,8 +97,8 @@ IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with NumPy and gdstk, KLayout, Magic 
 
 `make` builds the controller for d_cosim, and `make tables` remakes the gm/ID, switch and
 delay tables (build/tables) and doc/sizing_tables.png. A whole-circuit frame of 200 ns costs
-about a minute on one thread, so a whole-circuit bench takes 5 to 20 minutes and a full
-`make test` about 25 minutes on 8 cores.
+about a minute on one thread, so a whole-circuit bench takes 5 to 20 minutes. A full `make test`
+took 2487 s on 8 cores in a clean clone of commit a016b22, with an empty HOME.
 
 The trim codes come from `make trim` (camshare/trim.py), which `make test` never runs. For each
 seed of the bank row it holds the DAC near +-90 % of full scale as the bank bench does,

@@ -102,6 +102,11 @@ adds about 4 fF of its own to line B, so codes 7 and 9 read alike and the smalle
 wrdata prints time to nine digits, and three points 10 fs apart came out equal. Fix: the
 reader keeps the last point of each equal run and still fails on time that goes back.
 
+**Stale fault patch.** The clean-clone run of commit a016b22 ended SIGNOFF FAIL on one item:
+the planted S_k fault no longer applied, because S_k had gone from 2 to 2.5 um after the patch
+was written. Fix: the patch was written again against the current tap gate. On a patched copy
+the sampling bench reads 23.4 LSB at tt against 0.00002 LSB, so the row catches it.
+
 ## Comparator and clock buffer
 
 **SR latch hysteresis.** The first StrongARM used a NAND SR latch straight on its latch nodes,
