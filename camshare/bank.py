@@ -62,9 +62,14 @@ def differences(readings):
     return {level: reading["a"] - reading["b"] for level, reading in readings.items()}
 
 
+def worst(values):
+    """The bank figure, largest |A - B| over the levels."""
+    return abs(measure.largest_magnitude(list(values)))
+
+
 def bank_difference(readings):
     """Largest |A - B| over the readings."""
-    return abs(measure.largest_magnitude(list(differences(readings).values())))
+    return worst(differences(readings).values())
 
 
 def decks(header, netlist, trim, vcm):

@@ -8,7 +8,7 @@ import subprocess
 import threading
 import tomllib
 
-from camshare import bank, deck, measure
+from camshare import bank, deck
 
 CONFIG = "signoff/camshare.toml"
 CORNER = "tt"
@@ -26,8 +26,7 @@ SLOPE = -1
 
 
 def worst(plus, minus):
-    """The bank figure, largest |A - B| over both levels."""
-    return abs(measure.largest_magnitude([plus, minus]))
+    return bank.worst((plus, minus))
 
 
 def search(evaluate, slope=SLOPE):
