@@ -59,15 +59,17 @@ signoff: $(VVP) layout
 sim: $(VVP)
 	$(PYTHON) -m camshare.sim
 
-# bank-B trim code of every mismatch seed at typical, into design/trim_codes.txt (not part of test)
-trim: $(VVP)
+# bank-B trim code of every mismatch seed at typical, into design/trim_codes.txt (not part of test),
+# on the extracted array as signoff simulates it
+trim: $(VVP) layout
+	signoff extract signoff/camshare.toml cdac_array
 	$(PYTHON) -m camshare.trim
 
 # each block's shortest bench at the crossings of the ranges, outside test; logs in build/crossings
 CROSSING_BENCHES := sampling dac_settle taps comparator clock
 CROSSING_CORNERS := ss_hot_low ff_hot_low ss_cold_high ss_cold_bcs ff_hot_wcs
 
-crossings: $(VVP)
+crossings: $(VVP) layout
 	rm -rf $(BUILD)/crossings && mkdir -p $(BUILD)/crossings
 	printf '%s\n' $(CROSSING_BENCHES) | xargs -P 3 -I BENCH sh -c \
 	  'status=0; for corner in $(CROSSING_CORNERS); do \

@@ -67,41 +67,41 @@ xs_n14 top_n14 vcm cap_cmim w=4u l=4u mm_ok=1
 xs_n15 top_n15 vcm cap_cmim w=4u l=4u mm_ok=1
 xs_n16 top_n16 vcm cap_cmim w=4u l=4u mm_ok=1
 
-* estimated wire: tracks from the units to S_k, and the group's finger capacitor, as in the analog top
-ctrack_p1 top_p1 0 4.1f
-ctrack_n1 top_n1 0 4.1f
-ctrack_p2 top_p2 0 4.1f
-ctrack_n2 top_n2 0 4.1f
-ctrack_p3 top_p3 0 4.1f
-ctrack_n3 top_n3 0 4.1f
-ctrack_p4 top_p4 0 4.1f
-ctrack_n4 top_n4 0 4.1f
-ctrack_p5 top_p5 0 4.1f
-ctrack_n5 top_n5 0 4.1f
-ctrack_p6 top_p6 0 4.1f
-ctrack_n6 top_n6 0 4.1f
-ctrack_p7 top_p7 0 4.1f
-ctrack_n7 top_n7 0 4.1f
-ctrack_p8 top_p8 0 4.1f
-ctrack_n8 top_n8 0 4.1f
-ctrack_p9 top_p9 0 4.1f
-ctrack_n9 top_n9 0 4.1f
-ctrack_p10 top_p10 0 4.1f
-ctrack_n10 top_n10 0 4.1f
-ctrack_p11 top_p11 0 4.1f
-ctrack_n11 top_n11 0 4.1f
-ctrack_p12 top_p12 0 4.1f
-ctrack_n12 top_n12 0 4.1f
-ctrack_p13 top_p13 0 4.1f
-ctrack_n13 top_n13 0 4.1f
-ctrack_p14 top_p14 0 4.1f
-ctrack_n14 top_n14 0 4.1f
-ctrack_p15 top_p15 0 4.1f
-ctrack_n15 top_n15 0 4.1f
-ctrack_p16 top_p16 0 4.1f
-ctrack_n16 top_n16 0 4.1f
-cfinger_p node_p bot_p 32.8f
-cfinger_n node_n bot_n 32.8f
+* estimated wire: tracks from the units to S_k and the group's finger capacitor, as the extracted array gives them (5.30 fF a unit)
+ctrack_p1 top_p1 0 5.3f
+ctrack_n1 top_n1 0 5.3f
+ctrack_p2 top_p2 0 5.3f
+ctrack_n2 top_n2 0 5.3f
+ctrack_p3 top_p3 0 5.3f
+ctrack_n3 top_n3 0 5.3f
+ctrack_p4 top_p4 0 5.3f
+ctrack_n4 top_n4 0 5.3f
+ctrack_p5 top_p5 0 5.3f
+ctrack_n5 top_n5 0 5.3f
+ctrack_p6 top_p6 0 5.3f
+ctrack_n6 top_n6 0 5.3f
+ctrack_p7 top_p7 0 5.3f
+ctrack_n7 top_n7 0 5.3f
+ctrack_p8 top_p8 0 5.3f
+ctrack_n8 top_n8 0 5.3f
+ctrack_p9 top_p9 0 5.3f
+ctrack_n9 top_n9 0 5.3f
+ctrack_p10 top_p10 0 5.3f
+ctrack_n10 top_n10 0 5.3f
+ctrack_p11 top_p11 0 5.3f
+ctrack_n11 top_n11 0 5.3f
+ctrack_p12 top_p12 0 5.3f
+ctrack_n12 top_n12 0 5.3f
+ctrack_p13 top_p13 0 5.3f
+ctrack_n13 top_n13 0 5.3f
+ctrack_p14 top_p14 0 5.3f
+ctrack_n14 top_n14 0 5.3f
+ctrack_p15 top_p15 0 5.3f
+ctrack_n15 top_n15 0 5.3f
+ctrack_p16 top_p16 0 5.3f
+ctrack_n16 top_n16 0 5.3f
+cfinger_p node_p bot_p 42.4f
+cfinger_n node_n bot_n 42.4f
 
 * S_k of all 16 units, share held high
 xt1 0 0 vdd top_p1 node_p top_n1 node_n vdd 0 tap_gate

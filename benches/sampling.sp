@@ -82,8 +82,8 @@ xidle15 0 0 0 vcm line_p vcm line_n vdd 0 tap_gate
 xtap clk tap_en share top_p line_p top_n line_n vdd 0 tap_gate
 xunit_p top_p bot_p cap_cmim w=4u l=4u mm_ok=1
 xunit_n top_n bot_n cap_cmim w=4u l=4u mm_ok=1
-ctrack_p top_p 0 4.1f $ estimated wire: track from the unit to S_k, as in the analog top
-ctrack_n top_n 0 4.1f
+ctrack_p top_p 0 5.3f $ estimated wire: track from the unit to S_k, the extracted array's 5.30 fF a unit
+ctrack_n top_n 0 5.3f
 xbottom 0 0 bot_p bot_n vrefp vrefn vcm vdd 0 bottom_driver units=2
 vrefp_src vrefp 0 {vrefp}
 vrefn_src vrefn 0 {vrefn}

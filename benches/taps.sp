@@ -67,12 +67,12 @@ xsel_p line_p cmp_p 0 vdd 0 sel_switch
 xsel_n line_n cmp_n 0 vdd 0 sel_switch
 xtra0_p line_p tra0_p 0 vdd 0 trim_switch bit=0
 xtra1_p line_p tra1_p 0 vdd 0 trim_switch bit=1
-xtra2_p line_p tra2_p 0 vdd 0 trim_switch bit=2
-xtra3_p line_p tra3_p vdd vdd 0 trim_switch bit=3
+xtra2_p line_p tra2_p vdd vdd 0 trim_switch bit=2
+xtra3_p line_p tra3_p 0 vdd 0 trim_switch bit=3
 xtra0_n line_n tra0_n 0 vdd 0 trim_switch bit=0
 xtra1_n line_n tra1_n 0 vdd 0 trim_switch bit=1
-xtra2_n line_n tra2_n 0 vdd 0 trim_switch bit=2
-xtra3_n line_n tra3_n vdd vdd 0 trim_switch bit=3
+xtra2_n line_n tra2_n vdd vdd 0 trim_switch bit=2
+xtra3_n line_n tra3_n 0 vdd 0 trim_switch bit=3
 cw_line_p line_p 0 15f
 cw_line_n line_n 0 15f
 
@@ -94,45 +94,6 @@ xta13 clk_buf en_a13 share_a ta13_p line_p ta13_n line_n vdd 0 tap_gate
 xta14 clk_buf en_a14 share_a ta14_p line_p ta14_n line_n vdd 0 tap_gate
 xta15 clk_buf en_a15 share_a ta15_p line_p ta15_n line_n vdd 0 tap_gate
 
-* estimated wire loads of the analog top: tracks from the unit tops, finger capacitors
-ctrack0_p ta0_p 0 4.1f
-ctrack0_n ta0_n 0 4.1f
-ctrack1_p ta1_p 0 4.1f
-ctrack1_n ta1_n 0 4.1f
-ctrack2_p ta2_p 0 4.1f
-ctrack2_n ta2_n 0 4.1f
-ctrack3_p ta3_p 0 4.1f
-ctrack3_n ta3_n 0 4.1f
-ctrack4_p ta4_p 0 4.1f
-ctrack4_n ta4_n 0 4.1f
-ctrack5_p ta5_p 0 4.1f
-ctrack5_n ta5_n 0 4.1f
-ctrack6_p ta6_p 0 4.1f
-ctrack6_n ta6_n 0 4.1f
-ctrack7_p ta7_p 0 4.1f
-ctrack7_n ta7_n 0 4.1f
-ctrack8_p ta8_p 0 4.1f
-ctrack8_n ta8_n 0 4.1f
-ctrack9_p ta9_p 0 4.1f
-ctrack9_n ta9_n 0 4.1f
-ctrack10_p ta10_p 0 4.1f
-ctrack10_n ta10_n 0 4.1f
-ctrack11_p ta11_p 0 4.1f
-ctrack11_n ta11_n 0 4.1f
-ctrack12_p ta12_p 0 4.1f
-ctrack12_n ta12_n 0 4.1f
-ctrack13_p ta13_p 0 4.1f
-ctrack13_n ta13_n 0 4.1f
-ctrack14_p ta14_p 0 4.1f
-ctrack14_n ta14_n 0 4.1f
-ctrack15_p ta15_p 0 4.1f
-ctrack15_n ta15_n 0 4.1f
-cfinger8_p line_p ba8_p 32.8f
-cfinger4_p line_p ba4_p 16.4f
-cfinger2_p line_p ba2_p 8.2f
-cfinger8_n line_n ba8_n 32.8f
-cfinger4_n line_n ba4_n 16.4f
-cfinger2_n line_n ba2_n 8.2f
 
 * bank A's bottom drivers at vcm, and the fixed units
 xda8 0 0 ba8_p ba8_n vrefp vrefn cm vdd 0 bottom_driver units=8

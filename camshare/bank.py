@@ -19,8 +19,8 @@ MID_TRIM = 8
 READS = {"a": 3, "b": 4}
 STOP = frames.falling(5, 0)
 # Steady-state held value over input, 16 (Cu + c_u) / (16 (Cu + c_u) + c). The step bench
-# gives 0.683 at typical, with the line-side DAC capacitors and the wide line switches in c.
-HELD_RATIO = 0.683
+# gives 0.634 at typical on the extracted array, whose finger capacitors and line wiring are in c.
+HELD_RATIO = 0.634
 SAVES = ["v(xana.cmp_p)", "v(xana.cmp_n)"]
 TRIM_FILE = Path(__file__).resolve().parent.parent / "design/trim_codes.txt"
 

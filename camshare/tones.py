@@ -45,8 +45,8 @@ def sources(frequency, phase):
     """The two input sources, cos written as ngspice's sin with 90 degrees more phase."""
     degrees = math.degrees(phase + math.pi / 2)
     half = AMPLITUDE / 2
-    return [f"vsrcp srcp 0 sin({{vcm}} {half:.6f} {frequency:.6g} 0 0 {degrees:.6f})",
-            f"vsrcn srcn 0 sin({{vcm}} {-half:.6f} {frequency:.6g} 0 0 {degrees:.6f})"]
+    return [f"vsrcp srcp 0 sin({{vcm}} {half:.6f} {frequency:.9g} 0 0 {degrees:.6f})",
+            f"vsrcn srcn 0 sin({{vcm}} {-half:.6f} {frequency:.9g} 0 0 {degrees:.6f})"]
 
 
 def read_frames(record):

@@ -16,6 +16,7 @@ FIGURE = "bank.trimmed_lsb"
 CODES = range(16)
 BITS = (8, 4, 2, 1)
 FOLDER = deck.ROOT / "build/trim"
+EXTRACTED = "build/extracted/{cell}.spice"
 PROCESSES = 4
 
 # A larger code adds capacitance to line B. The line is reset before sharing and the banks
@@ -101,7 +102,9 @@ def configuration(root=deck.ROOT):
                          for name in ([included] if isinstance(included, str) else included)]
     corners = {corner["name"]: corner for table in tables for corner in table.get("corner", [])}
     specs = [spec for table in tables for spec in table.get("spec", [])]
-    return corners, config.get("spice", {}), config["library"], specs
+    library = dict(config["library"])
+    library["drawn"] = sorted(cell["name"] for cell in config.get("cell", []) if cell.get("layout"))
+    return corners, config.get("spice", {}), library, specs
 
 
 def seeds(specs):
@@ -144,7 +147,11 @@ def header_text(corner, spice, seed, pdk_root):
 # the circuit
 
 def cell_paths(library):
-    return [library["schematic"].replace("{cell}", cell) for cell in library["cells"]]
+    """Each leaf cell's netlist: a drawn cell's extraction, as signoff simulates it (`make trim`
+    writes it with `signoff extract` first), else its schematic."""
+    drawn = set(library.get("drawn", []))
+    return [EXTRACTED.format(cell=cell) if cell in drawn else library["schematic"].replace("{cell}", cell)
+            for cell in library["cells"]]
 
 
 def circuit(library, root=deck.ROOT):

@@ -1,4 +1,6 @@
-* camshare_analog: analog core of camshare, both sides, with estimated wire loads
+* camshare_analog: analog core of camshare, both sides. The capacitor array is drawn, and its
+* extraction brings the unit tracks, the finger capacitors and the group wiring; the wires that
+* run outside the array are estimated here.
 * The common-mode input is called cm in here. ngspice turned a node named vcm, like the
 * global parameter, into a node of its own on the array's instance line.
 
@@ -56,9 +58,6 @@ xvcm bot_p bot_n vdd vss cm vdd vss vcm_switch
 + a8u a8d a4u a4d a2u a2d b8u b8d b4u b4d b2u b2d l4u l4d l2u l2d l1u l1d
 
 
-* estimated wire: unit top plate to S_k
-* The drawn array gives each bank unit's top plate about 4.1 fF of track to its edge.
-.param c_track=4.1f
 
 * clock buffer and its distribution
 xclk clk clk_buf vdd vss clock_buffer
@@ -76,7 +75,7 @@ xcdac ta0_p ta1_p ta2_p ta3_p ta4_p ta5_p ta6_p ta7_p ta8_p ta9_p ta10_p ta11_p 
 + cm vss cdac_array
 
 * sampling switches S_k and their tap gates, both sides
-* Each S_k sits where its unit's track leaves the drawn array (c_track). The array mirrors
+* Each S_k sits where its unit's track leaves the drawn array. The array mirrors
 * the p and n sides, so a tap gate's s and sb run to both of its S_k.
 xta0 clk_buf en_a0 share_a ta0_p line_a_p ta0_n line_a_n vdd vss tap_gate
 xta1 clk_buf en_a1 share_a ta1_p line_a_p ta1_n line_a_n vdd vss tap_gate
@@ -112,71 +111,6 @@ xtb13 clk_buf en_b13 share_b tb13_p line_b_p tb13_n line_b_n vdd vss tap_gate
 xtb14 clk_buf en_b14 share_b tb14_p line_b_p tb14_n line_b_n vdd vss tap_gate
 xtb15 clk_buf en_b15 share_b tb15_p line_b_p tb15_n line_b_n vdd vss tap_gate
 
-* unit-side tracks, the track part of c_u
-cta0_p ta0_p vss {c_track}
-cta1_p ta1_p vss {c_track}
-cta2_p ta2_p vss {c_track}
-cta3_p ta3_p vss {c_track}
-cta4_p ta4_p vss {c_track}
-cta5_p ta5_p vss {c_track}
-cta6_p ta6_p vss {c_track}
-cta7_p ta7_p vss {c_track}
-cta8_p ta8_p vss {c_track}
-cta9_p ta9_p vss {c_track}
-cta10_p ta10_p vss {c_track}
-cta11_p ta11_p vss {c_track}
-cta12_p ta12_p vss {c_track}
-cta13_p ta13_p vss {c_track}
-cta14_p ta14_p vss {c_track}
-cta15_p ta15_p vss {c_track}
-ctb0_p tb0_p vss {c_track}
-ctb1_p tb1_p vss {c_track}
-ctb2_p tb2_p vss {c_track}
-ctb3_p tb3_p vss {c_track}
-ctb4_p tb4_p vss {c_track}
-ctb5_p tb5_p vss {c_track}
-ctb6_p tb6_p vss {c_track}
-ctb7_p tb7_p vss {c_track}
-ctb8_p tb8_p vss {c_track}
-ctb9_p tb9_p vss {c_track}
-ctb10_p tb10_p vss {c_track}
-ctb11_p tb11_p vss {c_track}
-ctb12_p tb12_p vss {c_track}
-ctb13_p tb13_p vss {c_track}
-ctb14_p tb14_p vss {c_track}
-ctb15_p tb15_p vss {c_track}
-cta0_n ta0_n vss {c_track}
-cta1_n ta1_n vss {c_track}
-cta2_n ta2_n vss {c_track}
-cta3_n ta3_n vss {c_track}
-cta4_n ta4_n vss {c_track}
-cta5_n ta5_n vss {c_track}
-cta6_n ta6_n vss {c_track}
-cta7_n ta7_n vss {c_track}
-cta8_n ta8_n vss {c_track}
-cta9_n ta9_n vss {c_track}
-cta10_n ta10_n vss {c_track}
-cta11_n ta11_n vss {c_track}
-cta12_n ta12_n vss {c_track}
-cta13_n ta13_n vss {c_track}
-cta14_n ta14_n vss {c_track}
-cta15_n ta15_n vss {c_track}
-ctb0_n tb0_n vss {c_track}
-ctb1_n tb1_n vss {c_track}
-ctb2_n tb2_n vss {c_track}
-ctb3_n tb3_n vss {c_track}
-ctb4_n tb4_n vss {c_track}
-ctb5_n tb5_n vss {c_track}
-ctb6_n tb6_n vss {c_track}
-ctb7_n tb7_n vss {c_track}
-ctb8_n tb8_n vss {c_track}
-ctb9_n tb9_n vss {c_track}
-ctb10_n tb10_n vss {c_track}
-ctb11_n tb11_n vss {c_track}
-ctb12_n tb12_n vss {c_track}
-ctb13_n tb13_n vss {c_track}
-ctb14_n tb14_n vss {c_track}
-ctb15_n tb15_n vss {c_track}
 
 * line switches
 xin_a_p vinp line_a_p in_a vdd vss in_switch
@@ -197,23 +131,26 @@ xrst_b_n line_b_n cm rst_b vdd vss reset_switch
 xhist_b_n line_b_n hist_n hist_b vdd vss hist_switch
 xsel_b_n line_b_n cmp_n sel_b vdd vss sel_switch
 
-* trim switches, line B from TRIM, line A tied to code 8
+* trim switches, line B from TRIM, line A tied to code 4
+* With line A at code 8, as at first, `make trim` on the extracted array found code 12 for both
+* seeds at tt: the array and its switches leave line B about 4 fF short of line A. Line A at
+* code 4 puts the banks level near B's middle code, so the trim keeps its range for mismatch.
 xtrb0_p line_b_p trb0_p trim0 vdd vss trim_switch bit=0
 xtrb1_p line_b_p trb1_p trim1 vdd vss trim_switch bit=1
 xtrb2_p line_b_p trb2_p trim2 vdd vss trim_switch bit=2
 xtrb3_p line_b_p trb3_p trim3 vdd vss trim_switch bit=3
 xtra0_p line_a_p tra0_p vss vdd vss trim_switch bit=0
 xtra1_p line_a_p tra1_p vss vdd vss trim_switch bit=1
-xtra2_p line_a_p tra2_p vss vdd vss trim_switch bit=2
-xtra3_p line_a_p tra3_p vdd vdd vss trim_switch bit=3
+xtra2_p line_a_p tra2_p vdd vdd vss trim_switch bit=2
+xtra3_p line_a_p tra3_p vss vdd vss trim_switch bit=3
 xtrb0_n line_b_n trb0_n trim0 vdd vss trim_switch bit=0
 xtrb1_n line_b_n trb1_n trim1 vdd vss trim_switch bit=1
 xtrb2_n line_b_n trb2_n trim2 vdd vss trim_switch bit=2
 xtrb3_n line_b_n trb3_n trim3 vdd vss trim_switch bit=3
 xtra0_n line_a_n tra0_n vss vdd vss trim_switch bit=0
 xtra1_n line_a_n tra1_n vss vdd vss trim_switch bit=1
-xtra2_n line_a_n tra2_n vss vdd vss trim_switch bit=2
-xtra3_n line_a_n tra3_n vdd vdd vss trim_switch bit=3
+xtra2_n line_a_n tra2_n vdd vdd vss trim_switch bit=2
+xtra3_n line_a_n tra3_n vss vdd vss trim_switch bit=3
 
 * comparator and LSB node resets
 xcrst_p cmp_p cm crst vdd vss node_reset_switch
@@ -237,51 +174,15 @@ xdl1 l1u l1d bl1_p bl1_n vrefp vrefn cm vdd vss bottom_driver units=1
 * comparator
 xcmp cmp_p cmp_n clk_buf stb comp_q comp_qb vdd vss strongarm
 
-* estimated wire loads
-* The track part of c_u is wire capacitance, so the DAC carries it back through drawn finger
-* capacitors from each line to its groups rather than MIM, and the two follow each other.
-cw_ka8_p line_a_p ba8_p 32.8f $ estimated wire: finger capacitor, line to group, 4.1 fF a unit
-cw_ka4_p line_a_p ba4_p 16.4f $ estimated wire: finger capacitor, line to group, 4.1 fF a unit
-cw_ka2_p line_a_p ba2_p 8.2f $ estimated wire: finger capacitor, line to group, 4.1 fF a unit
-cw_kb8_p line_b_p bb8_p 32.8f $ estimated wire: finger capacitor, line to group, 4.1 fF a unit
-cw_kb4_p line_b_p bb4_p 16.4f $ estimated wire: finger capacitor, line to group, 4.1 fF a unit
-cw_kb2_p line_b_p bb2_p 8.2f $ estimated wire: finger capacitor, line to group, 4.1 fF a unit
-cw_ka8_n line_a_n ba8_n 32.8f $ estimated wire: finger capacitor, line to group, 4.1 fF a unit
-cw_ka4_n line_a_n ba4_n 16.4f $ estimated wire: finger capacitor, line to group, 4.1 fF a unit
-cw_ka2_n line_a_n ba2_n 8.2f $ estimated wire: finger capacitor, line to group, 4.1 fF a unit
-cw_kb8_n line_b_n bb8_n 32.8f $ estimated wire: finger capacitor, line to group, 4.1 fF a unit
-cw_kb4_n line_b_n bb4_n 16.4f $ estimated wire: finger capacitor, line to group, 4.1 fF a unit
-cw_kb2_n line_b_n bb2_n 8.2f $ estimated wire: finger capacitor, line to group, 4.1 fF a unit
+* estimated wire loads outside the drawn array
 cw_line_a_p line_a_p vss 15f $ estimated wire: bank line along 16 switches
 cw_line_b_p line_b_p vss 15f $ estimated wire: bank line along 16 switches
-cw_hist_p hist_p vss 5f $ estimated wire: history node
-cw_cmp_p cmp_p vss 10f $ estimated wire: comparator node
-cw_lsb_p lsb_p vss 5f $ estimated wire: LSB node
-cw_ba8_p ba8_p vss 8f $ estimated wire: bottom-plate group, 1 fF a unit
-cw_ba4_p ba4_p vss 4f $ estimated wire: bottom-plate group, 1 fF a unit
-cw_ba2_p ba2_p vss 2f $ estimated wire: bottom-plate group, 1 fF a unit
-cw_bb8_p bb8_p vss 8f $ estimated wire: bottom-plate group, 1 fF a unit
-cw_bb4_p bb4_p vss 4f $ estimated wire: bottom-plate group, 1 fF a unit
-cw_bb2_p bb2_p vss 2f $ estimated wire: bottom-plate group, 1 fF a unit
-cw_bfa_p bfa_p vss 2f $ estimated wire: bottom-plate group, 1 fF a unit
-cw_bfb_p bfb_p vss 2f $ estimated wire: bottom-plate group, 1 fF a unit
-cw_bl4_p bl4_p vss 4f $ estimated wire: bottom-plate group, 1 fF a unit
-cw_bl2_p bl2_p vss 2f $ estimated wire: bottom-plate group, 1 fF a unit
-cw_bl1_p bl1_p vss 1f $ estimated wire: bottom-plate group, 1 fF a unit
+cw_hist_p hist_p vss 5f $ estimated wire: history port to the H_X switches
+cw_cmp_p cmp_p vss 10f $ estimated wire: comparator port to the comparator and SEL_X
+cw_lsb_p lsb_p vss 5f $ estimated wire: LSB port to its reset switch
 cw_line_a_n line_a_n vss 15f $ estimated wire: bank line along 16 switches
 cw_line_b_n line_b_n vss 15f $ estimated wire: bank line along 16 switches
-cw_hist_n hist_n vss 5f $ estimated wire: history node
-cw_cmp_n cmp_n vss 10f $ estimated wire: comparator node
-cw_lsb_n lsb_n vss 5f $ estimated wire: LSB node
-cw_ba8_n ba8_n vss 8f $ estimated wire: bottom-plate group, 1 fF a unit
-cw_ba4_n ba4_n vss 4f $ estimated wire: bottom-plate group, 1 fF a unit
-cw_ba2_n ba2_n vss 2f $ estimated wire: bottom-plate group, 1 fF a unit
-cw_bb8_n bb8_n vss 8f $ estimated wire: bottom-plate group, 1 fF a unit
-cw_bb4_n bb4_n vss 4f $ estimated wire: bottom-plate group, 1 fF a unit
-cw_bb2_n bb2_n vss 2f $ estimated wire: bottom-plate group, 1 fF a unit
-cw_bfa_n bfa_n vss 2f $ estimated wire: bottom-plate group, 1 fF a unit
-cw_bfb_n bfb_n vss 2f $ estimated wire: bottom-plate group, 1 fF a unit
-cw_bl4_n bl4_n vss 4f $ estimated wire: bottom-plate group, 1 fF a unit
-cw_bl2_n bl2_n vss 2f $ estimated wire: bottom-plate group, 1 fF a unit
-cw_bl1_n bl1_n vss 1f $ estimated wire: bottom-plate group, 1 fF a unit
+cw_hist_n hist_n vss 5f $ estimated wire: history port to the H_X switches
+cw_cmp_n cmp_n vss 10f $ estimated wire: comparator port to the comparator and SEL_X
+cw_lsb_n lsb_n vss 5f $ estimated wire: LSB port to its reset switch
 .ends camshare_analog

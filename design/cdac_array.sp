@@ -56,7 +56,11 @@ xub15 tb15 bfb cap_cmim w=4u l=4u mm_ok=1
 * to 19 fF for the first-cut switches, grew to 124 fF with the wide line switches and the
 * line-side DAC capacitors (a = 0.3326 at typical), and to 186 fF with the drawn tracks and
 * their finger capacitors (61 fF more of c_u and 57 fF more of c), and to 211 fF with S_k at
-* 2.5 um and IN_X at 16 um.
+* 2.5 um and IN_X at 16 um. On the extracted array the history node carries 58 fF of its own
+* wiring and shield lanes, against the 5 fF that the schematic estimated, and the step bench
+* read a = 0.355 at tt, so the part was cut to 175.6 fF (a = 0.333). With the line-side DAC
+* capacitors at 4.8 fF a unit and this part at 157.4 fF, step read 0.327, 0.336 and 0.317 at
+* tt, ss_cold and ff_hot. a moved about 0.00075 for each fF here, so the part is 165.5 fF.
 xh0 hist vss cap_cmim w=4u l=4u mm_ok=1
 xh1 hist vss cap_cmim w=4u l=4u mm_ok=1
 xh2 hist vss cap_cmim w=4u l=4u mm_ok=1
@@ -65,7 +69,7 @@ xh4 hist vss cap_cmim w=4u l=4u mm_ok=1
 xh5 hist vss cap_cmim w=4u l=4u mm_ok=1
 xh6 hist vss cap_cmim w=4u l=4u mm_ok=1
 xh7 hist vss cap_cmim w=4u l=4u mm_ok=1
-xhc hist vss cap_cmim w=11.807u l=11.807u mm_ok=1
+xhc hist vss cap_cmim w=10.451u l=10.451u mm_ok=1
 
 * LSB section, 4 + 2 + 1 units and the termination unit
 xl0 lsb bl4 cap_cmim w=4u l=4u mm_ok=1
@@ -79,25 +83,30 @@ xl7 lsb vcm_plate cap_cmim w=4u l=4u mm_ok=1
 
 * bridge, top plate on the LSB node
 * The 4-unit LSB group must weigh one switched bank unit, Cu plus its line-side DAC part
-* (1 + e with e = 0.402 for the 5.8 fF of MIM and the 4.1 fF finger capacitor a unit), so
-* Cb = (8 Cu + 5 fF LSB-node parasitic)(1 + e)/(3 - e) = 108.9 fF.
-xbr lsb cmp cap_cmim w=8.467u l=8.467u mm_ok=1
+* (1 + e with e = 0.411 for the 4.8 fF of MIM and the 5.3 fF finger capacitor a unit). The
+* extracted array gives the LSB node C_L = 8 Cu + 62 fF of wiring and shield lanes, 3.1 fF of
+* it to the 4-unit group's bottoms (c4) and 1.6 fF to the comparator node, which adds to the
+* bridge. Cb = Cu (1 + e) C_L / (4 Cu + c4 - Cu (1 + e)) = 133.5 fF, so 131.9 fF of MIM.
+xbr lsb cmp cap_cmim w=9.324u l=9.324u mm_ok=1
 
 * line-side DAC capacitors
 * Each unit samples with its unit-side parasitic c_u (S_k junctions and gate overlap, the
 * track, and the charge S_k leaves behind), which the units alone would convert as a gain
 * error of c_u/Cu. These capacitors sit between the bank line and the group's bottom plates,
 * so they carry no signal (the line is reset before sharing) but add to each switched unit's
-* DAC weight. The MIM part here covers S_k, 5.8 fF a unit: 4.3 fF of junction and overlap and
-* the charge that S_k leaves, less about 1.6 % of gain so that ff_hot, where the unit is
-* smallest, stays below +3 %. The track part is drawn as finger capacitors next to these.
+* DAC weight. The MIM part here covers S_k, 4.8 fF a unit: 4.3 fF of junction and overlap and
+* the charge that S_k leaves, less what puts the gain near the middle of its window. It was
+* 5.8 fF on the schematic with estimated tracks (gain +0.20 % at tt, +1.77 % at ff_hot). On
+* the extracted array 5.8 fF read -2.21, -1.40 and -1.51 % at tt, ss_cold and ff_hot, and
+* 3.2 fF read +6.10, +5.92 and +6.92 %: about 3 % for each fF a unit. The track part is drawn
+* as finger capacitors next to these.
 * Top plate on the line, Metal5 plate on the driven node.
-xka8 la ba8 cap_cmim w=5.509u l=5.509u mm_ok=1
-xka4 la ba4 cap_cmim w=3.88u l=3.88u mm_ok=1
-xka2 la ba2 cap_cmim w=2.728u l=2.728u mm_ok=1
-xkb8 lb bb8 cap_cmim w=5.509u l=5.509u mm_ok=1
-xkb4 lb bb4 cap_cmim w=3.88u l=3.88u mm_ok=1
-xkb2 lb bb2 cap_cmim w=2.728u l=2.728u mm_ok=1
+xka8 la ba8 cap_cmim w=5.007u l=5.007u mm_ok=1
+xka4 la ba4 cap_cmim w=3.525u l=3.525u mm_ok=1
+xka2 la ba2 cap_cmim w=2.477u l=2.477u mm_ok=1
+xkb8 lb bb8 cap_cmim w=5.007u l=5.007u mm_ok=1
+xkb4 lb bb4 cap_cmim w=3.525u l=3.525u mm_ok=1
+xkb2 lb bb2 cap_cmim w=2.477u l=2.477u mm_ok=1
 
 * trim capacitors 2, 4, 8 and 16 fF, both lines
 * Line A carries the same four with code 8 tied on, so both lines see the same junctions.

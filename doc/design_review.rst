@@ -173,8 +173,11 @@ were found while building and drawing the change.
      - threatens alias
      - Not fixed. Wider switches (about 300 um) cost an estimated 50 uW. A boosted gate
        during sampling is the better fix.
-     - Not covered yet. A transistor run at k = 15 at ss_cold with a phase sweep is listed
-       in signoff/pending (alias_tone).
+     - camshare/alias15.py, project row alias15 at every corner: a -1 dBFS tone at
+       75.078 MHz in a cosine and a sine run, the held magnitude against the ideal passband,
+       at least the specification's 30 dB. On the extracted array (signoff sim, alias15, each
+       corner): 40.6 dB at tt, 33.7 dB at ss_cold, 40.7 dB at ff_hot, where the ideal is
+       35.9 dB. The figures in README come from the CI run.
    * - 15
      - Taps by group. On one DC level, bank A's 16 tap weights spread by 2.2 % at ss_cold,
        each bottom group alike and the fixed units highest. When S_k opens, its charge moves
@@ -195,12 +198,13 @@ were found while building and drawing the change.
        which carries the sampling bank's input into the converting bank's comparator node.
      - blocks gain, convert
      - The track part of c_u is given back by drawn metal finger capacitors from each line
-       to its groups, equal to it within 1 %, and the MIM part covers S_k only. Every
-       channel carries one bank's tracks between grounded shields. The schematic carries
-       both as estimated wire loads (4.1 fF a unit).
+       to its groups, equal to it within 2 %, and the MIM part covers S_k only. Every
+       channel carries one bank's tracks between grounded shields, with a shield between
+       its two tracks too, and a TopMetal1 strap on vss lies in every gap next to a bank row.
      - signoff/cdac_array.toml on the extracted array: finger_ratio (0.95 to 1.05),
-       ab_coupling (0.05 fF), top_spread (0.1 fF). The whole converter does not yet run on
-       the extracted array (pending).
+       ab_coupling (0.05 fF), top_spread (0.1 fF). signoff/camshare.toml simulates the
+       array's extraction in every bench that holds it (tones, step, bank, alias15, taps),
+       so gain, convert and tap_spread judge it at every corner.
    * - 17
      - Every trim switch that is on adds about 4 fF of its own to line B, so the 2 and 4 fF
        bits acted like 6 and 8 fF and the code stepped backwards at every carry (code 7

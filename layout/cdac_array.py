@@ -58,14 +58,18 @@ LSB_ROLES = ["4", "2", "1a", "1b"]
 
 COLUMNS = 8
 CHANNEL_MIN = 7000     # room for both tracks and the vss shields of a channel
-ROW_GAP = 1600
+# Rows 4.7 um apart, so that a TopMetal1 strap on vss fits between the plates of two rows with
+# TM1.b on both sides. Without it a unit's TopMetal1 plate couples about 0.5 fF to the plate of the
+# same bank's unit in the next row, and the unit sampled later of the two gains that charge.
+ROW_GAP = 4700
+MIDDLE_SHIELD = 300      # Metal4 between a channel's tracks; 1.1 um took the coupling from 0.20 to 0.19 fF only
 RING_STRAP = 700       # Metal5 joining the dummies along the outer edge of the ring
 
 # Finger capacitors between each line and its groups' bottom plates, Metal2 to Metal4 above the
 # line-side MIM caps. A group's comb is sized to its units times UNIT_TRACK_FF, the mean
 # top_parasitic_ff of benches/array_caps.sp, which only the extraction gives. Update it when the
 # tracks move, or the bench's finger_ratio row will fail.
-UNIT_TRACK_FF = 4.07
+UNIT_TRACK_FF = 5.30
 FINGER, FINGER_GAP, SPINE = 200, 210, 300
 FINGER_FIRST = 150     # first row, up from the MIM's top edge
 FINGER_CLEARANCE = 1600    # comb top to the LSB row's MIM, clear of its taps and lanes
@@ -365,6 +369,7 @@ class Side:
         self.draw_odd()
         self.place_risers()
         self.draw_ring()
+        self.draw_gap_straps()
         self.draw_buses()
 
     def add_bus(self, net, y, x, side="left"):
@@ -394,6 +399,22 @@ class Side:
         else:
             canvas.rect(TOPMETAL1, x + size - TM1_WIDTH, middle_y - half, x + size + reach, middle_y + half)
             canvas.rect(TOPVIA1, x + size + PLATE, middle_y - via, x + size + PLATE + TV1_SIZE, middle_y + via)
+
+    def draw_gap_straps(self):
+        """TopMetal1 on vss along every gap next to a bank row, down to the ring's risers at both
+        ends, so that each unit's plate faces vss above and below."""
+        canvas, size = self.canvas, self.size
+        left, right = self.x_of(-1), self.x_of(COLUMNS)
+        lower = [self.y_bottom] + [self.y_rows[index] for index in reversed(self.bottom_rows)]
+        lower += [self.y_lsb] + [self.y_rows[index] for index in reversed(self.top_rows)]
+        half = TM1_WIDTH // 2
+        x0 = left - PLATE - TV1_SIZE - TV1_TM1
+        x1 = right + size + PLATE + TV1_SIZE + TV1_TM1
+        for y_row in lower:
+            middle = y_row + size + ROW_GAP // 2
+            canvas.rect(TOPMETAL1, x0, middle - half, x1, middle + half)
+            for x in (left - PLATE - TV1_SIZE, right + size + PLATE):
+                canvas.rect(TOPVIA1, x, middle - TV1_SIZE // 2, x + TV1_SIZE, middle + TV1_SIZE // 2)
 
     def draw_ring(self):
         canvas, size = self.canvas, self.size
@@ -461,6 +482,7 @@ class Side:
             for column in range(-1, COLUMNS):
                 for slot in (0, 1):
                     canvas.wire_v(METAL4, self.track_x(column, slot), y_start, y_edge)
+                self.middle_shield(column, y_start, y_edge)
                 self.shield(column, y_start + (-1 if y_edge > y_start else 1) * (size // 2 + PLATE + 100), y_edge)
             for index in rows:
                 y = self.y_rows[index]
@@ -495,6 +517,16 @@ class Side:
                         self.labels.append((part.top, METAL4, track, edge))
                 pattern_row += 1
 
+    def middle_shield(self, column, y_start, y_edge):
+        """Metal4 on vss between the channel's two tracks. Both tracks belong to one bank, so
+        without it each top couples about 1 fF to the other, and the unit sampled later of the
+        two gains that charge: a 3 % tap spread in the extracted array."""
+        x = on_grid((self.track_x(column, 0) + self.track_x(column, 1)) // 2)
+        self.canvas.wire_v(METAL4, x, y_start, y_edge, width=MIDDLE_SHIELD)
+        up = y_edge > y_start
+        ring = self.y_top + self.size + 2 * PLATE - RING_STRAP // 2 if up else self.y_bottom - 2 * PLATE + RING_STRAP // 2
+        self.canvas.via4(x, ring)
+
     def shield(self, column, y_start, y_edge):
         """Shields between the channel's tracks and the next column, past the inner row, tied to the ring."""
         canvas, size = self.canvas, self.size
@@ -504,9 +536,12 @@ class Side:
         ring = self.y_top + size + 2 * PLATE - RING_STRAP // 2 if up else self.y_bottom - 2 * PLATE + RING_STRAP // 2
         canvas.via4(x_metal4, ring)
 
-        # TopMetal1 runs on into the dummy row's strap
+        # TopMetal1 runs on into the dummy row's strap, and inwards into the gap strap on the
+        # inner row's far side, which it would otherwise end too close to (TM1.b)
         strap = self.y_top + size // 2 if up else self.y_bottom + size // 2
-        canvas.rect(TOPMETAL1, x0, min(y_start, strap), x1, max(y_start, strap))
+        inner = self.y_lsb if up else self.y_rows[self.bottom_rows[0]]
+        inner += size + ROW_GAP // 2
+        canvas.rect(TOPMETAL1, x0, min(inner, strap), x1, max(inner, strap))
 
     # middle rows
 
@@ -535,7 +570,8 @@ class Side:
 
     def draw_history(self):
         y = self.y_history
-        nets = ["hist"] + [net for net in dict.fromkeys(part.bottom for part in self.history)]
+        # vss takes the lane next to the odd band, whose last lane is a bank's bottom group
+        nets = ["vss", "hist"] + [net for net in dict.fromkeys(part.bottom for part in self.history) if net != "vss"]
         # The tracks end next to this row and the LSB row, so their lanes run the full width.
         for lane, net in enumerate(nets):
             self.add_bus(net, self.bus_y(y, lane, True), self.x_bus_end)
@@ -544,11 +580,11 @@ class Side:
             draw_cap(self.canvas, x, y, self.size, self.size)
             self.bottom_tap(x, self.bus_y(y, nets.index(part.bottom), True), part.bottom)
         self.join_row(y)
-        self.left_tap(y, "hist", 0, True)
+        self.left_tap(y, "hist", nets.index("hist"), True)
 
     def draw_lsb(self):
         y = self.y_lsb
-        nets = ["lsb"] + [net for net in dict.fromkeys(part.bottom for part in self.lsb)]
+        nets = ["lsb", "vss"] + [net for net in dict.fromkeys(part.bottom for part in self.lsb)]
         for lane, net in enumerate(nets):
             self.add_bus(net, self.bus_y(y, lane), self.x_bus_end)
         for column in range(COLUMNS):
@@ -615,19 +651,26 @@ class Side:
             for net in (part.bottom, part.top if part.name in self.tapped else None):
                 if net and not any(net in lane for lane in self.lanes):
                     self.lanes.append([net])
+        self.lanes = shielded(self.lanes)
 
     def draw_odd(self):
         canvas, y = self.canvas, self.y_odd
         inner = {other for _, other in self.mirrored}
 
-        def lane_y(net):
-            return y - 2550 - PITCH * next(index for index, lane in enumerate(self.lanes) if net in lane)
+        def lane_y(net, index=None):
+            if index is None:
+                index = next(index for index, lane in enumerate(self.lanes) if net in lane)
+            return y - 2550 - PITCH * index
 
         for part in self.odd["A"] + self.odd["B"]:
             members = [(x, p) for p, x, _ in self.odd_placed if p.top == part.top]
             if len(members) > 1 and part.name in self.tapped:
                 xs = [x + p.w // 2 for x, p in members]
                 canvas.rect(TOPMETAL1, on_grid(min(xs)), y + 200, on_grid(max(xs)), y + 200 + TM1_WIDTH)
+
+        for index, lane in enumerate(self.lanes):
+            if lane == ["vss"]:
+                self.add_bus("vss", lane_y("vss", index), self.x_bus_end)
 
         for part, x, rim_right in self.odd_placed:
             draw_cap(canvas, x, y, part.w, part.l)
@@ -722,6 +765,26 @@ class Side:
             else:
                 canvas.wire_h(METAL3, y, low - PAD // 2, max(high, x + WIRE // 2))
             canvas.square(VIA2, x, y, VIA)
+
+
+# Nodes that hold signal charge while other nodes switch: a lane of theirs gets a vss lane on
+# each side. Next to each other, 0.3 um apart over the array's width, two lanes couple about
+# 10 fF, and the bottom lanes swing with the other bank's code.
+SIGNAL_LANES = ("hist", "cmp", "lsb")
+
+
+def shielded(lanes):
+    """The lanes in their order, with a vss lane on each side of a signal node's lane."""
+    result = []
+    for lane in lanes:
+        signal = any(net in SIGNAL_LANES for net in lane)
+        if (signal or (result and any(net in SIGNAL_LANES for net in result[-1]))) \
+                and result and result[-1] != ["vss"] and lane != ["vss"]:
+            result.append(["vss"])
+        result.append(lane)
+    if result and any(net in SIGNAL_LANES for net in result[-1]):
+        result.append(["vss"])
+    return result
 
 
 def facing(rows):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from camshare import bank, frames, measure, tones, wave
+from camshare import alias15, bank, frames, measure, tones, wave
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -126,6 +126,31 @@ class Bank(FileCase):
         self.assertAlmostEqual(bank.bank_difference(second), 0.4)
         swapped = {"plus": {"a": 0.1, "b": 0.5}, "minus": {"a": 0.0, "b": -0.2}}
         self.assertAlmostEqual(bank.bank_difference(swapped), 0.4)
+
+
+class Alias15(unittest.TestCase):
+    def test_ideal_rejection(self):
+        # the 16 equal taps put 75.078125 MHz 35.9 dB under a 78.125 kHz tone
+        ideal = alias15.ideal_held(alias15.ALIAS)
+        cos = measure.ideal_filter(tones.input_samples(alias15.ALIAS, 0.0, 5))[list(alias15.READ)]
+        sin = measure.ideal_filter(tones.input_samples(alias15.ALIAS, -np.pi / 2, 5))[list(alias15.READ)]
+        result = alias15.figures({"cos": cos, "sin": sin})
+        self.assertAlmostEqual(result["ideal_alias15_db"], 35.93, places=1)
+        self.assertAlmostEqual(result["alias15_db"], result["ideal_alias15_db"], places=6)
+        self.assertTrue(np.allclose(np.hypot(cos, sin), ideal))
+
+    def test_leak_lowers_the_figure(self):
+        ideal = alias15.ideal_held(alias15.ALIAS)
+        worse = alias15.figures({"cos": 2 * ideal, "sin": np.zeros(2)})
+        self.assertAlmostEqual(worse["alias15_db"], worse["ideal_alias15_db"] - 20 * np.log10(2), places=6)
+
+    def test_zero_is_refused(self):
+        with self.assertRaises(RuntimeError):
+            alias15.figures({"cos": np.zeros(2), "sin": np.zeros(2)})
+
+    def test_reads_end_inside_the_run(self):
+        self.assertLess(frames.falling(alias15.READ[-1], 4), alias15.STOP)
+        self.assertEqual([frames.converting_bank(frame) for frame in alias15.READ], ["a", "b"])
 
 
 class Fixture(unittest.TestCase):

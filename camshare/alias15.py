@@ -1,0 +1,80 @@
+"""The k = 15 alias bench: a -1 dBFS tone at 75.078 MHz through the whole converter.
+
+The specification's alias row asks at least 30 dB for tones within 78 kHz of each alias of
+the 5 MS/s output below 80 MHz, and the model bench judges it over mismatch. On the circuit
+the hardest of them is k = 15: each unit samples the tone near its full slew, and the
+bottom-plate VCM switches carry the largest sampling currents (design review, finding 14).
+The ideal filter rejects 75.078125 MHz by 35.9 dB.
+
+The tone lands at 78.125 kHz, which turns only 5.6 degrees a frame, so the bench runs it
+twice, at cosine and at sine phase, and takes the magnitude of the held value frame by frame.
+The reference is the ideal filter's held magnitude for a 78.125 kHz tone of the same
+amplitude over the same frames, so that the history's warm-up is alike in both. Frame 0
+samples, frames 1 and 2 warm the history up, and frames 3 and 4 (banks A and B) are read;
+the figure is the worse of the two.
+"""
+
+import math
+
+import numpy as np
+
+from camshare import deck, frames, measure, tones, wave
+
+ALIAS = 15 * 5e6 + 78.125e3
+PASSBAND = 78.125e3
+READ = (3, 4)                     # measured frames
+STOP = frames.falling(READ[-1], 4) + frames.SLOT
+HELD_READ = 0.1e-9                # before F4, as in the tones bench
+PHASES = {"cos": 0.0, "sin": -math.pi / 2}
+SAVES = ["v(xana.line_a_p)", "v(xana.line_a_n)", "v(xana.line_b_p)", "v(xana.line_b_n)"]
+
+
+def ideal_held(frequency):
+    """Ideal held magnitude at each read frame, from the cosine and sine runs."""
+    count = READ[-1] + 1
+    parts = [measure.ideal_filter(tones.input_samples(frequency, phase, count)) for phase in PHASES.values()]
+    return np.array([math.hypot(parts[0][frame], parts[1][frame]) for frame in READ])
+
+
+def held_values(record):
+    """Held differential voltage of the converting bank before F4 of each read frame."""
+    held = []
+    for frame in READ:
+        bank = frames.converting_bank(frame)
+        at = frames.falling(frame, 4) - HELD_READ
+        held.append(wave.value_at(record, f"v(xana.line_{bank}_p)", at)
+                    - wave.value_at(record, f"v(xana.line_{bank}_n)", at))
+    return np.array(held)
+
+
+def figures(held):
+    """Figures from the held values {'cos': [...], 'sin': [...]} of the read frames."""
+    magnitude = np.hypot(held["cos"], held["sin"])
+    if not np.all(magnitude > 0):
+        raise RuntimeError("the held alias is exactly zero, which no circuit gives: check the record")
+    reference = ideal_held(PASSBAND)
+    ideal = ideal_held(ALIAS)
+    return {"alias15_db": float(np.min(20 * np.log10(reference / magnitude))),
+            "ideal_alias15_db": float(np.min(20 * np.log10(reference / ideal))),
+            "alias15_held_mv": float(1e3 * np.max(magnitude))}
+
+
+def main():
+    folder, header, netlist, vcm = deck.signoff_inputs()
+    decks = {}
+    for name, phase in PHASES.items():
+        text = deck.whole_circuit(f"camshare alias k = 15, {name}", header, netlist,
+                                  {"force": 0, "fcode": 64, "trim": 8},
+                                  tones.sources(ALIAS, phase), STOP, SAVES, f"{name}.txt", vcm)
+        decks[name] = (text, f"{name}.txt")
+    deck.run_all(folder, decks)
+    held = {name: held_values(wave.read_wrdata(folder / output, SAVES))
+            for name, (_, output) in decks.items()}
+    for name in held:
+        print(f"{name} held mV: {' '.join(f'{1e3 * value:.4f}' for value in held[name])}")
+    for name, value in figures(held).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    deck.command(main, "alias15")

@@ -36,7 +36,7 @@ has its own array. The clock buffer, tap gates, drivers, comparator and controll
 | Clock buffer | design/clock_buffer.sp |
 | Bottom-plate driver | design/bottom_driver.sp |
 | StrongARM comparator | design/strongarm.sp |
-| Analog top, with estimated wire loads | design/camshare_analog.sp |
+| Analog top, with estimated wire loads outside the drawn array | design/camshare_analog.sp |
 | Controller | rtl/camshare_ctrl.sv |
 | Drawn capacitor array (gdstk) | layout/cdac_array.py |
 

@@ -16,19 +16,27 @@ are typical unless the corner names them.
 
 ## Results
 
-`make crossings` on commit 933dcca, schematic with estimated wire loads. The array's bench is
-the taps bench, which holds the drawn array's schematic. Every row met its limit at every
-crossing, so no block was mended and no crossing became a row.
+`make crossings` on 2026-12-23 on the circuit with the drawn array's extraction and the
+line-side DAC capacitors at 4.8 fF a unit. The history compensation part went from 157.4 to
+165.5 fF while it ran; of these benches only taps holds it, on a node that does not move
+there. The array's bench is the taps bench, which runs on the array's extraction, as in the
+sign-off.
+sampling and dac_settle hold the extracted track part of 5.30 fF a unit as estimates. Every
+row met its limit at every crossing, so no block was mended and no crossing became a row.
 
 | Figure (limit) | ss_hot_low | ff_hot_low | ss_cold_high | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|
-| sample_settle, LSB (0.1) | 0.00002 | 0.0006 | 0.0000 | 0.044 | 0.0002 |
-| dac_settle, LSB (0.25) | 0.0002 | 0.0013 | 0.0001 | 0.013 | 0.0025 |
-| tap_spread, % (1) | 0.078 | 0.108 | 0.161 | 0.595 | 0.062 |
+| sample_settle, LSB (0.1) | 0.00002 | 0.0006 | 0.0000 | 0.050 | 0.0002 |
+| dac_settle, LSB (0.25) | 0.0002 | 0.0013 | 0.0001 | 0.011 | 0.0024 |
+| tap_spread, % (1) | 0.72 | 0.69 | 0.75 | 0.79 | 0.58 |
 | comparator decision, ns (strobe half 6.25) | 0.96 | 0.53 | 0.79 | 1.25 | 0.38 |
 | comparator offset, mV | 0.31 | 0.31 | 0.31 | 0.31 | 0.31 |
 | clock edge at the taps, ps | 96 | 73 | 63 | 79 | 69 |
 | clock buffer delay, ps | 157 | 110 | 108 | 152 | 90 |
+
+The tap spread rose from 0.06 to 0.60 % (schematic array with estimated tracks, 933dcca) to
+0.58 to 0.79 % on the extracted array, where two units of one bank keep 0.20 fF of coupling
+between their tops (doc/failures.md).
 
 The whole-circuit benches (tones, step, bank) were not run at the crossings. Their blocks'
 settling at ss_cold_bcs, the slowest crossing, is better than at ss_cold, where the sign-off

@@ -107,6 +107,62 @@ the planted S_k fault no longer applied, because S_k had gone from 2 to 2.5 um a
 was written. Fix: the patch was written again against the current tap gate. On a patched copy
 the sampling bench reads 23.4 LSB at tt against 0.00002 LSB, so the row catches it.
 
+**Same-bank tops coupled in the drawn array.** The first run of the taps bench on the
+extracted array (signoff sim, taps, tt) read a tap-weight spread of 2.89 % against 0.23 % on the
+schematic, in two clusters of eight units. Cause: the two units of a column (one bank) had
+their tracks 2.3 um apart in one channel and their TopMetal1 plates 1.8 um apart across the row
+gap, about 1 fF from top to top. A top coupled to a later unit's top keeps none of that unit's
+charge, so the unit sampled later of the pair gains the coupling in its tap weight. Fix: a
+Metal4 shield on vss between the two tracks (0.97 to 0.58 fF), and rows 4.7 um apart with a
+TopMetal1 strap on vss in every gap next to a bank row (to 0.20 fF, which also took off the 0.37 fF
+from the inner rows' tops to the history and LSB nodes). The spread then read 0.67 %, 0.74 % and
+0.66 % at tt, ss_cold and ff_hot. What is left is where a unit's Metal5 island crosses the other
+track of its channel; a 1.1 um shield took it only to 0.19 fF, and making the outer track start
+past the inner island took it to 0.16 fF but left the outer units 0.2 fF lighter, so neither was
+kept. Crossing on TopMetal1 would remove it. The finger capacitors follow the new track part,
+5.30 fF a unit (UNIT_TRACK_FF), and the array grew from 69.7 to 89.0 um in height.
+
+**Signal lanes beside bottom lanes.** The extraction of the shielded array gave the LSB node
+10.4 fF to the comparator node, 9.9 fF to bank B's 2-unit bottoms and 18.5 fF to its own 4-unit
+group, and the history node 12.7 fF to bank B's 8-unit bottoms: their Metal3 lanes ran next to
+each other, 0.3 um apart, across the array. A bottom lane swings with its bank's code, and the
+LSB-node couplings alone moved the LSB section's weights by 4 to 19 %. Fix: a vss lane on each
+side of every history, comparator and LSB lane, and vss on the history row's lane next to the
+band above it. The couplings fell to 1.5, 0.8, 3.1 and 0.5 fF (signoff extract, cdac_array).
+
+**IIR coefficient and bridge on the extracted array.** The step bench on the extracted array
+read a = 0.355, 0.366 and 0.344 at tt, ss_cold and ff_hot (the upper limit is 0.353): the
+history node carried about 60 fF of wiring and, after the shield lanes, 58 fF, where the
+schematic had estimated 5 fF. Fix: the history compensation from 211 to 175.6 fF, after which
+step read 0.333, 0.342 and 0.322. The shield lanes also gave the LSB node 62 fF of its own
+against the 5 fF in the bridge's formula, so the bridge went from 108.9 to 138.2 fF of MIM
+(design/cdac_array.sp gives the formula and the extracted values).
+
+**Gain on the extracted array.** With the line-side DAC capacitors at 5.8 fF a unit, as on
+the schematic, tones on the extracted array read a gain of -2.21, -1.40 and -1.51 % at tt,
+ss_cold and ff_hot (the project row asks -1 to +3 %). The first correction, to 3.2 fF a unit,
+used a slope of 1.1 % per fF read from earlier changes that had moved other parts too, and
+overshot to +6.10, +5.92 and +6.92 %. The slope from these two runs is about 3 % per fF, close
+to 1/Cu. Fix: 4.8 fF a unit, which read +0.44, +1.88 and +1.77 %, with the bridge and the
+history compensation set again for it.
+
+**Trim range spent on the layout.** The first `make trim` on the extracted array found code 12
+of 0 to 15 for both seeds at tt (0.29 and 0.30 LSB at code 8), where the schematic had found
+9 and 10: the extraction leaves line B a few fF short of line A, which spent half of the
+upper trim range before any mismatch. Fix: line A is tied to code 4 instead of 8, so the
+banks are level near B's middle code.
+
+**Trim steps backwards at 7 to 8 on the extracted array (open).** The `make trim` that wrote
+the current fuse map read, for seed 1, A - B at +90 % less A - B at -90 % of +0.04, +0.24,
+-0.12 and -0.30 LSB at codes 7, 8, 9 and 10: code 8 acts lighter than code 7. Cause: the trim
+nodes' lanes lie next to each other in the band under the odd row, and the extraction gives
+2.3 to 3.5 fF between neighbouring trim nodes and 4.1 fF from bit 3's node to its line. A
+trim capacitor whose switch is off still reaches the line through its neighbours, so bit 3
+adds about 12 fF where 16 fF were meant. The search keeps the best code that it ran (7 and 9
+for the two seeds), and the bank row holds, but a search that assumes equal steps can stop a
+code away from the best. Fix, not built yet: a vss lane between the trim lanes and between
+bit 3's lane and the line's, as the signal lanes have, then `make trim` again.
+
 ## Comparator and clock buffer
 
 **SR latch hysteresis.** The first StrongARM used a NAND SR latch straight on its latch nodes,
