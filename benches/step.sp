@@ -1,7 +1,11 @@
 camshare step: IIR coefficient from the held voltages after an input step
 * The input steps from 0 to +0.4 V differential at t = 0 against a history preset
-* at vcm, so each share adds a^n of the step. We read the held line voltage just
-* before F4 of frames 1 to 4 (A, B, A, B) and take the ratio of successive changes.
+* at vcm. We read the held line voltage just before F4 of frames 1 to 4 (A, B, A, B).
+* The banks share the history but each adds its own FIR part (b_A, b_B), so
+* y1 = b_A, y2 = a y1 + b_B, y3 = a y2 + b_A, y4 = a y3 + b_B, and both
+* (y3 - y1)/y2 and (y4 - y2)/(y3 - y1) equal a whatever b_A and b_B are. The ratio of
+* successive changes, used at first, mixed the two banks' gains into a: a bank
+* difference of 0.5 % moved it by about 0.03.
 
 .include design/camshare_analog.sp
 .include benches/controller.sp
@@ -27,8 +31,9 @@ let y1 = y1p - y1n
 let y2 = y2p - y2n
 let y3 = y3p - y3n
 let y4 = y4p - y4n
-let iir_coeff = ((y3 - y2)/(y2 - y1) + (y4 - y3)/(y3 - y2))/2
-let held_gain = (y4 + (y4 - y3)*iir_coeff/(1 - iir_coeff))/0.4
+let iir_coeff = ((y3 - y1)/y2 + (y4 - y2)/(y3 - y1))/2
+* steady-state held value over the step, the mean of the two banks: (b_A + b_B)/(2 (1 - a))
+let held_gain = (y1 + y2 - iir_coeff*y1)/(2*(1 - iir_coeff))/0.4
 echo "iir_coeff = $&iir_coeff"
 echo "held_gain = $&held_gain"
 .endc

@@ -42,38 +42,46 @@ has its own array. The clock buffer, tap gates, drivers, comparator and controll
 
 ## Results
 
-The whole-circuit figures below come from `signoff sim signoff/camshare.toml BENCH --corner C`
-on the circuit of commit 933dcca, one run per bench and corner (signoff 1.6c). Every one is from
-the schematic, with the estimated wire loads that the drawn array gave (4.1 fF of track and
-4.1 fF of finger capacitor a unit). The array is drawn and signed off on its own
-(signoff/cdac_array.toml), but the whole converter has not yet run on the extracted array, and
-the model is not built. CI's own figures are in its log, beside signoff/pending. The fused codes come from `make trim`
-on the same circuit (design/trim_codes.txt). They were found at tt and hold at the other
-corners, where ss_cold reads more after trim than before on both seeds (still within the
-limit), because the line's junctions and wires do not follow the MIM corner as the trim
-capacitors do.
+The figures below come from `.ci/run` (`make test`, which runs `signoff run` on each
+configuration) on a clean clone of commit 717bae9 with an empty HOME (signoff 1.6c). The
+capacitor array is simulated from its extraction (Magic, capacitance only) in every bench that
+holds it: tones, step, bank, alias15 and taps. The other blocks are schematics, with estimated
+wire loads for the wires that run outside the array (bank lines, history, comparator and LSB
+ports, clock spine). The sampling and dac_settle benches hold their own units with the
+extracted track part (5.30 fF a unit) as estimates. The model is not built. The fused codes
+come from `make trim` on the same circuit and its extraction (design/trim_codes.txt).
+
+That run ended SIGNOFF FAIL on one row beside the pending ones: iir at ff_hot read 0.303. The
+step bench's estimator then took the ratio of successive changes across the two banks, which
+folds their gain difference into a (line A's trim had just moved from code 8 to 4). The bench
+now solves for a with each bank's FIR part free (benches/step.sp), and its iir figures in the
+table are from `signoff sim signoff/camshare.toml step --corner C` on the next commit, the
+circuit unchanged; the CI run's figures under the old estimator were 0.314, 0.327 and 0.303.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| reject: 5.3125 MHz against 312.5 kHz (ideal 24.55 dB) | at least 22 dB | 24.48 dB | 22.87 dB | 24.53 dB | schematic |
-| iir: IIR coefficient from a step | 0.313 to 0.353 | 0.333 | 0.343 | 0.320 | schematic |
-| bank: bank difference at +-90 %, seeds 1 and 2, fused codes 9 and 10 | at most 0.5 LSB | 0.024, 0.027 LSB | 0.146, 0.188 LSB | 0.065, 0.034 LSB | schematic |
-| bank_untrimmed: the same at code 8 (printed) | | 0.088, 0.157 LSB | 0.039, 0.132 LSB | 0.144, 0.187 LSB | schematic |
-| power: VDD, VREFP, VREFN and VCM | at most 150 uW (tt) | 46.7 uW | 37.0 uW | 61.5 uW | schematic |
-| convert_tt and convert: largest code error | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | schematic |
-| gain: signed gain error (project row) | -1 % to +3 % | +0.20 % | -0.14 % | +1.77 % | schematic |
-| sample_settle: sampling error before the edge (project row) | at most 0.1 LSB | 0.00002 LSB | 0.079 LSB | 0.0002 LSB | schematic |
-| dac_settle: DAC error at the strobe (project row) | at most 0.25 LSB | 0.0003 LSB | 0.013 LSB | 0.0026 LSB | schematic |
-| tap_spread: spread of the 16 tap weights (project row) | at most 1 % | 0.063 % | 0.55 % | 0.036 % | schematic |
+| reject: 5.3125 MHz against 312.5 kHz (ideal 24.55 dB) | at least 22 dB | 24.47 dB | 22.67 dB | 24.51 dB | array extracted |
+| alias15: 75.078 MHz, k = 15 (ideal 35.9 dB; project row) | at least 30 dB | 40.48 dB | 34.43 dB | 40.61 dB | array extracted |
+| iir: IIR coefficient from a step | 0.313 to 0.353 | 0.331 | 0.343 | 0.320 | array extracted |
+| bank: bank difference at +-90 %, seeds 1 and 2, fused codes 7 and 9 | at most 0.5 LSB | 0.029, 0.043 LSB | 0.163, 0.178 LSB | 0.112, 0.068 LSB | array extracted |
+| bank_untrimmed: the same at code 8 (printed) | | 0.132, 0.147 LSB | 0.042, 0.115 LSB | 0.215, 0.241 LSB | array extracted |
+| power: VDD, VREFP, VREFN and VCM | at most 150 uW (tt) | 47.6 uW | 37.9 uW | 62.3 uW | array extracted |
+| convert_tt and convert: largest code error | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | array extracted |
+| gain: signed gain error (project row) | -1 % to +3 % | +0.20 % | +1.82 % | +1.77 % | array extracted |
+| sample_settle: sampling error before the edge (project row) | at most 0.1 LSB | 1.6e-05 LSB | 0.088 LSB | 0.00019 LSB | schematic |
+| dac_settle: DAC error at the strobe (project row) | at most 0.25 LSB | 0.00032 LSB | 0.010 LSB | 0.003 LSB | schematic |
+| tap_spread: spread of the 16 tap weights (project row) | at most 1 % | 0.75 % | 0.74 % | 0.66 % | array extracted |
 | alias, sndr, model_gap | | not built | | | model |
 | logic_bench, logic_reset, flow_route, flow_setup, flow_hold | | not built | | | |
 
-The drawn array, from `signoff run signoff/cdac_array.toml` on the same commit (extracted):
-zero DRC errors, LVS matched, 244.7 x 69.7 um for both sides, 0.078 fF of top-plate spread
-between the 32 units of a side, no coupling between bank A and bank B top plates in the
-extraction, and finger capacitors within 1 % of the track part of c_u. Each unit's top plate
-carries 4.07 fF of track and fringe, which the stretch row top_parasitic (1.5 fF) prints as
-missed. The crossings of the ranges are in doc/crossings.md.
+The drawn array, from `signoff run signoff/cdac_array.toml` in the same run (extracted): zero
+DRC errors, LVS matched, 244.7 x 90.3 um for both sides, 0.032 fF of top-plate spread between
+the 32 units of a side, no coupling between bank A and bank B top plates in the extraction,
+and finger capacitors within 2 % of the track part of c_u. Each unit's top plate carries
+5.30 fF of track and fringe, 0.20 fF of it to the other unit of its column, which the stretch
+row top_parasitic (1.5 fF) prints as missed. The trim steps backwards from code 7 to 8 on the
+extracted array (signoff/pending, trim_monotonic). The crossings of the ranges are in
+doc/crossings.md.
 
 ## Sign-off
 
@@ -96,9 +104,10 @@ IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with NumPy and gdstk, KLayout, Magic 
     make crossings  # each block's shortest bench at the crossings of the ranges (build/crossings)
 
 `make` builds the controller for d_cosim, and `make tables` remakes the gm/ID, switch and
-delay tables (build/tables) and doc/sizing_tables.png. A whole-circuit frame of 200 ns costs
-about a minute on one thread, so a whole-circuit bench takes 5 to 20 minutes. A full `make test`
-took 2487 s on 8 cores in a clean clone of commit a016b22, with an empty HOME.
+delay tables (build/tables) and doc/sizing_tables.png. With the extracted array a whole-circuit
+frame of 200 ns costs about 90 s on one thread when eight ngspice processes share the 8 cores
+(tones at tt: two 12-frame decks in 18 minutes), so a whole-circuit bench takes 8 to 30 minutes.
+A full `make test` took 3277 s on 8 cores in a clean clone of commit 717bae9, with an empty HOME.
 
 The trim codes come from `make trim` (camshare/trim.py), which `make test` never runs. For each
 seed of the bank row it holds the DAC near +-90 % of full scale as the bank bench does,

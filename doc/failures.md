@@ -163,6 +163,14 @@ for the two seeds), and the bank row holds, but a search that assumes equal step
 code away from the best. Fix, not built yet: a vss lane between the trim lanes and between
 bit 3's lane and the line's, as the signal lanes have, then `make trim` again.
 
+**Step estimator mixed the banks.** The clean-clone run of commit 717bae9 read iir = 0.314,
+0.327 and 0.303 at tt, ss_cold and ff_hot, below the 0.313 limit at ff_hot, where the runs
+before line A's trim moved from code 8 to 4 had read 0.330, 0.340 and 0.321. The step bench
+took a as the ratio of successive changes of the held values of frames 1 to 4, which belong
+to banks A, B, A and B, so a gain difference between the banks entered a (0.5 % moves it by
+about 0.03). Fix: with each bank's FIR part free, y3 - y1 = a y2 and y4 - y2 = a (y3 - y1),
+and the bench takes the mean of the two; signoff sim then read 0.331, 0.343 and 0.320.
+
 ## Comparator and clock buffer
 
 **SR latch hysteresis.** The first StrongARM used a NAND SR latch straight on its latch nodes,
