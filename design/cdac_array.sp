@@ -109,7 +109,8 @@ xkb4 lb bb4 cap_cmim w=3.525u l=3.525u mm_ok=1
 xkb2 lb bb2 cap_cmim w=2.477u l=2.477u mm_ok=1
 
 * trim capacitors 2, 4, 8 and 16 fF, both lines
-* Line A carries the same four with code 8 tied on, so both lines see the same junctions.
+* Line A carries the same four, tied to a fixed code in the analog top (code 4 on the
+* extracted array), so both lines see the same junctions.
 * The 2 fF part is 1.145 um long, because the smallest MIM is 1.30 um2.
 xta0 tra0 vss cap_cmim w=1.14u l=1.145u mm_ok=1
 xta1 tra1 vss cap_cmim w=1.58u l=1.58u mm_ok=1

@@ -65,7 +65,8 @@ First review
      - A fixed 16 fF on line A did not match trim code 8, because line B also carries four
        trim switches (up to 0.37 LSB, 2.8 trim steps).
      - costs trim range
-     - Line A carries the same four capacitors and switches, with code 8 tied on.
+     - Line A carries the same four capacitors and switches, with a fixed code tied on:
+       8 at first, 4 on the extracted array, which leaves line B a few fF short of line A.
      - design/camshare_analog.sp, and bank_untrimmed from the bank bench.
    * - 7
      - The convert budget. a = 0.333 plus or minus 0.01 alone moves a -1 dBFS 312.5 kHz tone
@@ -175,9 +176,9 @@ were found while building and drawing the change.
        during sampling is the better fix.
      - camshare/alias15.py, project row alias15 at every corner: a -1 dBFS tone at
        75.078 MHz in a cosine and a sine run, the held magnitude against the ideal passband,
-       at least the specification's 30 dB. On the extracted array (signoff sim, alias15, each
-       corner): 40.6 dB at tt, 33.7 dB at ss_cold, 40.7 dB at ff_hot, where the ideal is
-       35.9 dB. The figures in README come from the CI run.
+       at least the specification's 30 dB. On the extracted array, in the clean-clone run of
+       commit 717bae9: 40.5 dB at tt, 34.4 dB at ss_cold, 40.6 dB at ff_hot, where the
+       ideal is 35.9 dB; the reviewer's estimate for ss_cold was 33.1 dB.
    * - 15
      - Taps by group. On one DC level, bank A's 16 tap weights spread by 2.2 % at ss_cold,
        each bottom group alike and the fixed units highest. When S_k opens, its charge moves

@@ -55,7 +55,7 @@ That run ended SIGNOFF FAIL on one row beside the pending ones: iir at ff_hot re
 step bench's estimator then took the ratio of successive changes across the two banks, which
 folds their gain difference into a (line A's trim had just moved from code 8 to 4). The bench
 now solves for a with each bank's FIR part free (benches/step.sp), and its iir figures in the
-table are from `signoff sim signoff/camshare.toml step --corner C` on the next commit, the
+table are from `signoff sim signoff/camshare.toml step --corner C` on commit c0bba8d, the
 circuit unchanged; the CI run's figures under the old estimator were 0.314, 0.327 and 0.303.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
