@@ -130,6 +130,19 @@ class Inputs(unittest.TestCase):
         self.assertIn(".option seed=2 method=gear reltol=1e-4", lines)
         self.assertIn(".param vcm=0.6", lines)
 
+    def test_drawn_cells_take_their_extraction(self):
+        _, _, library, _ = trim.configuration()
+        self.assertEqual(library["drawn"], ["cdac_array"])
+        paths = trim.cell_paths(library)
+        self.assertIn("build/extracted/cdac_array.spice", paths)
+        self.assertIn("design/tap_gate.sp", paths)
+        self.assertNotIn("design/cdac_array.sp", paths)
+
+    def test_missing_extraction_fails(self):
+        library = {"cells": ["nocell"], "schematic": "design/{cell}.sp", "drawn": ["nocell"]}
+        with self.assertRaises(OSError):
+            trim.circuit(library)
+
     def test_seeds_need_mismatch(self):
         for specs in ([], [{"figure": trim.FIGURE}], [{"figure": trim.FIGURE, "samples": 1}],
                       [{"figure": trim.FIGURE, "samples": 2}, {"figure": trim.FIGURE, "samples": 3}]):
