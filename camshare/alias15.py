@@ -24,7 +24,6 @@ ALIAS = 15 * 5e6 + 78.125e3
 PASSBAND = 78.125e3
 READ = (3, 4)                     # measured frames
 STOP = frames.falling(READ[-1], 4) + frames.SLOT
-HELD_READ = 0.1e-9                # before F4, as in the tones bench
 PHASES = {"cos": 0.0, "sin": -math.pi / 2}
 SAVES = ["v(xana.line_a_p)", "v(xana.line_a_n)", "v(xana.line_b_p)", "v(xana.line_b_n)"]
 
@@ -38,13 +37,7 @@ def ideal_held(frequency):
 
 def held_values(record):
     """Held differential voltage of the converting bank before F4 of each read frame."""
-    held = []
-    for frame in READ:
-        bank = frames.converting_bank(frame)
-        at = frames.falling(frame, 4) - HELD_READ
-        held.append(wave.value_at(record, f"v(xana.line_{bank}_p)", at)
-                    - wave.value_at(record, f"v(xana.line_{bank}_n)", at))
-    return np.array(held)
+    return np.array([tones.held_value(record, frame) for frame in READ])
 
 
 def figures(held):

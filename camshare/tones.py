@@ -49,15 +49,21 @@ def sources(frequency, phase):
             f"vsrcn srcn 0 sin({{vcm}} {-half:.6f} {frequency:.9g} 0 0 {degrees:.6f})"]
 
 
+def held_value(record, frame):
+    """Held differential voltage of the frame's converting bank, just before F4."""
+    bank = frames.converting_bank(frame)
+    at = frames.falling(frame, 4) - HELD_READ
+    return (wave.value_at(record, f"v(xana.line_{bank}_p)", at)
+            - wave.value_at(record, f"v(xana.line_{bank}_n)", at))
+
+
 def read_frames(record):
     """Held differential voltage before F4 and the code of each measured frame."""
     vdd_half = float(np.median(record["v(vdd)"])) / 2
     held, codes = [], []
     for frame in range(FIRST, LAST + 1):
         bank = frames.converting_bank(frame)
-        at = frames.falling(frame, 4) - HELD_READ
-        held.append(wave.value_at(record, f"v(xana.line_{bank}_p)", at)
-                    - wave.value_at(record, f"v(xana.line_{bank}_n)", at))
+        held.append(held_value(record, frame))
         at = frames.rising(frame, 11)
         if wave.value_at(record, "v(dvalid)", at) < vdd_half:
             raise RuntimeError(f"frame {frame}: DVALID is low where a code is due")

@@ -517,15 +517,19 @@ class Side:
                         self.labels.append((part.top, METAL4, track, edge))
                 pattern_row += 1
 
+    def ring_y(self, up):
+        """Middle of the ring's outer Metal5 strap, at the top edge or the bottom one."""
+        if up:
+            return self.y_top + self.size + 2 * PLATE - RING_STRAP // 2
+        return self.y_bottom - 2 * PLATE + RING_STRAP // 2
+
     def middle_shield(self, column, y_start, y_edge):
         """Metal4 on vss between the channel's two tracks. Both tracks belong to one bank, so
         without it each top couples about 1 fF to the other, and the unit sampled later of the
         two gains that charge: a 3 % tap spread in the extracted array."""
         x = on_grid((self.track_x(column, 0) + self.track_x(column, 1)) // 2)
         self.canvas.wire_v(METAL4, x, y_start, y_edge, width=MIDDLE_SHIELD)
-        up = y_edge > y_start
-        ring = self.y_top + self.size + 2 * PLATE - RING_STRAP // 2 if up else self.y_bottom - 2 * PLATE + RING_STRAP // 2
-        self.canvas.via4(x, ring)
+        self.canvas.via4(x, self.ring_y(y_edge > y_start))
 
     def shield(self, column, y_start, y_edge):
         """Shields between the channel's tracks and the next column, past the inner row, tied to the ring."""
@@ -533,8 +537,7 @@ class Side:
         x_metal4, x0, x1 = self.shield_x(column)
         up = y_edge > y_start
         canvas.wire_v(METAL4, x_metal4, y_start, y_edge)
-        ring = self.y_top + size + 2 * PLATE - RING_STRAP // 2 if up else self.y_bottom - 2 * PLATE + RING_STRAP // 2
-        canvas.via4(x_metal4, ring)
+        canvas.via4(x_metal4, self.ring_y(up))
 
         # TopMetal1 runs on into the dummy row's strap, and inwards into the gap strap on the
         # inner row's far side, which it would otherwise end too close to (TM1.b)
@@ -774,15 +777,17 @@ SIGNAL_LANES = ("hist", "cmp", "lsb")
 
 
 def shielded(lanes):
-    """The lanes in their order, with a vss lane on each side of a signal node's lane."""
+    """The lanes in their order, with a vss lane between a signal node's lane and any other
+    lane, and after the last lane if that is a signal node's."""
+    def signal(lane):
+        return any(net in SIGNAL_LANES for net in lane)
+
     result = []
     for lane in lanes:
-        signal = any(net in SIGNAL_LANES for net in lane)
-        if (signal or (result and any(net in SIGNAL_LANES for net in result[-1]))) \
-                and result and result[-1] != ["vss"] and lane != ["vss"]:
+        if result and (signal(lane) or signal(result[-1])) and ["vss"] not in (result[-1], lane):
             result.append(["vss"])
         result.append(lane)
-    if result and any(net in SIGNAL_LANES for net in result[-1]):
+    if result and signal(result[-1]):
         result.append(["vss"])
     return result
 
