@@ -43,20 +43,20 @@ has its own array. The clock buffer, tap gates, drivers, comparator and controll
 ## Results
 
 The figures below come from `.ci/run` (`make test`, which runs `signoff run` on each
-configuration) on a clean clone of commit 717bae9 with an empty HOME (signoff 1.6c). The
-capacitor array is simulated from its extraction (Magic, capacitance only) in every bench that
-holds it: tones, step, bank, alias15 and taps. The other blocks are schematics, with estimated
-wire loads for the wires that run outside the array (bank lines, history, comparator and LSB
-ports, clock spine). The sampling and dac_settle benches hold their own units with the
-extracted track part (5.30 fF a unit) as estimates. The model is not built. The fused codes
-come from `make trim` on the same circuit and its extraction (design/trim_codes.txt).
+configuration) on a clean clone of commit c0bba8d with an empty HOME (signoff 1.6c), which
+ended SIGNOFF OPEN for signoff/camshare.toml (only the pending rows open) and SIGNOFF PASS for
+signoff/cdac_array.toml. The capacitor array is simulated from its extraction (Magic,
+capacitance only) in every bench that holds it: tones, step, bank, alias15 and taps. The other
+blocks are schematics, with estimated wire loads for the wires that run outside the array
+(bank lines, history, comparator and LSB ports, clock spine). The sampling and dac_settle
+benches hold their own units with the extracted track part (5.30 fF a unit) as estimates. The
+model is not built. The fused codes come from `make trim` on the same circuit and its
+extraction (design/trim_codes.txt).
 
-That run ended SIGNOFF FAIL on one row beside the pending ones: iir at ff_hot read 0.303. The
-step bench's estimator then took the ratio of successive changes across the two banks, which
-folds their gain difference into a (line A's trim had just moved from code 8 to 4). The bench
-now solves for a with each bank's FIR part free (benches/step.sp), and its iir figures in the
-table are from `signoff sim signoff/camshare.toml step --corner C` on commit c0bba8d, the
-circuit unchanged; the CI run's figures under the old estimator were 0.314, 0.327 and 0.303.
+The run before it, of commit 717bae9, ended SIGNOFF FAIL on iir at ff_hot (0.303): the step
+bench's estimator then took the ratio of successive changes across the two banks, which folds
+their gain difference into a. The bench now solves for a with each bank's FIR part free
+(benches/step.sp); every other figure of the two runs is the same.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -107,7 +107,7 @@ IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with NumPy and gdstk, KLayout, Magic 
 delay tables (build/tables) and doc/sizing_tables.png. With the extracted array a whole-circuit
 frame of 200 ns costs about 90 s on one thread when eight ngspice processes share the 8 cores
 (tones at tt: two 12-frame decks in 18 minutes), so a whole-circuit bench takes 8 to 30 minutes.
-A full `make test` took 3277 s on 8 cores in a clean clone of commit 717bae9, with an empty HOME.
+A full `make test` took 3629 s on 8 cores in a clean clone of commit c0bba8d, with an empty HOME.
 
 The trim codes come from `make trim` (camshare/trim.py), which `make test` never runs. For each
 seed of the bank row it holds the DAC near +-90 % of full scale as the bank bench does,

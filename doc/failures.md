@@ -120,7 +120,10 @@ from the inner rows' tops to the history and LSB nodes). The spread then read 0.
 track of its channel; a 1.1 um shield took it only to 0.19 fF, and making the outer track start
 past the inner island took it to 0.16 fF but left the outer units 0.2 fF lighter, so neither was
 kept. Crossing on TopMetal1 would remove it. The finger capacitors follow the new track part,
-5.30 fF a unit (UNIT_TRACK_FF), and the array grew from 69.7 to 89.0 um in height.
+5.30 fF a unit (UNIT_TRACK_FF), and the array grew from 69.7 to 89.0 um in height. The first
+drawing with the straps failed the kit's DRC on TM1.b (36 places): the vertical TopMetal1
+shields of the channels ended 0.53 um short of the new gap strap. Fix: they run on into it.
+Before UNIT_TRACK_FF was raised, finger_ratio read 0.77 (the fingers were still sized to 4.07 fF).
 
 **Signal lanes beside bottom lanes.** The extraction of the shielded array gave the LSB node
 10.4 fF to the comparator node, 9.9 fF to bank B's 2-unit bottoms and 18.5 fF to its own 4-unit
