@@ -5,7 +5,7 @@ BUILD := build
 VVP := $(BUILD)/rtl/camshare_ctrl.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl tables layout test unit logic smoke signoff sim trim crossings clean
+.PHONY: all rtl tables layout test unit logic smoke signoff sim trim trim-weights crossings clean
 
 all: rtl
 
@@ -64,6 +64,11 @@ sim: $(VVP)
 trim: $(VVP) layout
 	signoff extract signoff/camshare.toml cdac_array
 	$(PYTHON) -m camshare.trim
+
+# what each trim code adds to its line on the extracted array, and the MIMs for equal steps
+trim-weights: layout
+	signoff extract signoff/camshare.toml cdac_array
+	$(PYTHON) design/tables/trim_weights.py
 
 # each block's shortest bench at the crossings of the ranges, outside test; logs in build/crossings
 CROSSING_BENCHES := sampling dac_settle taps comparator clock

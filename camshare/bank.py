@@ -17,7 +17,7 @@ LEVEL = 0.9 * measure.FULL_SCALE / 2           # differential input, 90 % of ful
 FCODES = {"plus": 120, "minus": 6}            # thresholds 121 and 7, near +-0.9 FS
 MID_TRIM = 8
 READS = {"a": 3, "b": 4}
-STOP = frames.falling(5, 0)
+STOP = frames.falling(READS["b"], 11)          # B's residue is read just before R10
 # Steady-state held value over input, 16 (Cu + c_u) / (16 (Cu + c_u) + c). The step bench
 # gives 0.634 at typical on the extracted array, whose finger capacitors and line wiring are in c.
 HELD_RATIO = 0.634

@@ -36,7 +36,7 @@ x a b en vdd vss tgate wn=8u wp=8u
 x a b en vdd vss tgate wn=3u wp=3u
 .ends node_reset_switch
 
-* trim: static, 16 fF follows the line within 0.5 ns
+* trim: static; bit 3, 30 fF and its node, follows the line in about 0.5 ns at ss_cold (20 kohm um)
 * A switch that is on adds its own far-side junctions to the line, about 2.7 fF per um, so
 * each bit's switch scales with its capacitor. Equal 1.5 um switches made the 2 and 4 fF bits
 * act like 6 and 8 fF, and the code stepped backwards at every carry.

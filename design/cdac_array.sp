@@ -108,18 +108,24 @@ xkb8 lb bb8 cap_cmim w=5.007u l=5.007u mm_ok=1
 xkb4 lb bb4 cap_cmim w=3.525u l=3.525u mm_ok=1
 xkb2 lb bb2 cap_cmim w=2.477u l=2.477u mm_ok=1
 
-* trim capacitors 2, 4, 8 and 16 fF, both lines
+* trim capacitors, binary in what each bit adds to its line, both lines
 * Line A carries the same four, tied to a fixed code in the analog top (code 4 on the
 * extracted array), so both lines see the same junctions.
-* The 2 fF part is 1.145 um long, because the smallest MIM is 1.30 um2.
+* The bit-0 part is the smallest MIM (1.30 um2, 2.1 fF). On the extracted array each trim node
+* carries 1.4 to 2.2 fF of its own to vss and the substrate (plate rim, island, lane) and 0.6 to
+* 1.0 fF to its lane's neighbours. design/tables/trim_weights.py (make trim-weights) solves that
+* capacitor network from the extraction for what each code adds to the line, with the switches'
+* junctions in. With the trim lanes side by side next to the line's and MIMs of 2, 4, 8 and
+* 16 fF it gives bits of 9.6, 13.5, 19.2 and 24.6 fF and a step of -3.1 fF from code 7 to 8. The MIMs here (2.1, 6.3, 13.7 and 29.8 fF) are the ones it
+* solves for equal steps: bits of 6.2, 11.3, 20.4 and 37.1 fF, steps of 3.4 to 5.3 fF.
 xta0 tra0 vss cap_cmim w=1.14u l=1.145u mm_ok=1
-xta1 tra1 vss cap_cmim w=1.58u l=1.58u mm_ok=1
-xta2 tra2 vss cap_cmim w=2.26u l=2.26u mm_ok=1
-xta3 tra3 vss cap_cmim w=3.21u l=3.21u mm_ok=1
+xta1 tra1 vss cap_cmim w=2.0u l=2.0u mm_ok=1
+xta2 tra2 vss cap_cmim w=2.975u l=2.975u mm_ok=1
+xta3 tra3 vss cap_cmim w=4.405u l=4.405u mm_ok=1
 xtb0 trb0 vss cap_cmim w=1.14u l=1.145u mm_ok=1
-xtb1 trb1 vss cap_cmim w=1.58u l=1.58u mm_ok=1
-xtb2 trb2 vss cap_cmim w=2.26u l=2.26u mm_ok=1
-xtb3 trb3 vss cap_cmim w=3.21u l=3.21u mm_ok=1
+xtb1 trb1 vss cap_cmim w=2.0u l=2.0u mm_ok=1
+xtb2 trb2 vss cap_cmim w=2.975u l=2.975u mm_ok=1
+xtb3 trb3 vss cap_cmim w=4.405u l=4.405u mm_ok=1
 .ends cdac_side
 
 * both sides

@@ -211,5 +211,5 @@ were found while building and drawing the change.
        bits acted like 6 and 8 fF and the code stepped backwards at every carry (code 7
        about equal to code 9).
      - costs trim range
-     - Each bit's switch scales with its capacitor (1.5 um for 16 fF down to 0.19 um).
+     - Each bit's switch scales with its bit (1.5 um for bit 3 down to 0.19 um for bit 0).
      - make trim, whose log lists the figure of every code it ran.

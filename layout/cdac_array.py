@@ -610,17 +610,31 @@ class Side:
             places.append((part, x, False))
             if index + 1 < len(centre):
                 x += part.w + self.gap(part, centre[index + 1])
-        join = max(self.gap(side[-1], centre[0]), self.gap(centre[-1], side[-1]))
-        right = axis - on_grid(self.block_width(centre) / 2) - join
-        for index in reversed(range(len(side))):
-            part = side[index]
-            x = right - part.w
-            places.append((part, x, False))
-            places.append((self.odd["B"][index], 2 * axis - x - part.w, True))
-            if index:
-                right = x - self.gap(side[index - 1], part)
         limit = max(self.x_of(-1) + self.size + 2 * PLATE + WIDE_SPACE,
                     self.x_of(-1) + self.size - TM1_INSET + TM1_WIDTH)
+        # The line caps sit next to the centre block. The trim caps sit at the outer end of the
+        # row, next to the ring, so that their lanes to the risers are short; beside the line caps
+        # they ran about 60 um, and what the lanes gather does not scale with the bits.
+        trims = [index for index, part in enumerate(side) if part.top.startswith("tr")]
+        lines = [index for index in range(len(side)) if index not in trims]
+        join = max(self.gap(side[-1], centre[0]), self.gap(centre[-1], side[-1]))
+        right = axis - on_grid(self.block_width(centre) / 2) - join
+        line_left = right
+        for index in reversed(lines):
+            part = side[index]
+            line_left = right - part.w
+            places.append((part, line_left, False))
+            places.append((self.odd["B"][index], 2 * axis - line_left - part.w, True))
+            if index != lines[0]:
+                right = line_left - self.gap(side[lines[lines.index(index) - 1]], part)
+        x = limit + max(0, tm1_overhang(side[trims[0]].w)) if trims else limit
+        for position, index in enumerate(trims):
+            part = side[index]
+            places.append((part, x, False))
+            places.append((self.odd["B"][index], 2 * axis - x - part.w, True))
+            following = side[trims[position + 1]] if position + 1 < len(trims) else side[lines[0]]
+            x += part.w + self.gap(part, following)
+            assert x <= line_left or position + 1 < len(trims), "the trim caps run into the line caps"
         for part, x, _ in places:
             outer = min(x, 2 * axis - x - part.w) - max(0, tm1_overhang(part.w))
             assert outer >= limit, f"{part.name} does not fit in the odd row"
@@ -775,17 +789,33 @@ class Side:
 # 10 fF, and the bottom lanes swing with the other bank's code.
 SIGNAL_LANES = ("hist", "cmp", "lsb")
 
+# A trim node floats on its capacitor while its switch is off, so what its lane couples to the
+# line or to another trim node moves the bits' weights. Side by side beside the line caps, bit
+# 3's lane took 4.1 fF to the line and its neighbours 2.3 to 3.5 fF to each other, and the code
+# stepped backwards at 7 to 8. With vss lanes between them the nodes took 1.9 to 7.6 fF to vss,
+# growing with the lane's length and not with the bit. So the trim lanes are short (the trim
+# caps sit next to the ring) and have an empty lane on each side, 0.9 um to their neighbours:
+# 0.6 to 1.0 fF between them. Two empty lanes took that only to 0.5 to 0.8 fF.
+TRIM_LANE = re.compile(r"tr[ab]\d+")
+
 
 def shielded(lanes):
     """The lanes in their order, with a vss lane between a signal node's lane and any other
-    lane, and after the last lane if that is a signal node's."""
+    lane and after the last lane if that is a signal node's, and an empty lane on each side of a
+    trim lane."""
     def signal(lane):
         return any(net in SIGNAL_LANES for net in lane)
 
+    def trim(lane):
+        return any(TRIM_LANE.fullmatch(net) for net in lane)
+
     result = []
     for lane in lanes:
-        if result and (signal(lane) or signal(result[-1])) and ["vss"] not in (result[-1], lane):
-            result.append(["vss"])
+        if result and ["vss"] not in (result[-1], lane):
+            if signal(lane) or signal(result[-1]):
+                result.append(["vss"])
+            elif trim(lane) or trim(result[-1]):
+                result.append([])          # empty: no bus is drawn on it
         result.append(lane)
     if result and signal(result[-1]):
         result.append(["vss"])

@@ -127,6 +127,12 @@ class Bank(FileCase):
         swapped = {"plus": {"a": 0.1, "b": 0.5}, "minus": {"a": 0.0, "b": -0.2}}
         self.assertAlmostEqual(bank.bank_difference(swapped), 0.4)
 
+    def test_reads_end_inside_the_run(self):
+        last = max(frames.rising(frame, 10) for frame in bank.READS.values())
+        self.assertLess(last, bank.STOP)
+        self.assertEqual({bank_: frames.converting_bank(frame) for bank_, frame in bank.READS.items()},
+                         {"a": "a", "b": "b"})
+
 
 class Alias15(unittest.TestCase):
     def test_ideal_rejection(self):

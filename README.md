@@ -79,8 +79,7 @@ DRC errors, LVS matched, 244.7 x 90.3 um for both sides, 0.032 fF of top-plate s
 the 32 units of a side, no coupling between bank A and bank B top plates in the extraction,
 and finger capacitors within 2 % of the track part of c_u. Each unit's top plate carries
 5.30 fF of track and fringe, 0.20 fF of it to the other unit of its column, which the stretch
-row top_parasitic (1.5 fF) prints as missed. The trim steps backwards from code 7 to 8 on the
-extracted array (signoff/pending, trim_monotonic). The crossings of the ranges are in
+row top_parasitic (1.5 fF) prints as missed. The crossings of the ranges are in
 doc/crossings.md.
 
 ## Sign-off
@@ -101,6 +100,7 @@ IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with NumPy and gdstk, KLayout, Magic 
     make test     # unit tests, controller tests, then signoff run on every configuration
     make trim     # bank-B trim code of every mismatch seed at typical, into design/trim_codes.txt
     make layout   # the capacitor array's GDS (build/layout) and doc/cdac_array.png
+    make trim-weights  # what each trim code adds to its line on the extracted array, MIMs for equal steps
     make crossings  # each block's shortest bench at the crossings of the ranges (build/crossings)
 
 `make` builds the controller for d_cosim, and `make tables` remakes the gm/ID, switch and
@@ -115,7 +115,7 @@ binary-searches TRIM[3:0] from code 8 on the difference of the two banks' residu
 neighbours of the code found, and keeps the best code run. It writes the tt header that signoff
 writes for that seed, so each code belongs to signoff's draw, and doc/mismatch_seeds.md shows
 that a seed draws the same mismatch at every corner. The two seeds run side by side on four
-ngspice processes in 35 to 40 minutes. Run it again whenever the array, the lines or the
+ngspice processes in 35 to 40 minutes (about 40 minutes for the map committed now). Run it again whenever the array, the lines or the
 switches change, and commit design/trim_codes.txt with them.
 
 ## Documents

@@ -28,7 +28,7 @@ row met its limit at every crossing, so no block was mended and no crossing beca
 |---|---|---|---|---|---|
 | sample_settle, LSB (0.1) | 0.00002 | 0.0006 | 0.0000 | 0.050 | 0.0002 |
 | dac_settle, LSB (0.25) | 0.0002 | 0.0013 | 0.0001 | 0.011 | 0.0024 |
-| tap_spread, % (1) | 0.72 | 0.69 | 0.75 | 0.79 | 0.58 |
+| tap_spread, % (1) | 0.70 | 0.69 | 0.68 | 0.95 | 0.58 |
 | comparator decision, ns (strobe half 6.25) | 0.96 | 0.53 | 0.79 | 1.25 | 0.38 |
 | comparator offset, mV | 0.31 | 0.31 | 0.31 | 0.31 | 0.31 |
 | clock edge at the taps, ps | 96 | 73 | 63 | 79 | 69 |
@@ -36,7 +36,13 @@ row met its limit at every crossing, so no block was mended and no crossing beca
 
 The tap spread rose from 0.06 to 0.60 % (schematic array with estimated tracks, 933dcca) to
 0.58 to 0.79 % on the extracted array, where two units of one bank keep 0.20 fF of coupling
-between their tops (doc/failures.md).
+between their tops (doc/failures.md). The row above is from a second run of the taps bench
+alone (`signoff sim benches/crossings.toml taps --corner ...`), after the trim capacitors
+moved to the ends of the odd row and their lanes got empty lanes beside them, which moved
+the bottom-group lanes and changed their couplings by about 0.4 fF. The other benches of the
+table hold no part of the array's layout and were not run again. At ss_cold_bcs the spread
+read 0.87 % on the array before that change (commit 0fd0db2, run again the same way) and
+0.95 % after it, 0.05 % inside the limit.
 
 The whole-circuit benches (tones, step, bank) were not run at the crossings. Their blocks'
 settling at ss_cold_bcs, the slowest crossing, is better than at ss_cold, where the sign-off

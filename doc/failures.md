@@ -155,16 +155,22 @@ of 0 to 15 for both seeds at tt (0.29 and 0.30 LSB at code 8), where the schemat
 upper trim range before any mismatch. Fix: line A is tied to code 4 instead of 8, so the
 banks are level near B's middle code.
 
-**Trim steps backwards at 7 to 8 on the extracted array (open).** The `make trim` that wrote
-the current fuse map read, for seed 1, A - B at +90 % less A - B at -90 % of +0.04, +0.24,
--0.12 and -0.30 LSB at codes 7, 8, 9 and 10: code 8 acts lighter than code 7. Cause: the trim
-nodes' lanes lie next to each other in the band under the odd row, and the extraction gives
-2.3 to 3.5 fF between neighbouring trim nodes and 4.1 fF from bit 3's node to its line. A
-trim capacitor whose switch is off still reaches the line through its neighbours, so bit 3
-adds about 12 fF where 16 fF were meant. The search keeps the best code that it ran (7 and 9
-for the two seeds), and the bank row holds, but a search that assumes equal steps can stop a
-code away from the best. Fix, not built yet: a vss lane between the trim lanes and between
-bit 3's lane and the line's, as the signal lanes have, then `make trim` again.
+**Trim steps backwards at 7 to 8 on the extracted array.** The `make trim` of commit 717bae9
+read, for seed 1, A - B at +90 % less A - B at -90 % of +0.04, +0.24, -0.12 and -0.30 LSB at
+codes 7, 8, 9 and 10: code 8 acted lighter than code 7. Cause, found in the extraction: the
+trim nodes' lanes lay side by side next to the line's, about 60 um long, with 2.3 to 3.5 fF
+between neighbouring trim nodes and 4.1 fF from bit 3's node to the line, and each trim node
+carried 1.3 to 1.8 fF of its own load. design/tables/trim_weights.py, which solves that
+capacitor network for what each code adds to the line, gives bits of 9.6, 13.5, 19.2 and
+24.6 fF for MIMs of 2, 4, 8 and 16 fF, and steps of -3.1 fF at 7 to 8 and +3.2 fF at 9 to 10,
+the ratio that make trim had read. Attempts: vss lanes between the trim lanes took the
+couplings below 0.7 fF but gave each node 1.9 to 7.6 fF to vss, growing with its lane and
+not with its bit (still backwards at 7 to 8); the trim caps moved to the outer end of the
+odd row next to the ring, with short lanes, took that to 1.4 to 2.2 fF. Fix: short trim lanes
+with an empty lane on each side (0.6 to 1.0 fF between them), and MIMs solved for equal steps
+with the nodes' own loads in (2.1, 6.3, 13.7 and 29.8 fF): steps of 3.4 to 5.3 fF. make trim
+at tt then read plus - minus of +0.57, +0.06, -0.18 and -0.42 LSB at codes 4, 6, 7 and 8 for
+seed 1 (+0.66, +0.14, -0.09, -0.33 for seed 2), about -0.24 LSB a code with no step backwards.
 
 **Step estimator mixed the banks.** The clean-clone run of commit 717bae9 read iir = 0.314,
 0.327 and 0.303 at tt, ss_cold and ff_hot, below the 0.313 limit at ff_hot, where the runs
@@ -173,6 +179,24 @@ took a as the ratio of successive changes of the held values of frames 1 to 4, w
 to banks A, B, A and B, so a gain difference between the banks entered a (0.5 % moves it by
 about 0.03). Fix: with each bank's FIR part free, y3 - y1 = a y2 and y4 - y2 = a (y3 - y1),
 and the bench takes the mean of the two; signoff sim then read 0.331, 0.343 and 0.320.
+
+**CI over its 30-minute aim (open).** With the extracted array a clean-clone `.ci/run` takes
+55 to 60 minutes on 8 cores (3502 s for the landing run of 0fd0db2). The whole-circuit
+benches run about 230 frames over the three corners, bank 120 of them (two seeds, two codes,
+two levels, five frames each). One bank deck at tt, timed alone with `rusage`: 16393 time
+points and 620 s for five frames, 87 % of it in the device loads (about 900 PSP transistors,
+3.3 Newton iterations a point). Attempts on the time step, each on that deck and on the step
+bench at tt against a reference at trtol 1 and reltol 1e-4 (held gain 0.62984, iir 0.32879):
+- trtol back at 7 (`set xtrtol=7`; ngspice cuts it to 1 for the d_cosim controller): 9236
+  points, 359 s, but held gain 0.62718 (-0.42 %), and the tones bench's gain moved from +0.44 %
+  to +0.20 % and its offset from -0.24 to -0.10 LSB. Not taken.
+- trtol 7 with reltol 1e-4: held gain 0.62985, but 557 s, 10 % less than now. Not taken.
+- trtol 3: 474 s, and the bank residues moved by 0.04 LSB. Not taken.
+The present setting (trtol 1, reltol 1e-3) reads held gain 0.63002 (+0.03 %) and iir 0.32897.
+Taken: the bank decks stop at B's read, F11 of frame 4, not at F0 of frame 5 (6 % of bank).
+Not tried: shorter warm-up in tones with a preset history, which would leave the circuit's
+gain error decaying into the measured frames (a^2 instead of a^4 of it), against a convert
+row that reads 1 LSB of its 1 LSB.
 
 ## Comparator and clock buffer
 
