@@ -43,7 +43,7 @@ has its own array. The clock buffer, tap gates, drivers, comparator and controll
 ## Results
 
 The figures below come from `.ci/run` (`make test`, which runs `signoff run` on each
-configuration) on a clean clone of commit c0bba8d with an empty HOME (signoff 1.6c), which
+configuration) on a clean clone of commit c4a9ebb with an empty HOME (signoff 1.6c), which
 ended SIGNOFF OPEN for signoff/camshare.toml (only the pending rows open) and SIGNOFF PASS for
 signoff/cdac_array.toml. The capacitor array is simulated from its extraction (Magic,
 capacitance only) in every bench that holds it: tones, step, bank, alias15 and taps. The other
@@ -53,29 +53,29 @@ benches hold their own units with the extracted track part (5.30 fF a unit) as e
 model is not built. The fused codes come from `make trim` on the same circuit and its
 extraction (design/trim_codes.txt).
 
-The run before it, of commit 717bae9, ended SIGNOFF FAIL on iir at ff_hot (0.303): the step
-bench's estimator then took the ratio of successive changes across the two banks, which folds
-their gain difference into a. The bench now solves for a with each bank's FIR part free
-(benches/step.sp); every other figure of the two runs is the same.
+Against the earlier clean-clone run of commit c0bba8d, the trim capacitors were resized and
+moved (doc/failures.md), which put line B at code 8 about 12 fF heavier: bank_untrimmed rose
+(0.132, 0.147 LSB at tt before), gain at ss_cold went from +1.82 to +2.16 %, iir at ff_hot
+from 0.320 to 0.319, and reject at ss_cold from 22.67 to 22.37 dB.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| reject: 5.3125 MHz against 312.5 kHz (ideal 24.55 dB) | at least 22 dB | 24.47 dB | 22.67 dB | 24.51 dB | array extracted |
-| alias15: 75.078 MHz, k = 15 (ideal 35.9 dB; project row) | at least 30 dB | 40.48 dB | 34.43 dB | 40.61 dB | array extracted |
-| iir: IIR coefficient from a step | 0.313 to 0.353 | 0.331 | 0.343 | 0.320 | array extracted |
-| bank: bank difference at +-90 %, seeds 1 and 2, fused codes 7 and 9 | at most 0.5 LSB | 0.029, 0.043 LSB | 0.163, 0.178 LSB | 0.112, 0.068 LSB | array extracted |
-| bank_untrimmed: the same at code 8 (printed) | | 0.132, 0.147 LSB | 0.042, 0.115 LSB | 0.215, 0.241 LSB | array extracted |
-| power: VDD, VREFP, VREFN and VCM | at most 150 uW (tt) | 47.6 uW | 37.9 uW | 62.3 uW | array extracted |
+| reject: 5.3125 MHz against 312.5 kHz (ideal 24.55 dB) | at least 22 dB | 24.47 dB | 22.37 dB | 24.51 dB | array extracted |
+| alias15: 75.078 MHz, k = 15 (ideal 35.9 dB; project row) | at least 30 dB | 40.61 dB | 33.46 dB | 40.68 dB | array extracted |
+| iir: IIR coefficient from a step | 0.313 to 0.353 | 0.329 | 0.341 | 0.319 | array extracted |
+| bank: bank difference at +-90 %, seeds 1 and 2, fused codes 6 and 7 | at most 0.5 LSB | 0.043, 0.053 LSB | 0.193, 0.203 LSB | 0.125, 0.053 LSB | array extracted |
+| bank_untrimmed: the same at code 8 (printed) | | 0.222, 0.172 LSB | 0.454, 0.371 LSB | 0.127, 0.069 LSB | array extracted |
+| power: VDD, VREFP, VREFN and VCM | at most 150 uW (tt) | 47.6 uW | 37.9 uW | 62.4 uW | array extracted |
 | convert_tt and convert: largest code error | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | array extracted |
-| gain: signed gain error (project row) | -1 % to +3 % | +0.20 % | +1.82 % | +1.77 % | array extracted |
+| gain: signed gain error (project row) | -1 % to +3 % | +0.44 % | +2.16 % | +1.77 % | array extracted |
 | sample_settle: sampling error before the edge (project row) | at most 0.1 LSB | 1.6e-05 LSB | 0.088 LSB | 0.00019 LSB | schematic |
 | dac_settle: DAC error at the strobe (project row) | at most 0.25 LSB | 0.00032 LSB | 0.010 LSB | 0.003 LSB | schematic |
-| tap_spread: spread of the 16 tap weights (project row) | at most 1 % | 0.75 % | 0.74 % | 0.66 % | array extracted |
+| tap_spread: spread of the 16 tap weights (project row) | at most 1 % | 0.63 % | 0.74 % | 0.66 % | array extracted |
 | alias, sndr, model_gap | | not built | | | model |
 | logic_bench, logic_reset, flow_route, flow_setup, flow_hold | | not built | | | |
 
 The drawn array, from `signoff run signoff/cdac_array.toml` in the same run (extracted): zero
-DRC errors, LVS matched, 244.7 x 90.3 um for both sides, 0.032 fF of top-plate spread between
+DRC errors, LVS matched, 244.7 x 92.7 um for both sides, 0.032 fF of top-plate spread between
 the 32 units of a side, no coupling between bank A and bank B top plates in the extraction,
 and finger capacitors within 2 % of the track part of c_u. Each unit's top plate carries
 5.30 fF of track and fringe, 0.20 fF of it to the other unit of its column, which the stretch
@@ -107,7 +107,8 @@ IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with NumPy and gdstk, KLayout, Magic 
 delay tables (build/tables) and doc/sizing_tables.png. With the extracted array a whole-circuit
 frame of 200 ns costs about 90 s on one thread when eight ngspice processes share the 8 cores
 (tones at tt: two 12-frame decks in 18 minutes), so a whole-circuit bench takes 8 to 30 minutes.
-A full `make test` took 3629 s on 8 cores in a clean clone of commit c0bba8d, with an empty HOME.
+A full `make test` took 3930 s on 8 cores in a clean clone of commit c4a9ebb, with an empty HOME,
+over the 30 minutes aimed at (doc/failures.md).
 
 The trim codes come from `make trim` (camshare/trim.py), which `make test` never runs. For each
 seed of the bank row it holds the DAC near +-90 % of full scale as the bank bench does,
@@ -115,7 +116,7 @@ binary-searches TRIM[3:0] from code 8 on the difference of the two banks' residu
 neighbours of the code found, and keeps the best code run. It writes the tt header that signoff
 writes for that seed, so each code belongs to signoff's draw, and doc/mismatch_seeds.md shows
 that a seed draws the same mismatch at every corner. The two seeds run side by side on four
-ngspice processes in 35 to 40 minutes (about 40 minutes for the map committed now). Run it again whenever the array, the lines or the
+ngspice processes in 35 to 40 minutes (53 minutes for the map committed now, beside other runs). Run it again whenever the array, the lines or the
 switches change, and commit design/trim_codes.txt with them.
 
 ## Documents
