@@ -116,8 +116,9 @@ xkb2 lb bb2 cap_cmim w=2.477u l=2.477u mm_ok=1
 * 1.0 fF to its lane's neighbours. design/tables/trim_weights.py (make trim-weights) solves that
 * capacitor network from the extraction for what each code adds to the line, with the switches'
 * junctions in. With the trim lanes side by side next to the line's and MIMs of 2, 4, 8 and
-* 16 fF it gives bits of 9.6, 13.5, 19.2 and 24.6 fF and a step of -3.1 fF from code 7 to 8. The MIMs here (2.1, 6.3, 13.7 and 29.8 fF) are the ones it
-* solves for equal steps: bits of 6.2, 11.3, 20.4 and 37.1 fF, steps of 3.4 to 5.3 fF.
+* 16 fF it gives bits of 9.6, 13.5, 19.2 and 24.6 fF and a step of -3.1 fF from code 7 to 8.
+* The MIMs here (2.1, 6.3, 13.7 and 29.8 fF) are the ones it solves for equal steps: bits of
+* 6.2, 11.3, 20.4 and 37.1 fF, steps of 3.4 to 5.3 fF.
 xta0 tra0 vss cap_cmim w=1.14u l=1.145u mm_ok=1
 xta1 tra1 vss cap_cmim w=2.0u l=2.0u mm_ok=1
 xta2 tra2 vss cap_cmim w=2.975u l=2.975u mm_ok=1

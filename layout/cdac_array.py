@@ -263,8 +263,8 @@ class Side:
         self.odd = {}
         for letter in "AB":
             mine = [part for part in odd if side_of(part) == letter]
-            self.odd[letter] = [part for part in mine if part.top.startswith("tr")] + \
-                               [part for part in mine if not part.top.startswith("tr")]
+            self.odd[letter] = [part for part in mine if is_trim(part.top)] + \
+                               [part for part in mine if not is_trim(part.top)]
         self.centre = [part for part in odd if side_of(part) == "centre"]
         for one, other in zip(self.odd["A"], self.odd["B"], strict=True):
             if (one.w, one.l) != (other.w, other.l):
@@ -615,18 +615,17 @@ class Side:
         # The line caps sit next to the centre block. The trim caps sit at the outer end of the
         # row, next to the ring, so that their lanes to the risers are short; beside the line caps
         # they ran about 60 um, and what the lanes gather does not scale with the bits.
-        trims = [index for index, part in enumerate(side) if part.top.startswith("tr")]
+        trims = [index for index, part in enumerate(side) if is_trim(part.top)]
         lines = [index for index in range(len(side)) if index not in trims]
         join = max(self.gap(side[-1], centre[0]), self.gap(centre[-1], side[-1]))
-        right = axis - on_grid(self.block_width(centre) / 2) - join
-        line_left = right
-        for index in reversed(lines):
-            part = side[index]
-            line_left = right - part.w
+        line_left = axis - on_grid(self.block_width(centre) / 2) - join
+        for position in reversed(range(len(lines))):
+            part = side[lines[position]]
+            line_left -= part.w
             places.append((part, line_left, False))
-            places.append((self.odd["B"][index], 2 * axis - line_left - part.w, True))
-            if index != lines[0]:
-                right = line_left - self.gap(side[lines[lines.index(index) - 1]], part)
+            places.append((self.odd["B"][lines[position]], 2 * axis - line_left - part.w, True))
+            if position:
+                line_left -= self.gap(side[lines[position - 1]], part)
         x = limit + max(0, tm1_overhang(side[trims[0]].w)) if trims else limit
         for position, index in enumerate(trims):
             part = side[index]
@@ -796,18 +795,22 @@ SIGNAL_LANES = ("hist", "cmp", "lsb")
 # growing with the lane's length and not with the bit. So the trim lanes are short (the trim
 # caps sit next to the ring) and have an empty lane on each side, 0.9 um to their neighbours:
 # 0.6 to 1.0 fF between them. Two empty lanes took that only to 0.5 to 0.8 fF.
-TRIM_LANE = re.compile(r"tr[ab]\d+")
+TRIM_NET = re.compile(r"tr[ab]\d+")
+
+
+def is_trim(net):
+    return TRIM_NET.fullmatch(net) is not None
 
 
 def shielded(lanes):
     """The lanes in their order, with a vss lane between a signal node's lane and any other
-    lane and after the last lane if that is a signal node's, and an empty lane on each side of a
-    trim lane."""
+    lane and after the last lane if that is a signal node's, and an empty lane between a trim
+    lane and any lane next to it that is not vss."""
     def signal(lane):
         return any(net in SIGNAL_LANES for net in lane)
 
     def trim(lane):
-        return any(TRIM_LANE.fullmatch(net) for net in lane)
+        return any(is_trim(net) for net in lane)
 
     result = []
     for lane in lanes:
