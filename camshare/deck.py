@@ -71,10 +71,14 @@ def write_spiceinit(folder):
 
 
 def start(folder, name, text):
-    """Start ngspice on one deck in its folder; returns the process and its paths."""
+    """Start ngspice on one deck in a folder that run_all has set up; returns the process and its paths.
+
+    The start-up file is written once, by run_all, before any deck starts. Writing it again for
+    each deck let ngspice runs already started read a half-written file and lose the kit's models.
+    """
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(folder)
+    if not (folder / ".spiceinit").is_file():
+        raise RuntimeError(f"{folder} has no .spiceinit: start decks through run_all")
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
@@ -102,6 +106,8 @@ def finish(process, log, output):
 
 def run_all(folder, decks):
     """Run decks {name: (text, output)} side by side, one thread each."""
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
     running = {name: start(folder, name, text) + (output,) for name, (text, output) in decks.items()}
     failures = []
     for name, (process, log, output) in running.items():
