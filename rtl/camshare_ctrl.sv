@@ -3,8 +3,9 @@
 // The camshare controller counts 16 slots a frame on the falling clock edge and swaps the banks
 // every frame, so one bank samples one unit a slot while the other shares its charge with the
 // history capacitor and is converted by a VCM-based SAR. Every output comes from a flop on the
-// edge that the schedule names, and the line reset, share and history switches, which move on
-// both edges, come from a pair of flops joined by an XOR.
+// edge that the schedule names, and the line precharge, reset, share and history switches, which
+// move on both edges, come from a pair of flops joined by an XOR. A reset with the clock running
+// clears the history, the lines and the units to VCM.
 
 module camshare_ctrl (
   input  logic        clk,
@@ -15,6 +16,8 @@ module camshare_ctrl (
 
   output logic        in_a,
   output logic        in_b,
+  output logic        pre_a,
+  output logic        pre_b,
   output logic        rst_a,
   output logic        rst_b,
   output logic        hist_a,
@@ -74,57 +77,81 @@ module camshare_ctrl (
   assign half_fall = {next_slot, 1'b0};
   assign half_rise = {slot, 1'b1};
 
-  function automatic logic [2:0] line_switches(input logic [4:0] half);
-    logic reset_on, share_on, hist_on;
-    reset_on = (half == 5'd2) || (half >= 5'd25 && half <= 5'd29);
-    share_on = (half >= 5'd4 && half <= 5'd30);
-    hist_on  = (half >= 5'd4 && half <= 5'd6);
-    return {reset_on, share_on, hist_on};
+  function automatic logic [3:0] line_switches(input logic [4:0] half);
+    logic precharge_on, reset_on, share_on, hist_on;
+    precharge_on = (half == 5'd2);
+    reset_on     = (half >= 5'd25 && half <= 5'd29);
+    share_on     = (half >= 5'd4 && half <= 5'd30);
+    hist_on      = (half >= 5'd4 && half <= 5'd6);
+    return {precharge_on, reset_on, share_on, hist_on};
   endfunction
 
-  // Line reset, share and history: targets at the coming edge
-  logic [2:0] fall_a, fall_b, rise_a, rise_b;
-  logic [2:0] fall_x, rise_x;
+  // Line precharge, reset, share and history: targets at the coming edge
+  logic [3:0] fall_a, fall_b, rise_a, rise_b;
+  logic [3:0] fall_x, rise_x;
 
-  assign fall_x = next_convert ? line_switches(half_fall) : 3'b000;
-  assign rise_x = convert      ? line_switches(half_rise) : 3'b000;
-  assign fall_a = next_bank  ? fall_x : 3'b000;
-  assign fall_b = !next_bank ? fall_x : 3'b000;
-  assign rise_a = bank  ? rise_x : 3'b000;
-  assign rise_b = !bank ? rise_x : 3'b000;
+  assign fall_x = next_convert ? line_switches(half_fall) : 4'b0000;
+  assign rise_x = convert      ? line_switches(half_rise) : 4'b0000;
+  assign fall_a = next_bank  ? fall_x : 4'b0000;
+  assign fall_b = !next_bank ? fall_x : 4'b0000;
+  assign rise_a = bank  ? rise_x : 4'b0000;
+  assign rise_b = !bank ? rise_x : 4'b0000;
 
   // Both-edge flops. Only one half of a pair toggles at an edge, so the XOR cannot glitch.
-  logic [5:0] dual_fall_q, dual_rise_q, dual_out;
+  logic [7:0] dual_fall_q, dual_rise_q, dual_out;
 
   assign dual_out = dual_fall_q ^ dual_rise_q;
 
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n)
-      dual_fall_q <= 6'b0;
+      dual_fall_q <= 8'b0;
     else
       dual_fall_q <= {fall_a, fall_b} ^ dual_rise_q;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
-      dual_rise_q <= 6'b0;
+      dual_rise_q <= 8'b0;
     else
       dual_rise_q <= {rise_a, rise_b} ^ dual_fall_q;
 
-  assign {rst_a, share_a, hist_a, rst_b, share_b, hist_b} = dual_out;
+  // Start-up clear
+  // The clear flop has no reset, so a reset pulse that holds no rising edge never asserts it.
+  // It is unknown from power-up to the first rising edge, which is accepted because that edge
+  // loads it from RST_N before any switch can sample the input. RST_N must rise while CLK is low,
+  // because a release while CLK is high would end the clear at R0 as IN_A closes.
+  logic clearing;
+
+  always_ff @(posedge clk)
+    clearing <= !rst_n;
+
+  logic reset_a_q, share_a_q, hist_a_q, reset_b_q, share_b_q, hist_b_q;
+
+  assign {pre_a, reset_a_q, share_a_q, hist_a_q, pre_b, reset_b_q, share_b_q, hist_b_q} = dual_out;
+
+  assign rst_a   = reset_a_q | clearing;
+  assign rst_b   = reset_b_q | clearing;
+  assign share_a = share_a_q | clearing;
+  assign share_b = share_b_q | clearing;
+  assign hist_a  = hist_a_q  | clearing;
+  assign hist_b  = hist_b_q  | clearing;
 
   // Rising-edge switches
+  logic comparator_reset;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      in_a <= 1'b0;
-      in_b <= 1'b0;
-      crst <= 1'b1;
+      in_a             <= 1'b0;
+      in_b             <= 1'b0;
+      comparator_reset <= 1'b1;
     end else begin
       if (running && slot == 4'd0) begin
         in_a <= !bank;
         in_b <= bank;
       end
-      crst <= !(convert && slot >= 4'd3 && slot <= 4'd11);
+      comparator_reset <= !(convert && slot >= 4'd3 && slot <= 4'd11);
     end
+
+  assign crst = comparator_reset | clearing;
 
   // Tap enables, select and strobe
   always_ff @(negedge clk or negedge rst_n)

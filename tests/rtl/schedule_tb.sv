@@ -8,6 +8,7 @@ module schedule_tb;
   localparam real HALF_SLOT  = PERIOD / 2.0;
   localparam int  FRAMES     = 400;
   localparam int  RESET_AT   = 211;   // frame of the mid-run reset
+  localparam int  SHORT_AT   = 307;   // frame of the reset that holds no rising edge
   localparam int  MAX_REPORT = 20;
 
   logic clk = 1'b1;
@@ -16,7 +17,8 @@ module schedule_tb;
   logic force_mode = 1'b0;
   logic [6:0] fcode = 7'd0;
 
-  logic in_a, in_b, rst_a, rst_b, hist_a, hist_b, sel_a, sel_b, share_a, share_b, crst, stb;
+  logic in_a, in_b, pre_a, pre_b, rst_a, rst_b, hist_a, hist_b;
+  logic sel_a, sel_b, share_a, share_b, crst, stb;
   logic [15:0] en_a, en_b;
   logic a8u, a8d, a4u, a4d, a2u, a2d;
   logic b8u, b8d, b4u, b4d, b2u, b2d;
@@ -45,11 +47,11 @@ module schedule_tb;
   endtask
 
   // Output groups
-  logic [70:0] all_outputs;
+  logic [72:0] all_outputs;
   logic [5:0]  a_up, a_dn, b_up, b_dn;
 
-  assign all_outputs = {in_a, in_b, rst_a, rst_b, hist_a, hist_b, sel_a, sel_b, share_a, share_b,
-                        crst, stb, en_a, en_b, a8u, a8d, a4u, a4d, a2u, a2d,
+  assign all_outputs = {in_a, in_b, pre_a, pre_b, rst_a, rst_b, hist_a, hist_b, sel_a, sel_b,
+                        share_a, share_b, crst, stb, en_a, en_b, a8u, a8d, a4u, a4d, a2u, a2d,
                         b8u, b8d, b4u, b4d, b2u, b2d, l4u, l4d, l2u, l2d, l1u, l1d,
                         dout, dvalid, dbank};
 
@@ -182,7 +184,7 @@ module schedule_tb;
 
   // Expected schedule
   // Levels by half slot: 2k after F_k, 2k+1 after R_k. Bank A samples in even frames.
-  function automatic logic [70:0] expected_outputs(input int frame_index, input int h,
+  function automatic logic [72:0] expected_outputs(input int frame_index, input int h,
                                                    input logic [6:0] code_bits,
                                                    input logic [6:0] group_bits,
                                                    input logic is_forced, input logic [6:0] last_dout,
@@ -190,7 +192,7 @@ module schedule_tb;
     logic sampling_b  = frame_index[0];
     logic converting  = frame_index >= 1;
     logic [15:0] enable = 16'b1 << (h / 2);
-    logic in_x, in_y, rst_x, hist_x, share_x, sel_x, crst_e, stb_e, dvalid_e;
+    logic in_x, in_y, pre_x, rst_x, hist_x, share_x, sel_x, crst_e, stb_e, dvalid_e;
     logic [5:0] up = 6'b0, dn = 6'b0;
     logic [6:0] dout_e = last_dout;
     logic dbank_e = last_dbank;
@@ -198,7 +200,8 @@ module schedule_tb;
 
     in_y     = h >= 1;
     in_x     = converting && h == 0;
-    rst_x    = converting && (h == 2 || (h >= 25 && h <= 29));
+    pre_x    = converting && h == 2;
+    rst_x    = converting && h >= 25 && h <= 29;
     share_x  = converting && h >= 4 && h <= 30;
     hist_x   = converting && h >= 4 && h <= 6;
     sel_x    = converting && h >= 8 && h <= 23;
@@ -224,6 +227,7 @@ module schedule_tb;
     b_d = sampling_b ? {3'b0, dn[2:0]} : dn;
 
     return {sampling_b ? in_x : in_y, sampling_b ? in_y : in_x,
+            sampling_b && pre_x, !sampling_b && pre_x,
             sampling_b && rst_x, !sampling_b && rst_x,
             sampling_b && hist_x, !sampling_b && hist_x,
             sampling_b && sel_x, !sampling_b && sel_x,
@@ -236,7 +240,24 @@ module schedule_tb;
             dout_e, dvalid_e, dbank_e};
   endfunction
 
-  localparam logic [70:0] RESET_OUTPUTS = 71'b1 << 60;  // crst alone
+  // Reset levels, and the outputs that the start-up clear raises (rst, hist, share and crst)
+  localparam logic [72:0] RESET_OUTPUTS = {12'b0000_0000_0000, 1'b1, 60'b0};
+  localparam logic [72:0] CLEAR_OUTPUTS = {12'b0000_1111_0011, 1'b1, 60'b0};
+
+  // The clear flop has no reset, so it is unknown until the first rising edge. From every rising
+  // edge on, the clear is expected exactly when that edge found RST_N low.
+  logic clear_known = 1'b0;
+  logic clearing = 1'b0;
+
+  always @(posedge clk) begin
+    clear_known = 1'b1;
+    clearing    = !rst_n;
+  end
+
+  always @(rst_a, rst_b, share_a, share_b, hist_a, hist_b)
+    if ((!rst_n || !started) && !clearing &&
+        (rst_a || rst_b || share_a || share_b || hist_a || hist_b))
+      fail_schedule("clear asserted without a rising edge in reset");
 
   logic       reset_seen = 1'b0;
   logic [6:0] code_held = 7'd0;
@@ -254,17 +275,21 @@ module schedule_tb;
     if (!rst_n)
       reset_seen = 1'b1;
     if (reset_seen) begin
-      logic [70:0] wanted;
+      logic [72:0] wanted, unknown_allowed, must_be_known;
 
-      if ($isunknown(all_outputs))
+      // Icarus 13 finds a masked expression over 64 bits unknown even where the mask removes
+      // every X, so the mask goes through a variable first.
+      unknown_allowed = clear_known ? '0 : CLEAR_OUTPUTS;
+      must_be_known   = all_outputs & ~unknown_allowed;
+      if ($isunknown(must_be_known))
         fail_schedule($sformatf("unknown output %b", all_outputs));
 
       if (!rst_n || !started)
-        wanted = RESET_OUTPUTS;
+        wanted = RESET_OUTPUTS | (clearing ? CLEAR_OUTPUTS : '0);
       else
         wanted = expected_outputs(frame, half, frame_expect, frame_force ? frame_fcode : frame_expect,
                                   frame_force, code_held, bank_held);
-      if (all_outputs !== wanted)
+      if ((all_outputs | unknown_allowed) !== (wanted | unknown_allowed))
         fail_schedule($sformatf("frame %0d half %0d outputs %b, expected %b",
                                 frame, half, all_outputs, wanted));
 
@@ -274,11 +299,19 @@ module schedule_tb;
       // Switches that join one node to different sources
       if (in_a && (rst_a || hist_a || sel_a || share_a)) fail_schedule("line A: input with another source");
       if (in_b && (rst_b || hist_b || sel_b || share_b)) fail_schedule("line B: input with another source");
-      if (rst_a && (hist_a || sel_a)) fail_schedule("line A: reset with history or select");
-      if (rst_b && (hist_b || sel_b)) fail_schedule("line B: reset with history or select");
-      if ((sel_a || sel_b) && crst)   fail_schedule("comparator node: select with reset");
-      if (sel_a && sel_b)             fail_schedule("comparator node: both banks selected");
-      if (hist_a && hist_b)           fail_schedule("history node: both banks");
+      if (pre_a && (in_a || rst_a || hist_a || sel_a)) fail_schedule("line A: precharge with another source");
+      if (pre_b && (in_b || rst_b || hist_b || sel_b)) fail_schedule("line B: precharge with another source");
+      if (rst_a && sel_a)               fail_schedule("line A: reset with select");
+      if (rst_b && sel_b)               fail_schedule("line B: reset with select");
+      if ((sel_a || sel_b) && crst)     fail_schedule("comparator node: select with reset");
+      if (sel_a && sel_b)               fail_schedule("comparator node: both banks selected");
+
+      // The clear joins both lines, the units and the history to VCM
+      if (!clearing) begin
+        if (rst_a && hist_a) fail_schedule("line A: reset with history");
+        if (rst_b && hist_b) fail_schedule("line B: reset with history");
+        if (hist_a && hist_b) fail_schedule("history node: both banks");
+      end
 
       // Code register
       if (rst_n && started && half == 22 && frame >= 1) begin
@@ -303,25 +336,46 @@ module schedule_tb;
       fail_schedule("en or stb changed away from a falling edge");
 
   // Make and break on each node
-  logic [19:0] line_a_switches, line_b_switches;
+  logic [20:0] line_a_switches, line_b_switches;
   logic [1:0]  history_switches;
   logic [2:0]  comparator_switches;
 
-  assign line_a_switches = {in_a, rst_a, hist_a, sel_a, {16{clk}} & en_a | {16{share_a}}};
-  assign line_b_switches = {in_b, rst_b, hist_b, sel_b, {16{clk}} & en_b | {16{share_b}}};
+  assign line_a_switches = {in_a, pre_a, rst_a, hist_a, sel_a, {16{clk}} & en_a | {16{share_a}}};
+  assign line_b_switches = {in_b, pre_b, rst_b, hist_b, sel_b, {16{clk}} & en_b | {16{share_b}}};
   assign history_switches       = {hist_a, hist_b};
   assign comparator_switches    = {sel_a, sel_b, crst};
 
-  node_monitor #(.WIDTH(20), .NAME("line A"))     line_a     (.switches(line_a_switches));
-  node_monitor #(.WIDTH(20), .NAME("line B"))     line_b     (.switches(line_b_switches));
+  node_monitor #(.WIDTH(21), .NAME("line A"))     line_a     (.switches(line_a_switches));
+  node_monitor #(.WIDTH(21), .NAME("line B"))     line_b     (.switches(line_b_switches));
   node_monitor #(.WIDTH(2),  .NAME("history"))    history    (.switches(history_switches));
   node_monitor #(.WIDTH(3),  .NAME("comparator")) comparator (.switches(comparator_switches));
 
+  // First DVALID after each reset
+  int   resets = 0;
+  int   valid_in_frame_1 = 0;
+  logic valid_since_reset = 1'b0;
+
+  always @(negedge rst_n) begin
+    resets++;
+    valid_since_reset = 1'b0;
+  end
+
+  always @(posedge dvalid)
+    if (!valid_since_reset) begin
+      valid_since_reset = 1'b1;
+      if (rst_n && started && frame == 1)
+        valid_in_frame_1++;
+      else
+        fail_schedule($sformatf("DVALID first rose in frame %0d after a reset", frame));
+    end
+
   // Run
+  // Every reset is released while CLK is low, as the controller requires. The first two hold
+  // rising edges and so clear the lines, and the last one is 3 ns inside a low half.
   initial begin
     #1;
     rst_n = 1'b0;
-    #(3.0 * PERIOD + 1.0);
+    #(3.0 * PERIOD + 7.0);
     rst_n = 1'b1;
 
     wait (frame == RESET_AT && slot == 7);
@@ -330,8 +384,18 @@ module schedule_tb;
     #(2.0 * PERIOD + 1.0);
     rst_n = 1'b1;
 
+    wait (frame == SHORT_AT && slot == 4);
+    #1.5;
+    rst_n = 1'b0;
+    #3;
+    rst_n = 1'b1;
+
     wait (frame == FRAMES);
     @(negedge clk);
+
+    if (valid_in_frame_1 != resets)
+      fail_schedule($sformatf("DVALID rose in frame 1 after %0d of %0d resets", valid_in_frame_1,
+                              resets));
 
     if (seen_low == 0 || seen_high == 0 || seen_positive == 0 || seen_negative == 0 ||
         seen_forced == 0 || seen_bank_a == 0 || seen_bank_b == 0)
