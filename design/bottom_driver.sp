@@ -19,10 +19,10 @@ xvna_n1 vcm_nand nor_up vna_m vss sg13_lv_nmos w=2u l=0.13u
 xvna_n2 vna_m nor_dn vss vss sg13_lv_nmos w=2u l=0.13u
 xvna_p1 vcm_nand nor_up vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 xvna_p2 vcm_nand nor_dn vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xvon_n vcm_on vcm_nand vss vss sg13_lv_nmos w=5u l=0.13u         $ 64 um of VCM switch gate
-xvon_p vcm_on vcm_nand vdd vdd sg13_lv_pmos w=10u l=0.13u
-xvoff_n vcm_off vcm_on vss vss sg13_lv_nmos w=5u l=0.13u
-xvoff_p vcm_off vcm_on vdd vdd sg13_lv_pmos w=10u l=0.13u
+xvon_n vcm_on vcm_nand vss vss sg13_lv_nmos w=10u l=0.13u        $ 128 um of VCM switch gate
+xvon_p vcm_on vcm_nand vdd vdd sg13_lv_pmos w=20u l=0.13u
+xvoff_n vcm_off vcm_on vss vss sg13_lv_nmos w=10u l=0.13u
+xvoff_p vcm_off vcm_on vdd vdd sg13_lv_pmos w=20u l=0.13u
 
 * reference enables, gu_b = nand(up, vcm_off), gu its inverse, same for dn
 xgub_n1 gu_b up gub_m vss sg13_lv_nmos w={max(0.3u, 0.2u*units)} l=0.13u
@@ -59,9 +59,13 @@ xvcm bot_p bot_n vcm_on vcm_off vcm vdd vss vcm_switch
 * S_k opens: the bottom's bounce under S_k's charge depends on the group's capacitance, and
 * c_u keeps 14 % of it in the held value. At ss_cold the taps bench read a spread of 2.2 %
 * at 6 um, 1.3 % at 16 um, 0.78 % at 24 um and 0.40 % at 32 um.
+* The switch also settles the bottoms after the line's precharge, which kicks them through the
+* line-side DAC capacitors by up to 0.16 V differential. At 32 um they recovered with about
+* 1.7 ns at ss_cold, so the line, left floating at R1, kept 0.37 % of its level (0.09 LSB);
+* at 64 um they settle before R1 and the line keeps 1 uV (line reset bench).
 .subckt vcm_switch bot_p bot_n on off cm vdd vss
-xn_p bot_p on cm vss sg13_lv_nmos w=32u l=0.13u
-xp_p bot_p off cm vdd sg13_lv_pmos w=32u l=0.13u
-xn_n bot_n on cm vss sg13_lv_nmos w=32u l=0.13u
-xp_n bot_n off cm vdd sg13_lv_pmos w=32u l=0.13u
+xn_p bot_p on cm vss sg13_lv_nmos w=64u l=0.13u
+xp_p bot_p off cm vdd sg13_lv_pmos w=64u l=0.13u
+xn_n bot_n on cm vss sg13_lv_nmos w=64u l=0.13u
+xp_n bot_n off cm vdd sg13_lv_pmos w=64u l=0.13u
 .ends vcm_switch

@@ -5,8 +5,10 @@
 * global parameter, into a node of its own on the array's instance line.
 
 * line switches
-* These switches conduct near VCM, where at ss_cold (1.08 V, -20 C) neither device has
-* more than about 0.05 V of overdrive and the gate reads 55 to 120 kohm um (doc/sizing_tables.png).
+* IN_X and the end-of-frame reset conduct near VCM, where at ss_cold (1.08 V, -20 C) neither
+* device has more than about 0.05 V of overdrive and the gate reads 55 to 120 kohm um
+* (doc/sizing_tables.png). The line is precharged to VREFP before it shares, so the history and
+* the lines of a converting bank sit near 0.75 V, where the gate reads 8.4 kohm um at ss_cold.
 * Their junctions sit on the input, line, history and comparator nodes, which are driven or
 * reset, so only the line's share of them moves the IIR coefficient, and the history
 * compensation takes it up.
@@ -16,10 +18,21 @@
 x a b en vdd vss tgate wn=16u wp=16u
 .ends in_switch
 
-* line reset: 150 fF of line to VCM in the 6.25 ns of F1 to R1
+* line reset with the units: line and 16 units, about 690 fF, to VCM from R12 to F15
 .subckt reset_switch a b en vdd vss
 x a b en vdd vss tgate wn=8u wp=8u
 .ends reset_switch
+
+* line precharge to VREFP from F1 to R1, PMOS alone
+* A reset to VCM through the 8 um transmission gate left 8.5 % of a 0.05 V level on the line
+* at ss_cold, a 17th tap of the filter (line reset bench). The PMOS ends with 1.0 V of
+* source-gate voltage, about 730 ohm at 4 um and ss_cold, so 290 fF of line settles with
+* 0.2 ns against the 6.25 ns window and carries only common mode into the share.
+.subckt precharge_switch line ref en vdd vss
+xp line enb ref vdd sg13_lv_pmos w=4u l=0.13u
+xinvn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
+xinvp enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+.ends precharge_switch
 
 * H_X: 0.05 % sharing with the history in 18.75 ns
 .subckt hist_switch a b en vdd vss
@@ -36,12 +49,14 @@ x a b en vdd vss tgate wn=8u wp=8u
 x a b en vdd vss tgate wn=3u wp=3u
 .ends node_reset_switch
 
-* trim: static; bit 3, 30 fF and its node, follows the line in about 0.5 ns at ss_cold (20 kohm um)
+* trim: static; bit 3, 30 fF and its node, follows the line in 0.57 ns at 0.6 V and in 0.09 ns
+* at 0.75 V at ss_cold (55 and 8.4 kohm um at 3 um). At 1.5 um the nodes took 1.3 to 2.9 ns
+* near VCM, so a heavier line B kept more of each DAC step than line A.
 * A switch that is on adds its own far-side junctions to the line, about 2.7 fF per um, so
 * each bit's switch scales with its capacitor. Equal 1.5 um switches made the 2 and 4 fF bits
 * act like 6 and 8 fF, and the code stepped backwards at every carry.
 .subckt trim_switch a b en vdd vss bit=3
-x a b en vdd vss tgate wn={1.5u*pwr(2, bit - 3)} wp={1.5u*pwr(2, bit - 3)}
+x a b en vdd vss tgate wn={3u*pwr(2, bit - 3)} wp={3u*pwr(2, bit - 3)}
 .ends trim_switch
 
 * The fixed units' bottoms, held at VCM through the same switch as a group's
@@ -52,12 +67,44 @@ xvcm bot_p bot_n vdd vss cm vdd vss vcm_switch
 * analog core
 .subckt camshare_analog vinp vinn vrefp vrefn cm clk vdd vss trim0 trim1 trim2 trim3
 + clk_buf comp_q
-+ in_a in_b rst_a rst_b hist_a hist_b sel_a sel_b share_a share_b crst stb
++ in_a in_b pre_a pre_b rst_a rst_b hist_a hist_b sel_a sel_b share_a share_b crst stb
 + en_a0 en_a1 en_a2 en_a3 en_a4 en_a5 en_a6 en_a7 en_a8 en_a9 en_a10 en_a11 en_a12 en_a13 en_a14 en_a15
 + en_b0 en_b1 en_b2 en_b3 en_b4 en_b5 en_b6 en_b7 en_b8 en_b9 en_b10 en_b11 en_b12 en_b13 en_b14 en_b15
 + a8u a8d a4u a4d a2u a2d b8u b8d b4u b4d b2u b2d l4u l4d l2u l2d l1u l1d
 
 
+
+* switch drivers
+* Every control that drives switch gates gets its own driver, so the controller's output
+* cell sees one 2.25 um input. Loads are both sides' gates, with the TG's own inverter.
+xdrv_in_a in_a in_a_g vdd vss switch_driver wn=3u           $ 44 um of IN_X
+xdrv_in_b in_b in_b_g vdd vss switch_driver wn=3u
+xdrv_pre_a pre_a pre_a_g vdd vss switch_driver wn=0.5u      $ 2 um, the precharge's own inverter
+xdrv_pre_b pre_b pre_b_g vdd vss switch_driver wn=0.5u
+xdrv_rst_a rst_a rst_a_g vdd vss switch_driver wn=1.5u      $ 22 um of line reset
+xdrv_rst_b rst_b rst_b_g vdd vss switch_driver wn=1.5u
+xdrv_hist_a hist_a hist_a_g vdd vss switch_driver wn=1u     $ 16.5 um of H_X
+xdrv_hist_b hist_b hist_b_g vdd vss switch_driver wn=1u
+xdrv_sel_a sel_a sel_a_g vdd vss switch_driver wn=1.5u      $ 22 um of SEL_X
+xdrv_sel_b sel_b sel_b_g vdd vss switch_driver wn=1.5u
+xdrv_share_a share_a share_a_g vdd vss switch_driver wn=1u  $ 9.6 um along 16 tap gates
+xdrv_share_b share_b share_b_g vdd vss switch_driver wn=1u
+xdrv_crst crst crst_g vdd vss switch_driver wn=1u           $ 16.5 um of node resets
+xdrv_stb stb stb_g vdd vss switch_driver wn=0.5u            $ strobe gate, 1.1 um
+cw_in_a in_a_g vss 20f $ estimated wire: IN_X of both sides
+cw_in_b in_b_g vss 20f $ estimated wire: IN_X of both sides
+cw_pre_a pre_a_g vss 10f $ estimated wire: precharge of both sides
+cw_pre_b pre_b_g vss 10f $ estimated wire: precharge of both sides
+cw_rst_a rst_a_g vss 10f $ estimated wire: line reset of both sides
+cw_rst_b rst_b_g vss 10f $ estimated wire: line reset of both sides
+cw_hist_a hist_a_g vss 10f $ estimated wire: H_X of both sides
+cw_hist_b hist_b_g vss 10f $ estimated wire: H_X of both sides
+cw_sel_a sel_a_g vss 10f $ estimated wire: SEL_X of both sides
+cw_sel_b sel_b_g vss 10f $ estimated wire: SEL_X of both sides
+cw_share_a share_a_g vss 20f $ estimated wire: along 16 tap gates
+cw_share_b share_b_g vss 20f $ estimated wire: along 16 tap gates
+cw_crst crst_g vss 15f $ estimated wire: four node resets
+cw_stb stb_g vss 5f $ estimated wire: strobe gate
 
 * clock buffer and its distribution
 xclk clk clk_buf vdd vss clock_buffer
@@ -77,59 +124,63 @@ xcdac ta0_p ta1_p ta2_p ta3_p ta4_p ta5_p ta6_p ta7_p ta8_p ta9_p ta10_p ta11_p 
 * sampling switches S_k and their tap gates, both sides
 * Each S_k sits where its unit's track leaves the drawn array. The array mirrors
 * the p and n sides, so a tap gate's s and sb run to both of its S_k.
-xta0 clk_buf en_a0 share_a ta0_p line_a_p ta0_n line_a_n vdd vss tap_gate
-xta1 clk_buf en_a1 share_a ta1_p line_a_p ta1_n line_a_n vdd vss tap_gate
-xta2 clk_buf en_a2 share_a ta2_p line_a_p ta2_n line_a_n vdd vss tap_gate
-xta3 clk_buf en_a3 share_a ta3_p line_a_p ta3_n line_a_n vdd vss tap_gate
-xta4 clk_buf en_a4 share_a ta4_p line_a_p ta4_n line_a_n vdd vss tap_gate
-xta5 clk_buf en_a5 share_a ta5_p line_a_p ta5_n line_a_n vdd vss tap_gate
-xta6 clk_buf en_a6 share_a ta6_p line_a_p ta6_n line_a_n vdd vss tap_gate
-xta7 clk_buf en_a7 share_a ta7_p line_a_p ta7_n line_a_n vdd vss tap_gate
-xta8 clk_buf en_a8 share_a ta8_p line_a_p ta8_n line_a_n vdd vss tap_gate
-xta9 clk_buf en_a9 share_a ta9_p line_a_p ta9_n line_a_n vdd vss tap_gate
-xta10 clk_buf en_a10 share_a ta10_p line_a_p ta10_n line_a_n vdd vss tap_gate
-xta11 clk_buf en_a11 share_a ta11_p line_a_p ta11_n line_a_n vdd vss tap_gate
-xta12 clk_buf en_a12 share_a ta12_p line_a_p ta12_n line_a_n vdd vss tap_gate
-xta13 clk_buf en_a13 share_a ta13_p line_a_p ta13_n line_a_n vdd vss tap_gate
-xta14 clk_buf en_a14 share_a ta14_p line_a_p ta14_n line_a_n vdd vss tap_gate
-xta15 clk_buf en_a15 share_a ta15_p line_a_p ta15_n line_a_n vdd vss tap_gate
+xta0 clk_buf en_a0 share_a_g ta0_p line_a_p ta0_n line_a_n vdd vss tap_gate
+xta1 clk_buf en_a1 share_a_g ta1_p line_a_p ta1_n line_a_n vdd vss tap_gate
+xta2 clk_buf en_a2 share_a_g ta2_p line_a_p ta2_n line_a_n vdd vss tap_gate
+xta3 clk_buf en_a3 share_a_g ta3_p line_a_p ta3_n line_a_n vdd vss tap_gate
+xta4 clk_buf en_a4 share_a_g ta4_p line_a_p ta4_n line_a_n vdd vss tap_gate
+xta5 clk_buf en_a5 share_a_g ta5_p line_a_p ta5_n line_a_n vdd vss tap_gate
+xta6 clk_buf en_a6 share_a_g ta6_p line_a_p ta6_n line_a_n vdd vss tap_gate
+xta7 clk_buf en_a7 share_a_g ta7_p line_a_p ta7_n line_a_n vdd vss tap_gate
+xta8 clk_buf en_a8 share_a_g ta8_p line_a_p ta8_n line_a_n vdd vss tap_gate
+xta9 clk_buf en_a9 share_a_g ta9_p line_a_p ta9_n line_a_n vdd vss tap_gate
+xta10 clk_buf en_a10 share_a_g ta10_p line_a_p ta10_n line_a_n vdd vss tap_gate
+xta11 clk_buf en_a11 share_a_g ta11_p line_a_p ta11_n line_a_n vdd vss tap_gate
+xta12 clk_buf en_a12 share_a_g ta12_p line_a_p ta12_n line_a_n vdd vss tap_gate
+xta13 clk_buf en_a13 share_a_g ta13_p line_a_p ta13_n line_a_n vdd vss tap_gate
+xta14 clk_buf en_a14 share_a_g ta14_p line_a_p ta14_n line_a_n vdd vss tap_gate
+xta15 clk_buf en_a15 share_a_g ta15_p line_a_p ta15_n line_a_n vdd vss tap_gate
 
-xtb0 clk_buf en_b0 share_b tb0_p line_b_p tb0_n line_b_n vdd vss tap_gate
-xtb1 clk_buf en_b1 share_b tb1_p line_b_p tb1_n line_b_n vdd vss tap_gate
-xtb2 clk_buf en_b2 share_b tb2_p line_b_p tb2_n line_b_n vdd vss tap_gate
-xtb3 clk_buf en_b3 share_b tb3_p line_b_p tb3_n line_b_n vdd vss tap_gate
-xtb4 clk_buf en_b4 share_b tb4_p line_b_p tb4_n line_b_n vdd vss tap_gate
-xtb5 clk_buf en_b5 share_b tb5_p line_b_p tb5_n line_b_n vdd vss tap_gate
-xtb6 clk_buf en_b6 share_b tb6_p line_b_p tb6_n line_b_n vdd vss tap_gate
-xtb7 clk_buf en_b7 share_b tb7_p line_b_p tb7_n line_b_n vdd vss tap_gate
-xtb8 clk_buf en_b8 share_b tb8_p line_b_p tb8_n line_b_n vdd vss tap_gate
-xtb9 clk_buf en_b9 share_b tb9_p line_b_p tb9_n line_b_n vdd vss tap_gate
-xtb10 clk_buf en_b10 share_b tb10_p line_b_p tb10_n line_b_n vdd vss tap_gate
-xtb11 clk_buf en_b11 share_b tb11_p line_b_p tb11_n line_b_n vdd vss tap_gate
-xtb12 clk_buf en_b12 share_b tb12_p line_b_p tb12_n line_b_n vdd vss tap_gate
-xtb13 clk_buf en_b13 share_b tb13_p line_b_p tb13_n line_b_n vdd vss tap_gate
-xtb14 clk_buf en_b14 share_b tb14_p line_b_p tb14_n line_b_n vdd vss tap_gate
-xtb15 clk_buf en_b15 share_b tb15_p line_b_p tb15_n line_b_n vdd vss tap_gate
+xtb0 clk_buf en_b0 share_b_g tb0_p line_b_p tb0_n line_b_n vdd vss tap_gate
+xtb1 clk_buf en_b1 share_b_g tb1_p line_b_p tb1_n line_b_n vdd vss tap_gate
+xtb2 clk_buf en_b2 share_b_g tb2_p line_b_p tb2_n line_b_n vdd vss tap_gate
+xtb3 clk_buf en_b3 share_b_g tb3_p line_b_p tb3_n line_b_n vdd vss tap_gate
+xtb4 clk_buf en_b4 share_b_g tb4_p line_b_p tb4_n line_b_n vdd vss tap_gate
+xtb5 clk_buf en_b5 share_b_g tb5_p line_b_p tb5_n line_b_n vdd vss tap_gate
+xtb6 clk_buf en_b6 share_b_g tb6_p line_b_p tb6_n line_b_n vdd vss tap_gate
+xtb7 clk_buf en_b7 share_b_g tb7_p line_b_p tb7_n line_b_n vdd vss tap_gate
+xtb8 clk_buf en_b8 share_b_g tb8_p line_b_p tb8_n line_b_n vdd vss tap_gate
+xtb9 clk_buf en_b9 share_b_g tb9_p line_b_p tb9_n line_b_n vdd vss tap_gate
+xtb10 clk_buf en_b10 share_b_g tb10_p line_b_p tb10_n line_b_n vdd vss tap_gate
+xtb11 clk_buf en_b11 share_b_g tb11_p line_b_p tb11_n line_b_n vdd vss tap_gate
+xtb12 clk_buf en_b12 share_b_g tb12_p line_b_p tb12_n line_b_n vdd vss tap_gate
+xtb13 clk_buf en_b13 share_b_g tb13_p line_b_p tb13_n line_b_n vdd vss tap_gate
+xtb14 clk_buf en_b14 share_b_g tb14_p line_b_p tb14_n line_b_n vdd vss tap_gate
+xtb15 clk_buf en_b15 share_b_g tb15_p line_b_p tb15_n line_b_n vdd vss tap_gate
 
 
 * line switches
-xin_a_p vinp line_a_p in_a vdd vss in_switch
-xrst_a_p line_a_p cm rst_a vdd vss reset_switch
-xhist_a_p line_a_p hist_p hist_a vdd vss hist_switch
-xsel_a_p line_a_p cmp_p sel_a vdd vss sel_switch
-xin_a_n vinn line_a_n in_a vdd vss in_switch
-xrst_a_n line_a_n cm rst_a vdd vss reset_switch
-xhist_a_n line_a_n hist_n hist_a vdd vss hist_switch
-xsel_a_n line_a_n cmp_n sel_a vdd vss sel_switch
+xin_a_p vinp line_a_p in_a_g vdd vss in_switch
+xpre_a_p line_a_p vrefp pre_a_g vdd vss precharge_switch
+xrst_a_p line_a_p cm rst_a_g vdd vss reset_switch
+xhist_a_p line_a_p hist_p hist_a_g vdd vss hist_switch
+xsel_a_p line_a_p cmp_p sel_a_g vdd vss sel_switch
+xin_a_n vinn line_a_n in_a_g vdd vss in_switch
+xpre_a_n line_a_n vrefp pre_a_g vdd vss precharge_switch
+xrst_a_n line_a_n cm rst_a_g vdd vss reset_switch
+xhist_a_n line_a_n hist_n hist_a_g vdd vss hist_switch
+xsel_a_n line_a_n cmp_n sel_a_g vdd vss sel_switch
 
-xin_b_p vinp line_b_p in_b vdd vss in_switch
-xrst_b_p line_b_p cm rst_b vdd vss reset_switch
-xhist_b_p line_b_p hist_p hist_b vdd vss hist_switch
-xsel_b_p line_b_p cmp_p sel_b vdd vss sel_switch
-xin_b_n vinn line_b_n in_b vdd vss in_switch
-xrst_b_n line_b_n cm rst_b vdd vss reset_switch
-xhist_b_n line_b_n hist_n hist_b vdd vss hist_switch
-xsel_b_n line_b_n cmp_n sel_b vdd vss sel_switch
+xin_b_p vinp line_b_p in_b_g vdd vss in_switch
+xpre_b_p line_b_p vrefp pre_b_g vdd vss precharge_switch
+xrst_b_p line_b_p cm rst_b_g vdd vss reset_switch
+xhist_b_p line_b_p hist_p hist_b_g vdd vss hist_switch
+xsel_b_p line_b_p cmp_p sel_b_g vdd vss sel_switch
+xin_b_n vinn line_b_n in_b_g vdd vss in_switch
+xpre_b_n line_b_n vrefp pre_b_g vdd vss precharge_switch
+xrst_b_n line_b_n cm rst_b_g vdd vss reset_switch
+xhist_b_n line_b_n hist_n hist_b_g vdd vss hist_switch
+xsel_b_n line_b_n cmp_n sel_b_g vdd vss sel_switch
 
 * trim switches, line B from TRIM, line A tied to code 4
 * With line A at code 8, as at first, `make trim` on the extracted array found code 12 for both
@@ -153,10 +204,10 @@ xtra2_n line_a_n tra2_n vdd vdd vss trim_switch bit=2
 xtra3_n line_a_n tra3_n vss vdd vss trim_switch bit=3
 
 * comparator and LSB node resets
-xcrst_p cmp_p cm crst vdd vss node_reset_switch
-xlrst_p lsb_p cm crst vdd vss node_reset_switch
-xcrst_n cmp_n cm crst vdd vss node_reset_switch
-xlrst_n lsb_n cm crst vdd vss node_reset_switch
+xcrst_p cmp_p cm crst_g vdd vss node_reset_switch
+xlrst_p lsb_p cm crst_g vdd vss node_reset_switch
+xcrst_n cmp_n cm crst_g vdd vss node_reset_switch
+xlrst_n lsb_n cm crst_g vdd vss node_reset_switch
 
 * bottom-plate drivers
 xdfa bfa_p bfa_n cm vdd vss fixed_bottom
@@ -172,7 +223,7 @@ xdl2 l2u l2d bl2_p bl2_n vrefp vrefn cm vdd vss bottom_driver units=2
 xdl1 l1u l1d bl1_p bl1_n vrefp vrefn cm vdd vss bottom_driver units=1
 
 * comparator
-xcmp cmp_p cmp_n clk_buf stb comp_q comp_qb vdd vss strongarm
+xcmp cmp_p cmp_n clk_buf stb_g comp_q comp_qb vdd vss strongarm
 
 * estimated wire loads outside the drawn array
 cw_line_a_p line_a_p vss 15f $ estimated wire: bank line along 16 switches
