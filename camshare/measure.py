@@ -43,6 +43,25 @@ def sine_fit(times, values, frequency):
     return math.hypot(a, b), math.atan2(-b, a), offset
 
 
+def sndr_db(times, values, frequency):
+    """Signal to noise and distortion of a tone at a known frequency, in dB.
+
+    The sine and offset are fitted by least squares, and everything the fit
+    leaves is counted as noise and distortion.
+    """
+    times = _vector(times, "times")
+    values = _vector(values, "values", times.size)
+    amplitude, phase, offset = sine_fit(times, values, frequency)
+    fitted = amplitude * np.cos(2 * math.pi * frequency * times + phase) + offset
+    noise = float(np.mean((values - fitted) ** 2))
+    # Rounding leaves about 1e-16 of the largest value in a fit, so we judge both against that.
+    if not amplitude > 1e-12 * np.max(np.abs(values)):
+        raise ValueError("values: no tone at this frequency")
+    if not noise > (1e-12 * amplitude) ** 2:
+        raise ValueError("values: the fit leaves nothing, so the SNDR is unbounded")
+    return 10 * math.log10(amplitude**2 / 2 / noise)
+
+
 def ideal_filter(samples, history=0.0):
     """Held values of the ideal FIR-IIR, one a frame.
 

@@ -33,6 +33,24 @@ class SineFit(unittest.TestCase):
             measure.sine_fit([], [], 312.5e3)
 
 
+class Sndr(unittest.TestCase):
+    TIMES = [frames.falling(frame, 4) for frame in range(16)]
+
+    def test_known_ratio(self):
+        # 3 and 5 cycles in 16 outputs, so the second tone is all that the fit leaves
+        values = [0.4 * math.cos(2 * math.pi * 0.9375e6 * t + 0.3) + 0.004 * math.cos(2 * math.pi * 1.5625e6 * t)
+                  + 0.1 for t in self.TIMES]
+        self.assertAlmostEqual(measure.sndr_db(self.TIMES, values, 0.9375e6), 40.0, places=9)
+
+    def test_bad_input(self):
+        with self.assertRaises(ValueError):
+            measure.sndr_db(self.TIMES, [0.2] * 16, 0.9375e6)
+        with self.assertRaises(ValueError):
+            measure.sndr_db(self.TIMES, [0.0] * 15 + [float("nan")], 0.9375e6)
+        with self.assertRaises(ValueError):
+            measure.sndr_db(self.TIMES[:15], [0.0] * 16, 0.9375e6)
+
+
 class IdealFilter(unittest.TestCase):
     def test_step(self):
         held = measure.ideal_filter(np.full((30, 16), 0.24))

@@ -1,0 +1,153 @@
+import math
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+from camshare import dynamic, frames, measure, tones, wave
+
+VDD = 1.2
+
+
+def held_with(gains, phases=(0.0, 0.0), offsets=(0.0, 0.0)):
+    """Held values of the 16 outputs with each bank's own gain, phase and offset on the ideal tone."""
+    amplitude, phase, _ = measure.sine_fit(dynamic.output_times(), dynamic.ideal_held(), dynamic.TONE)
+    held = []
+    for time, name in zip(dynamic.output_times(), dynamic.output_banks()):
+        index = "ab".index(name)
+        held.append(gains[index] * amplitude
+                    * math.cos(2 * math.pi * dynamic.TONE * time + phase + phases[index]) + offsets[index])
+    return np.array(held)
+
+
+def record_with(held, codes, bank_of_frame=frames.converting_bank, dvalid=VDD):
+    """One deck's record, each read frame holding its value and code from F0 to the next F0."""
+    times = np.linspace(0, dynamic.STOP, 20001)
+    frame_of = np.clip(((times - frames.FIRST_F0) // frames.FRAME).astype(int), 0, dynamic.READ[-1])
+    by_frame = dict(zip(dynamic.READ, zip(held, codes)))
+    values = np.array([by_frame.get(frame, (0.0, 0))[0] for frame in frame_of])
+    words = np.array([by_frame.get(frame, (0.0, 0))[1] for frame in frame_of])
+    record = {"time": times, "v(vdd)": np.full_like(times, VDD), "v(dvalid)": np.full_like(times, dvalid),
+              "v(dbank)": np.array([VDD if frame >= 1 and bank_of_frame(frame) == "b" else 0.0
+                                    for frame in frame_of])}
+    for side in "ab":
+        record[f"v(xana.line_{side}_p)"] = 0.6 + values / 2
+        record[f"v(xana.line_{side}_n)"] = 0.6 - values / 2
+    for position, name in enumerate(tones.BITS):
+        record[name] = VDD * ((words >> (6 - position)) & 1).astype(float)
+    return record
+
+
+def records_with(held, codes, **options):
+    return [record_with(held[4 * index:4 * index + 4], codes[4 * index:4 * index + 4], **options)
+            for index in range(dynamic.DECKS)]
+
+
+class Record(unittest.TestCase):
+    def test_decks_join_into_a_coherent_tone(self):
+        ideal = dynamic.ideal_held()
+        amplitude, phase, offset = measure.sine_fit(dynamic.output_times(), ideal, dynamic.TONE)
+        expected = amplitude * np.cos(2 * math.pi * dynamic.TONE * dynamic.output_times() + phase)
+        self.assertTrue(np.allclose(ideal, expected, atol=1e-12))
+        self.assertAlmostEqual(phase, dynamic.OUTPUT_PHASE, places=9)
+        self.assertAlmostEqual(offset, 0.0, places=12)
+        self.assertEqual(len(set(np.round(ideal, 9))), dynamic.OUTPUTS)
+
+    def test_preset_is_the_steady_state(self):
+        for index in range(dynamic.DECKS):
+            phase = dynamic.start_phase(index)
+            samples = tones.input_samples(dynamic.TONE, phase, 40)
+            settled = measure.ideal_filter(samples)
+            self.assertAlmostEqual(settled[-1], dynamic.steady_held(phase, 40), places=9)
+            preset = measure.ideal_filter(samples, dynamic.steady_held(phase, 0))
+            expected = [dynamic.steady_held(phase, frame) for frame in range(1, 41)]
+            self.assertTrue(np.allclose(preset, expected, atol=1e-12))
+
+    def test_reads_end_inside_the_run(self):
+        self.assertLess(frames.rising(dynamic.READ[-1], 11), dynamic.STOP)
+        self.assertLess(dynamic.STOP, frames.falling(dynamic.READ[-1] + 1, 0))
+        self.assertEqual(dynamic.output_banks()[:4], ["b", "a", "b", "a"])
+
+    def test_codes_and_held_values_read_back(self):
+        held = held_with((0.634, 0.640))
+        codes = measure.ideal_codes(dynamic.ideal_held())
+        read_held, read_codes = dynamic.join(records_with(held, codes))
+        self.assertTrue(np.allclose(read_held, held, atol=1e-9))
+        self.assertEqual(read_codes.tolist(), codes.tolist())
+
+    def test_wrong_dbank_or_dvalid_fails(self):
+        held = held_with((0.634, 0.634))
+        codes = measure.ideal_codes(dynamic.ideal_held())
+        swapped = lambda frame: "a" if frames.converting_bank(frame) == "b" else "b"
+        with self.assertRaisesRegex(RuntimeError, "DBANK"):
+            dynamic.join(records_with(held, codes, bank_of_frame=swapped))
+        with self.assertRaisesRegex(RuntimeError, "DVALID"):
+            dynamic.join(records_with(held, codes, dvalid=0.0))
+
+    def test_missing_record_fails(self):
+        records = records_with(held_with((0.634, 0.634)), measure.ideal_codes(dynamic.ideal_held()))
+        with self.assertRaises(RuntimeError):
+            dynamic.join(records[:3])
+
+    def test_missing_column_fails(self):
+        names = [name for name in dynamic.SAVES if name != "v(dbank)"]
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "part0.txt"
+            path.write_text(" time " + " ".join(names) + "\n"
+                            + "".join(f" {t:g}" + " 0" * len(names) + "\n" for t in (0, 1e-9)))
+            with self.assertRaisesRegex(ValueError, "v\\(dbank\\)"):
+                wave.read_wrdata(path, dynamic.SAVES)
+
+
+class BankGain(unittest.TestCase):
+    def test_known_difference_in_both_orders(self):
+        for gains, expected in (((0.634, 0.634 * 1.01), 1.0), ((0.634, 0.634 * 0.995), -0.5),
+                                ((0.634 * 1.01, 0.634), -100 * 0.01 / 1.01),
+                                ((0.634 * 0.995, 0.634), 100 * 0.005 / 0.995)):
+            held = held_with(gains, phases=(0.01, -0.02), offsets=(2e-3, -1e-3))
+            result = dynamic.bank_figures(held, dynamic.ideal_held())
+            self.assertAlmostEqual(result["bank_gain_diff_pct"], expected, delta=0.02)
+            self.assertAlmostEqual(result["bank_gain_diff_abs_pct"], abs(expected), delta=0.02)
+            self.assertAlmostEqual(result["bank_gain_a"], gains[0], places=9)
+            self.assertAlmostEqual(result["bank_gain_b"], gains[1], places=9)
+            self.assertAlmostEqual(result["bank_phase_a_deg"], math.degrees(0.01), places=6)
+            self.assertAlmostEqual(result["bank_phase_b_deg"], math.degrees(-0.02), places=6)
+
+    def test_image_of_one_percent(self):
+        result = dynamic.bank_figures(held_with((0.634, 0.634 * 1.01)), dynamic.ideal_held())
+        self.assertAlmostEqual(result["image_dbc"], 20 * math.log10(0.01 / 2.01), places=6)
+
+    def test_swapped_or_garbled_held_values_fail(self):
+        ideal = dynamic.ideal_held()
+        with self.assertRaises(ValueError):
+            dynamic.bank_figures(ideal[:15], ideal)
+        garbled = held_with((0.634, 0.640))
+        garbled[3] = float("nan")
+        with self.assertRaises(ValueError):
+            dynamic.bank_figures(garbled, ideal)
+        with self.assertRaises(RuntimeError):
+            dynamic.bank_figures(np.zeros(16), ideal)
+
+
+class Sndr(unittest.TestCase):
+    def test_ideal_quantizer_matches_its_own_figure(self):
+        ideal = dynamic.ideal_held()
+        result = dynamic.code_figures(measure.ideal_codes(ideal), ideal)
+        self.assertEqual(result["sndr_db"], result["ideal_sndr_db"])
+        self.assertAlmostEqual(result["ideal_sndr_db"], 40.1, delta=0.1)
+
+    def test_extra_noise_lowers_the_figure(self):
+        ideal = dynamic.ideal_held()
+        codes = measure.ideal_codes(ideal)
+        codes[::3] += 1
+        result = dynamic.code_figures(codes, ideal)
+        self.assertLess(result["sndr_db"], result["ideal_sndr_db"] - 1)
+
+    def test_codes_on_one_side_fail(self):
+        with self.assertRaises(RuntimeError):
+            dynamic.code_figures(np.full(16, 70), dynamic.ideal_held())
+
+
+if __name__ == "__main__":
+    unittest.main()
