@@ -18,7 +18,13 @@
 * edge: the late bound leaves the DAC 5 ns to settle before the strobe, and the early
 * bound keeps a tap enable from moving before the tap gate's own CLK has fallen.
 * Each corner runs at its bound: slow at the late one, fast at the early one.
-.param ctrl_tco={vdd < 1.14 ? 0.75n : (vdd > 1.26 ? 0.1n : 0.4n)}
+.param ctrl_bound={vdd < 1.14 ? 0.75n : (vdd > 1.26 ? 0.1n : 0.4n)}
+
+* output edges of a kit sg13g2_buf_1 into one switch driver's input (ctrl_edges bench, 10 to 90 %
+* over 0.8), so that each output's 50 % point lands on the bound
+.param ctrl_rise={vdd < 1.14 ? 171p : (vdd > 1.26 ? 90p : 121p)}
+.param ctrl_fall={vdd < 1.14 ? 132p : (vdd > 1.26 ? 75p : 90p)}
+.param ctrl_tco={ctrl_bound - (ctrl_rise + ctrl_fall)/4}
 
 * supplies, analog and controller apart
 vdd vdd 0 {vdd}
@@ -38,7 +44,8 @@ rclk clk_s clk 50
 
 * reset pulse, released in the low half before F0 of frame 0 (18.8 ns)
 * RST_N starts high and falls at 1 ns, because the co-simulated flops see a reset only on its
-* falling edge, and a level held low from time zero left them unknown.
+* falling edge, and a level held low from time zero left them unknown. The pulse holds no rising
+* CLK edge, so the start-up clear stays off and the history preset by .ic survives.
 vrst rst_n 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 9.4n 0 9.5n {vdd})
 
 * input, 500 ohm a side
@@ -61,7 +68,7 @@ vtrim3 trim3 0 {vdd*(floor(trim/8) - 2*floor(trim/16))}
 
 * macro
 xana vinp vinn vrefp vrefn vcm clk vdd 0 trim0 trim1 trim2 trim3 clk_buf comp_q
-+ in_a in_b rst_a rst_b hist_a hist_b sel_a sel_b share_a share_b crst stb
++ in_a in_b pre_a pre_b rst_a rst_b hist_a hist_b sel_a sel_b share_a share_b crst stb
 + en_a0 en_a1 en_a2 en_a3 en_a4 en_a5 en_a6 en_a7 en_a8 en_a9 en_a10 en_a11 en_a12 en_a13 en_a14 en_a15
 + en_b0 en_b1 en_b2 en_b3 en_b4 en_b5 en_b6 en_b7 en_b8 en_b9 en_b10 en_b11 en_b12 en_b13 en_b14 en_b15
 + a8u a8d a4u a4d a2u a2d b8u b8d b4u b4d b2u b2d l4u l4d l2u l2d l1u l1d
@@ -72,9 +79,9 @@ xcin comp comp_q vddd 0 sg13g2_buf_1
 
 * controller
 xctrl clk_buf rst_n comp force fcode6 fcode5 fcode4 fcode3 fcode2 fcode1 fcode0
-+ in_a in_b rst_a rst_b hist_a hist_b sel_a sel_b share_a share_b crst stb
++ in_a in_b pre_a pre_b rst_a rst_b hist_a hist_b sel_a sel_b share_a share_b crst stb
 + en_a0 en_a1 en_a2 en_a3 en_a4 en_a5 en_a6 en_a7 en_a8 en_a9 en_a10 en_a11 en_a12 en_a13 en_a14 en_a15
 + en_b0 en_b1 en_b2 en_b3 en_b4 en_b5 en_b6 en_b7 en_b8 en_b9 en_b10 en_b11 en_b12 en_b13 en_b14 en_b15
 + a8u a8d a4u a4d a2u a2d b8u b8d b4u b4d b2u b2d l4u l4d l2u l2d l1u l1d
-+ dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid dbank vddd 0 controller tco={ctrl_tco}
++ dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid dbank vddd 0 controller tco={ctrl_tco} trise={ctrl_rise} tfall={ctrl_fall}
 

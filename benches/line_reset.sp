@@ -64,8 +64,8 @@ tran 0.1n 370n 0 0.5n
 
 * The residue r joins the next share as charge c r on 16 (Cu + c_u) + c + C_H, three halves
 * of 16 (Cu + c_u) + c, so it moves the held value by (1 - rho) r / 1.5. The held value's LSB
-* is rho LSB, with rho = 16 (Cu + c_u) / (16 (Cu + c_u) + c) = 0.634 (step bench at tt).
-let rho = 0.634
+* is rho LSB, with rho = 16 (Cu + c_u) / (16 (Cu + c_u) + c) = 0.627 (step bench at tt).
+let rho = 0.627
 let lsb = 12.5m
 let per_volt = (1 - rho)/(1.5*rho*lsb)
 let worst = 0

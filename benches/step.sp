@@ -1,6 +1,6 @@
 camshare step: IIR coefficient from the held voltages after an input step
-* The input steps from 0 to +0.4 V differential at t = 0 against a history preset
-* at vcm. We read the held line voltage just before F4 of frames 1 to 4 (A, B, A, B).
+* The input steps from 0 to +0.4 V differential at t = 0 against a history preset to zero
+* differential at its steady-state common mode, vcm + 0.366 (vrefp - vcm) = 0.746 V. We read the held line voltage just before F4 of frames 1 to 4 (A, B, A, B).
 * The banks share the history but each adds its own FIR part (b_A, b_B), so
 * y1 = b_A, y2 = a y1 + b_B, y3 = a y2 + b_A, y4 = a y3 + b_B, and both
 * (y3 - y1)/y2 and (y4 - y2)/(y3 - y1) equal a whatever b_A and b_B are. The ratio of
@@ -12,7 +12,7 @@ camshare step: IIR coefficient from the held voltages after an input step
 .include benches/fixture.sp
 
 .param force=0 fcode=64 trim=8
-.ic v(xana.hist_p)=0.6 v(xana.hist_n)=0.6
+.ic v(xana.hist_p)=0.746 v(xana.hist_n)=0.746
 vsrcp srcp 0 {vcm + 0.2}
 vsrcn srcn 0 {vcm - 0.2}
 

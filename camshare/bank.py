@@ -18,9 +18,7 @@ FCODES = {"plus": 120, "minus": 6}            # thresholds 121 and 7, near +-0.9
 MID_TRIM = 8
 READS = {"a": 3, "b": 4}
 STOP = frames.falling(READS["b"], 11)          # B's residue is read just before R10
-# Steady-state held value over input, 16 (Cu + c_u) / (16 (Cu + c_u) + c). The step bench
-# gives 0.634 at typical on the extracted array, whose finger capacitors and line wiring are in c.
-HELD_RATIO = 0.634
+HELD_RATIO = deck.HELD_RATIO
 SAVES = ["v(xana.cmp_p)", "v(xana.cmp_n)"]
 TRIM_FILE = Path(__file__).resolve().parent.parent / "design/trim_codes.txt"
 
@@ -42,6 +40,11 @@ def trim_code(seed, path=TRIM_FILE):
     if key not in codes:
         raise ValueError(f"{path}: no trim code for seed {key}")
     return codes[key]
+
+
+def fused_code():
+    """The fused code of the run's seed, as every whole-circuit bench holds the trim pins."""
+    return trim_code(os.environ.get("SIGNOFF_SEED", ""))
 
 
 def residues(record, fcode):
@@ -72,7 +75,7 @@ def bank_difference(readings):
     return worst(differences(readings).values())
 
 
-def decks(header, netlist, trim, vcm):
+def decks(header, netlist, trim, common):
     result = {}
     for level, fcode in FCODES.items():
         differential = LEVEL if level == "plus" else -LEVEL
@@ -80,7 +83,7 @@ def decks(header, netlist, trim, vcm):
             f"camshare bank, {level} 90 %, trim {trim}", header, netlist,
             {"force": 1, "fcode": fcode, "trim": trim},
             [f"vsrcp srcp 0 {{vcm + {differential / 2:.6f}}}", f"vsrcn srcn 0 {{vcm - {differential / 2:.6f}}}"],
-            STOP, SAVES, f"{level}_{trim}.txt", vcm, HELD_RATIO * differential)
+            STOP, SAVES, f"{level}_{trim}.txt", common, HELD_RATIO * differential)
         result[f"{level}_{trim}"] = (text, f"{level}_{trim}.txt")
     return result
 
@@ -101,15 +104,15 @@ def describe(trim, readings):
 
 
 def main():
-    folder, header, netlist, vcm = deck.signoff_inputs()
-    fused = trim_code(os.environ.get("SIGNOFF_SEED", ""))
+    folder, header, netlist, common = deck.signoff_inputs()
+    fused = fused_code()
     figures = {}
     for name, trim in (("untrimmed_lsb", MID_TRIM), ("trimmed_lsb", fused)):
         if trim == MID_TRIM and "untrimmed_lsb" in figures:
             # same circuit, same code: the readings are those just made
             figures[name] = figures["untrimmed_lsb"]
             continue
-        readings = run(folder, decks(header, netlist, trim, vcm))
+        readings = run(folder, decks(header, netlist, trim, common))
         print("\n".join(describe(trim, readings)))
         figures[name] = bank_difference(readings)
     print(f"trim_code = {fused}")

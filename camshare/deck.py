@@ -8,6 +8,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["design/camshare_analog.sp", "benches/controller.sp", "benches/fixture.sp"]
 KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+# Steady-state held value over the input, 16 (Cu + c_u) / (16 (Cu + c_u) + c). The step bench
+# gives 0.627 at typical on the extracted array, whose finger capacitors and line wiring are in c.
+HELD_RATIO = 0.627
 
 
 def environment(name):
@@ -18,9 +21,11 @@ def environment(name):
 
 
 def signoff_inputs():
-    """Run folder, corner header, leaf netlist and VCM that signoff hands a command bench."""
+    """Run folder, corner header and leaf netlist that signoff hands a command bench, and the
+    history's common mode at that corner."""
+    common = held_common_mode(float(environment("SIGNOFF_VCM")), float(environment("SIGNOFF_VREFP")))
     return (Path(environment("SIGNOFF_DIR")), environment("SIGNOFF_HEADER"),
-            environment("SIGNOFF_NETLIST"), float(environment("SIGNOFF_VCM")))
+            environment("SIGNOFF_NETLIST"), common)
 
 
 def command(main, name):
@@ -37,17 +42,23 @@ def inline(path):
     return (ROOT / path).read_text().replace("$ROOT", str(ROOT))
 
 
-def whole_circuit(title, header, netlist, params, sources, stop, saves, output, vcm, held=0.0):
+def held_common_mode(vcm, vrefp):
+    """Common mode of the history at steady state: the lines bring VREFP into every share."""
+    return vcm + (1 - HELD_RATIO) * (vrefp - vcm)
+
+
+def whole_circuit(title, header, netlist, params, sources, stop, saves, output, common, held=0.0):
     """Deck text: kit header, leaf cells, the levels above them, the bench's own lines.
 
-    The history starts from the held differential voltage held, around vcm.
+    The history starts from the held differential voltage held, around the common mode common
+    (held_common_mode of the corner).
     """
     lines = [title, f".include {header}", f".include {netlist}"]
     for level in LEVELS:
         lines += [f"* {level}", inline(level)]
     lines.append(".param " + " ".join(f"{key}={value}" for key, value in params.items()))
     lines += list(sources)
-    lines.append(f".ic v(xana.hist_p)={vcm + held / 2:.6f} v(xana.hist_n)={vcm - held / 2:.6f}")
+    lines.append(f".ic v(xana.hist_p)={common + held / 2:.6f} v(xana.hist_n)={common - held / 2:.6f}")
     lines += [".control",
               "set wr_singlescale",
               "set wr_vecnames",

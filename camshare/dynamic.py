@@ -141,15 +141,15 @@ def code_figures(codes, ideal):
 
 
 def main():
-    folder, header, netlist, vcm = deck.signoff_inputs()
+    folder, header, netlist, common = deck.signoff_inputs()
     decks = {}
     for index in range(DECKS):
         phase = start_phase(index)
         # The history starts at the steady state that the circuit's held ratio gives, so the
         # warm-up left in frame 2 is that ratio's error divided by 9.
         text = deck.whole_circuit(f"camshare dynamic, outputs {4 * index} to {4 * index + 3}",
-                                  header, netlist, {"force": 0, "fcode": 64, "trim": 8},
-                                  tones.sources(TONE, phase), STOP, SAVES, f"part{index}.txt", vcm,
+                                  header, netlist, {"force": 0, "fcode": 64, "trim": bank.fused_code()},
+                                  tones.sources(TONE, phase), STOP, SAVES, f"part{index}.txt", common,
                                   bank.HELD_RATIO * steady_held(phase, 0))
         decks[f"part{index}"] = (text, f"part{index}.txt")
     deck.run_all(folder, decks)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from camshare import deck, measure, tones, wave
 
-CELLS = ["cdac_array", "tgate", "tap_gate", "clock_buffer", "bottom_driver", "strongarm"]
+CELLS = ["cdac_array", "tgate", "tap_gate", "clock_buffer", "bottom_driver", "strongarm", "switch_driver"]
 TYPICAL = {"vdd": 1.2, "vrefp": 1.0, "vrefn": 0.2, "vcm": 0.6}
 
 
@@ -34,7 +34,7 @@ def main():
     text = deck.whole_circuit("camshare make sim, 312.5 kHz at -1 dBFS", head, netlist,
                               {"force": 0, "fcode": 64, "trim": 8},
                               tones.sources(tones.PASSBAND, phase), tones.STOP, tones.SAVES, "sim.txt",
-                              TYPICAL["vcm"])
+                              deck.held_common_mode(TYPICAL["vcm"], TYPICAL["vrefp"]))
     deck.run_all(folder, {"sim": (text, "sim.txt")})
     held, codes = tones.read_frames(wave.read_wrdata(folder / "sim.txt", tones.SAVES))
     ideal = measure.ideal_filter(tones.input_samples(tones.PASSBAND, phase, tones.LAST))[tones.FIRST - 1:]

@@ -11,7 +11,7 @@ import math
 
 import numpy as np
 
-from camshare import deck, frames, measure, wave
+from camshare import bank, deck, frames, measure, wave
 
 PASSBAND = 312.5e3
 ALIAS = 5.3125e6
@@ -118,13 +118,13 @@ def figures(records):
 
 
 def main():
-    folder, header, netlist, vcm = deck.signoff_inputs()
+    folder, header, netlist, common = deck.signoff_inputs()
     decks = {}
     for name, frequency in (("pass", PASSBAND), ("alias", ALIAS)):
         text = deck.whole_circuit(f"camshare tones, {frequency:g} Hz", header, netlist,
-                                  {"force": 0, "fcode": 64, "trim": 8},
+                                  {"force": 0, "fcode": 64, "trim": bank.fused_code()},
                                   sources(frequency, start_phase(frequency)), STOP, SAVES,
-                                  f"{name}.txt", vcm)
+                                  f"{name}.txt", common)
         decks[name] = (text, f"{name}.txt")
     deck.run_all(folder, decks)
     records = {name: wave.read_wrdata(folder / output, SAVES) for name, (_, output) in decks.items()}

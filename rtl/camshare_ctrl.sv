@@ -115,14 +115,21 @@ module camshare_ctrl (
       dual_rise_q <= {rise_a, rise_b} ^ dual_fall_q;
 
   // Start-up clear
-  // The clear flop has no reset, so a reset pulse that holds no rising edge never asserts it.
-  // It is unknown from power-up to the first rising edge, which is accepted because that edge
-  // loads it from RST_N before any switch can sample the input. RST_N must rise while CLK is low,
-  // because a release while CLK is high would end the clear at R0 as IN_A closes.
-  logic clearing;
+  // Two flops without reset sample RST_N, one on each edge, and the clear is their AND, so it
+  // is asserted once a reset has held a rising and a falling edge and ends at the first edge
+  // after release: R15 for a release in a CLK-low half, F0 for one in a CLK-high half, either
+  // way at least half a slot before IN_A closes at R0. A reset pulse shorter than that resets
+  // the logic only. The flops are unknown from power-up to their first edges, which is accepted
+  // because the first edge of either, sampling RST_N high, already holds the clear low.
+  logic clear_rise, clear_fall, clearing;
 
   always_ff @(posedge clk)
-    clearing <= !rst_n;
+    clear_rise <= !rst_n;
+
+  always_ff @(negedge clk)
+    clear_fall <= !rst_n;
+
+  assign clearing = clear_rise & clear_fall;
 
   logic reset_a_q, share_a_q, hist_a_q, reset_b_q, share_b_q, hist_b_q;
 

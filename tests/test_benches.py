@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from camshare import alias15, bank, frames, measure, tones, wave
+from camshare import alias, bank, frames, measure, tones, wave
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -137,26 +137,67 @@ class Bank(FileCase):
 class Alias15(unittest.TestCase):
     def test_ideal_rejection(self):
         # the 16 equal taps put 75.078125 MHz 35.9 dB under a 78.125 kHz tone
-        ideal = alias15.ideal_held(alias15.ALIAS)
-        cos = measure.ideal_filter(tones.input_samples(alias15.ALIAS, 0.0, 5))[list(alias15.READ)]
-        sin = measure.ideal_filter(tones.input_samples(alias15.ALIAS, -np.pi / 2, 5))[list(alias15.READ)]
-        result = alias15.figures({"cos": cos, "sin": sin})
+        ideal = alias.ideal_held(alias.alias_frequency(15))
+        cos = measure.ideal_filter(tones.input_samples(alias.alias_frequency(15), 0.0, 5))[list(alias.READ)]
+        sin = measure.ideal_filter(tones.input_samples(alias.alias_frequency(15), -np.pi / 2, 5))[list(alias.READ)]
+        result = alias.figures({"cos": cos, "sin": sin}, 15)
         self.assertAlmostEqual(result["ideal_alias15_db"], 35.93, places=1)
         self.assertAlmostEqual(result["alias15_db"], result["ideal_alias15_db"], places=6)
         self.assertTrue(np.allclose(np.hypot(cos, sin), ideal))
 
     def test_leak_lowers_the_figure(self):
-        ideal = alias15.ideal_held(alias15.ALIAS)
-        worse = alias15.figures({"cos": 2 * ideal, "sin": np.zeros(2)})
+        ideal = alias.ideal_held(alias.alias_frequency(15))
+        worse = alias.figures({"cos": 2 * ideal, "sin": np.zeros(2)}, 15)
         self.assertAlmostEqual(worse["alias15_db"], worse["ideal_alias15_db"] - 20 * np.log10(2), places=6)
 
     def test_zero_is_refused(self):
         with self.assertRaises(RuntimeError):
-            alias15.figures({"cos": np.zeros(2), "sin": np.zeros(2)})
+            alias.figures({"cos": np.zeros(2), "sin": np.zeros(2)}, 15)
 
     def test_reads_end_inside_the_run(self):
-        self.assertLess(frames.falling(alias15.READ[-1], 4), alias15.STOP)
-        self.assertEqual([frames.converting_bank(frame) for frame in alias15.READ], ["a", "b"])
+        self.assertLess(frames.falling(alias.READ[-1], 4), alias.STOP)
+        self.assertEqual([frames.converting_bank(frame) for frame in alias.READ], ["a", "b"])
+
+
+class AliasOne(unittest.TestCase):
+    def test_ideal_rejection(self):
+        # the notch at 5 MHz is deepest: 5.078125 MHz lies 36.2 dB under a 78.125 kHz tone
+        frequency = alias.alias_frequency(1)
+        self.assertEqual(frequency, 5.078125e6)
+        cos = measure.ideal_filter(tones.input_samples(frequency, 0.0, 5))[list(alias.READ)]
+        sin = measure.ideal_filter(tones.input_samples(frequency, -np.pi / 2, 5))[list(alias.READ)]
+        result = alias.figures({"cos": cos, "sin": sin}, 1)
+        self.assertAlmostEqual(result["ideal_alias1_db"], 36.2, places=1)
+        self.assertAlmostEqual(result["alias1_db"], result["ideal_alias1_db"], places=6)
+
+    def test_seventeenth_tap_fills_the_notch(self):
+        # a tap of 0.3 unit on the input at R0 of each conversion frame
+        frequency = alias.alias_frequency(1)
+        held = {}
+        for name, phase in alias.PHASES.items():
+            samples = tones.input_samples(frequency, phase, 5)
+            extra = [tones.AMPLITUDE * np.cos(2 * np.pi * frequency * (frames.falling(frame + 1, 0) + frames.HALF) + phase)
+                     for frame in range(5)]
+            samples = samples.copy()
+            samples[:, -1] += 0.3 * np.array(extra)
+            held[name] = measure.ideal_filter(samples)[list(alias.READ)]
+        result = alias.figures(held, 1)
+        self.assertLess(result["alias1_db"], result["ideal_alias1_db"] - 2)
+
+    def test_worst_of_both_frames(self):
+        ideal = alias.ideal_held(alias.alias_frequency(1))
+        for scale in ([1, 3], [3, 1]):
+            result = alias.figures({"cos": ideal * np.array(scale), "sin": np.zeros(2)}, 1)
+            self.assertAlmostEqual(result["alias1_db"], result["ideal_alias1_db"] - 20 * np.log10(3), places=6)
+
+    def test_index_is_checked(self):
+        for bad in (0, 16, 1.0, True, "1"):
+            with self.assertRaises(ValueError):
+                alias.alias_frequency(bad)
+        for arguments in ([], ["0"], ["x"], ["1", "15"]):
+            with self.assertRaises(ValueError):
+                alias.index_argument(arguments)
+        self.assertEqual(alias.index_argument(["1"]), 1)
 
 
 class Fixture(unittest.TestCase):

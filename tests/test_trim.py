@@ -150,12 +150,21 @@ class Inputs(unittest.TestCase):
                 trim.seeds(specs)
 
     def test_fuse_map_reads_back(self):
-        text = trim.fuse_map({2: 11, 1: 5}, "Searched at tt.", ["seed 1: code 5"])
+        text = trim.fuse_map({2: 11, None: 7, 1: 5}, "Searched at tt.", ["seed 1: code 5"])
         self.assertIn("make trim", text.splitlines()[0])
         with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as handle:
             handle.write(text)
         self.addCleanup(Path(handle.name).unlink)
-        self.assertEqual([bank.trim_code(seed, handle.name) for seed in ("", "1", "2")], [8, 5, 11])
+        self.assertEqual([bank.trim_code(seed, handle.name) for seed in ("", "1", "2")], [7, 5, 11])
+        with self.assertRaises(ValueError):
+            trim.fuse_map({1: 5, 2: 11}, "Searched at tt.", [])
+
+    def test_nominal_header_draws_no_mismatch(self):
+        corners, spice, _, _ = trim.configuration()
+        lines = trim.header_text(corners["tt"], spice, None, "/kit").splitlines()
+        self.assertEqual(lines[0], "* tt")
+        self.assertIn(".lib /kit/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt", lines)
+        self.assertFalse(any("mismatch" in line for line in lines))
 
 
 if __name__ == "__main__":

@@ -244,20 +244,32 @@ module schedule_tb;
   localparam logic [72:0] RESET_OUTPUTS = {12'b0000_0000_0000, 1'b1, 60'b0};
   localparam logic [72:0] CLEAR_OUTPUTS = {12'b0000_1111_0011, 1'b1, 60'b0};
 
-  // The clear flop has no reset, so it is unknown until the first rising edge. From every rising
-  // edge on, the clear is expected exactly when that edge found RST_N low.
+  // The clear flops have no reset, so the clear is unknown until both edges have passed once.
+  // From then on it is expected exactly when the last rising and the last falling edge both
+  // found RST_N low.
   logic clear_known = 1'b0;
   logic clearing = 1'b0;
+  logic rise_found_low = 1'b0, fall_found_low = 1'b0;
+  logic rise_seen = 1'b0, fall_seen = 1'b0;
 
   always @(posedge clk) begin
-    clear_known = 1'b1;
-    clearing    = !rst_n;
+    rise_seen      = 1'b1;
+    rise_found_low = !rst_n;
+    clear_known    = rise_seen && fall_seen;
+    clearing       = rise_found_low && fall_found_low;
+  end
+
+  always @(negedge clk) begin
+    fall_seen      = 1'b1;
+    fall_found_low = !rst_n;
+    clear_known    = rise_seen && fall_seen;
+    clearing       = rise_found_low && fall_found_low;
   end
 
   always @(rst_a, rst_b, share_a, share_b, hist_a, hist_b)
     if ((!rst_n || !started) && !clearing &&
         (rst_a || rst_b || share_a || share_b || hist_a || hist_b))
-      fail_schedule("clear asserted without a rising edge in reset");
+      fail_schedule("clear asserted without a rising and a falling edge in reset");
 
   logic       reset_seen = 1'b0;
   logic [6:0] code_held = 7'd0;
@@ -370,8 +382,8 @@ module schedule_tb;
     end
 
   // Run
-  // Every reset is released while CLK is low, as the controller requires. The first two hold
-  // rising edges and so clear the lines, and the last one is 3 ns inside a low half.
+  // The first three resets hold both CLK edges and so clear the lines; the third is released
+  // while CLK is high. The last one is 3 ns inside a low half.
   initial begin
     #1;
     rst_n = 1'b0;
@@ -382,6 +394,13 @@ module schedule_tb;
     #3;
     rst_n = 1'b0;
     #(2.0 * PERIOD + 1.0);
+    rst_n = 1'b1;
+
+    // released in a CLK-high half, so the clear must end at F0
+    wait (frame == RESET_AT + 40 && slot == 9);
+    #8;
+    rst_n = 1'b0;
+    #(3.0 * PERIOD);
     rst_n = 1'b1;
 
     wait (frame == SHORT_AT && slot == 4);

@@ -1,0 +1,92 @@
+"""The alias benches: a -1 dBFS tone at k x 5 MHz + 78.125 kHz through the whole converter.
+
+The specification's alias row asks at least 30 dB for tones within 78 kHz of each alias of
+the 5 MS/s output below 80 MHz, and the model bench judges it over mismatch. On the circuit
+two of them are run. At k = 15 each unit samples the tone near its full slew, and the
+bottom-plate VCM switches carry the largest sampling currents (design review, finding 14);
+the ideal filter rejects 75.078125 MHz by 35.9 dB. At k = 1 the ideal notch is deepest
+(36.2 dB at 5.078125 MHz), so charge left on the line from one frame to the next, a 17th tap,
+shows there first (design review, finding 18).
+
+Run as `python3 -m camshare.alias K`. The tone lands at 78.125 kHz, which turns only 5.6 degrees a frame, so the bench runs it
+twice, at cosine and at sine phase, and takes the magnitude of the held value frame by frame.
+The reference is the ideal filter's held magnitude for a 78.125 kHz tone of the same
+amplitude over the same frames, so that the history's warm-up is alike in both. Frame 0
+samples, frames 1 and 2 warm the history up, and frames 3 and 4 (banks A and B) are read;
+the figure is the worse of the two.
+"""
+
+import math
+import sys
+
+import numpy as np
+
+from camshare import bank, deck, frames, measure, tones, wave
+
+PASSBAND = 78.125e3
+READ = (3, 4)                     # measured frames
+STOP = frames.falling(READ[-1], 4) + frames.SLOT
+PHASES = {"cos": 0.0, "sin": -math.pi / 2}
+SAVES = ["v(xana.line_a_p)", "v(xana.line_a_n)", "v(xana.line_b_p)", "v(xana.line_b_n)"]
+
+
+def ideal_held(frequency):
+    """Ideal held magnitude at each read frame, from the cosine and sine runs."""
+    count = READ[-1] + 1
+    parts = [measure.ideal_filter(tones.input_samples(frequency, phase, count)) for phase in PHASES.values()]
+    return np.array([math.hypot(parts[0][frame], parts[1][frame]) for frame in READ])
+
+
+def held_values(record):
+    """Held differential voltage of the converting bank before F4 of each read frame."""
+    return np.array([tones.held_value(record, frame) for frame in READ])
+
+
+def alias_frequency(k):
+    """The upper edge of alias k, k x 5 MHz + 78.125 kHz, for k from 1 to 15."""
+    if isinstance(k, bool) or not isinstance(k, int) or not 1 <= k <= 15:
+        raise ValueError(f"alias index must be a whole number from 1 to 15, not {k!r}")
+    return k * 5e6 + PASSBAND
+
+
+def figures(held, k):
+    """Figures of alias k from the held values {'cos': [...], 'sin': [...]} of the read frames."""
+    magnitude = np.hypot(held["cos"], held["sin"])
+    if not np.all(magnitude > 0):
+        raise RuntimeError("the held alias is exactly zero, which no circuit gives: check the record")
+    reference = ideal_held(PASSBAND)
+    ideal = ideal_held(alias_frequency(k))
+    return {f"alias{k}_db": float(np.min(20 * np.log10(reference / magnitude))),
+            f"ideal_alias{k}_db": float(np.min(20 * np.log10(reference / ideal))),
+            f"alias{k}_held_mv": float(1e3 * np.max(magnitude))}
+
+
+def index_argument(arguments):
+    if len(arguments) != 1 or not arguments[0].isdigit():
+        raise ValueError(f"usage: python3 -m camshare.alias K, with K from 1 to 15 (got {arguments})")
+    k = int(arguments[0])
+    alias_frequency(k)
+    return k
+
+
+def main():
+    k = index_argument(sys.argv[1:])
+    frequency = alias_frequency(k)
+    folder, header, netlist, common = deck.signoff_inputs()
+    decks = {}
+    for name, phase in PHASES.items():
+        text = deck.whole_circuit(f"camshare alias k = {k}, {name}", header, netlist,
+                                  {"force": 0, "fcode": 64, "trim": bank.fused_code()},
+                                  tones.sources(frequency, phase), STOP, SAVES, f"{name}.txt", common)
+        decks[name] = (text, f"{name}.txt")
+    deck.run_all(folder, decks)
+    held = {name: held_values(wave.read_wrdata(folder / output, SAVES))
+            for name, (_, output) in decks.items()}
+    for name in held:
+        print(f"{name} held mV: {' '.join(f'{1e3 * value:.4f}' for value in held[name])}")
+    for name, value in figures(held, k).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    deck.command(main, "alias")
