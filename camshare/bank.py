@@ -89,12 +89,14 @@ def decks(header, netlist, trim, common):
 
 
 def run(folder, runs):
-    """Run the decks of one trim code and read {level: {'a': r, 'b': r}}, residues in LSB."""
+    """Run decks of one or more trim codes side by side and read
+    {trim: {level: {'a': r, 'b': r}}}, residues in LSB."""
     deck.run_all(folder, runs)
     readings = {}
     for key, (_, output) in runs.items():
-        level = key.split("_")[0]
-        readings[level] = residues(wave.read_wrdata(Path(folder) / output, SAVES), FCODES[level])
+        level, trim = key.split("_")
+        readings.setdefault(int(trim), {})[level] = residues(wave.read_wrdata(Path(folder) / output, SAVES),
+                                                              FCODES[level])
     return readings
 
 
@@ -106,15 +108,14 @@ def describe(trim, readings):
 def main():
     folder, header, netlist, common = deck.signoff_inputs()
     fused = fused_code()
-    figures = {}
-    for name, trim in (("untrimmed_lsb", MID_TRIM), ("trimmed_lsb", fused)):
-        if trim == MID_TRIM and "untrimmed_lsb" in figures:
-            # same circuit, same code: the readings are those just made
-            figures[name] = figures["untrimmed_lsb"]
-            continue
-        readings = run(folder, decks(header, netlist, trim, common))
-        print("\n".join(describe(trim, readings)))
-        figures[name] = bank_difference(readings)
+    runs = {}
+    for trim in sorted({MID_TRIM, fused}):
+        runs.update(decks(header, netlist, trim, common))
+    readings = run(folder, runs)
+    for trim in sorted(readings):
+        print("\n".join(describe(trim, readings[trim])))
+    figures = {"untrimmed_lsb": bank_difference(readings[MID_TRIM]),
+               "trimmed_lsb": bank_difference(readings[fused])}
     print(f"trim_code = {fused}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -1,9 +1,11 @@
 """The tones bench: a passband tone and an alias tone through the whole converter.
 
-Each tone is applied alone at -1 dBFS. Frame 0 samples, frames 1 to 3 warm
-the history up and frames 4 to 11 are measured. The start phase puts the
-first measured output at the positive peak of the 312.5 kHz output, so the
-eight outputs run down to the negative peak and both signs are converted.
+Each tone is applied alone at -1 dBFS. Its eight measured outputs come from two decks run side
+by side, four each, so that no deck runs long. In each deck frame 0 samples, frames 1 and 2 warm
+up a history preset by .ic to the steady state, and frames 3 to 6 are measured; the second deck
+runs the tone four frames further on. The start phase puts the first measured output at the
+positive peak of the 312.5 kHz output, so the eight outputs run down to the negative peak and
+both signs are converted.
 """
 
 import cmath
@@ -17,7 +19,8 @@ PASSBAND = 312.5e3
 ALIAS = 5.3125e6
 OUTPUT_ALIAS = 312.5e3            # where both tones land at 5 MS/s
 AMPLITUDE = measure.FULL_SCALE / 2 * 10 ** (-1 / 20)   # differential peak, -1 dBFS
-FIRST, LAST = 4, 11               # measured frames
+FIRST, LAST = 3, 6                # measured frames of each deck
+PARTS = 2                         # decks a tone, each measuring FIRST to LAST
 STOP = frames.falling(LAST + 1, 0)
 HELD_READ = 0.1e-9                # before F4
 POWER_SOURCES = {"vdd": "v(vdd)", "vrefp_src": "v(vrefp_s)", "vrefn_src": "v(vrefn_s)", "vcm_src": "v(vcm_s)"}
@@ -27,12 +30,36 @@ SAVES = (["v(xana.line_a_p)", "v(xana.line_a_n)", "v(xana.line_b_p)", "v(xana.li
          + list(POWER_SOURCES.values()) + [f"i({name})" for name in POWER_SOURCES])
 
 
+def held_phasor(frequency, frame):
+    """Steady-state held value converted in a frame, for a unit cosine input of phase 0."""
+    omega = 2 * math.pi * frequency
+    taps = sum(cmath.exp(1j * omega * t) for t in frames.sample_times(frame - 1)) * measure.FIR_WEIGHT
+    return taps / (1 - measure.IIR_COEFF * cmath.exp(-1j * omega * frames.FRAME))
+
+
 def start_phase(frequency):
     """Input phase (rad) of cos(2 pi f t + phase) that peaks the ideal output at frame FIRST."""
-    omega = 2 * math.pi * frequency
-    taps = sum(cmath.exp(1j * omega * t) for t in frames.sample_times(FIRST - 1)) * measure.FIR_WEIGHT
-    held = taps / (1 - measure.IIR_COEFF * cmath.exp(-1j * omega * frames.FRAME))
-    return -cmath.phase(held)
+    return -cmath.phase(held_phasor(frequency, FIRST))
+
+
+def part_phase(frequency, part):
+    """Start phase of deck part, which runs the tone (LAST - FIRST + 1) frames a part further on."""
+    if part not in range(PARTS):
+        raise ValueError(f"part must be 0 to {PARTS - 1}, not {part!r}")
+    return start_phase(frequency) + 2 * math.pi * frequency * (LAST - FIRST + 1) * part * frames.FRAME
+
+
+def steady_held(frequency, phase):
+    """Ideal steady-state history at the end of frame 0, for the history preset."""
+    return AMPLITUDE * (cmath.exp(1j * phase) * held_phasor(frequency, 0)).real
+
+
+def ideal_outputs(frequency):
+    """The ideal filter's eight measured outputs, from the steady state that the presets give."""
+    phase = start_phase(frequency)
+    count = FIRST + PARTS * (LAST - FIRST + 1)
+    return measure.ideal_filter(input_samples(frequency, phase, count - 1),
+                                steady_held(frequency, phase))[FIRST - 1:count - 1]
 
 
 def input_samples(frequency, phase, count):
@@ -89,14 +116,22 @@ def frame_power(record, names):
                                      record[f"i({name})"], start, stop) for name in names)
 
 
+def read_parts(parts):
+    """Held values and codes of the eight outputs from the records of one tone's decks."""
+    if len(parts) != PARTS:
+        raise RuntimeError(f"{len(parts)} records where {PARTS} decks were run")
+    readings = [read_frames(record) for record in parts]
+    return (np.concatenate([held for held, _ in readings]),
+            np.concatenate([codes for _, codes in readings]))
+
+
 def figures(records):
-    """All figures of the bench from the two records {'pass': ..., 'alias': ...}."""
+    """All figures of the bench from the records {'pass': [part 0, part 1], 'alias': [...]}."""
     result, held, codes, ideal = {}, {}, {}, {}
-    output_times = [frames.falling(frame, 4) for frame in range(FIRST, LAST + 1)]
+    output_times = [frames.falling(FIRST + index, 4) for index in range(PARTS * (LAST - FIRST + 1))]
     for name, frequency in (("pass", PASSBAND), ("alias", ALIAS)):
-        held[name], codes[name] = read_frames(records[name])
-        samples = input_samples(frequency, start_phase(frequency), LAST)
-        ideal[name] = measure.ideal_filter(samples)[FIRST - 1:LAST]
+        held[name], codes[name] = read_parts(records[name])
+        ideal[name] = ideal_outputs(frequency)
     # The alias tone reaches the quantizer 24 dB down, a few LSB around mid code, so only the
     # passband tone is held to converting both signs.
     both_signs(codes["pass"], "pass")
@@ -112,8 +147,8 @@ def figures(records):
     result["gain_err_pct"] = 100 * (gain - 1)
     result["offset_lsb"] = offset
 
-    result["power_uw"] = 1e6 * max(frame_power(records[name], POWER_SOURCES) for name in records)
-    result["clock_source_uw"] = 1e6 * max(frame_power(records[name], ["vclk"]) for name in records)
+    result["power_uw"] = 1e6 * max(frame_power(part, POWER_SOURCES) for parts in records.values() for part in parts)
+    result["clock_source_uw"] = 1e6 * max(frame_power(part, ["vclk"]) for parts in records.values() for part in parts)
     return result, codes
 
 
@@ -121,13 +156,16 @@ def main():
     folder, header, netlist, common = deck.signoff_inputs()
     decks = {}
     for name, frequency in (("pass", PASSBAND), ("alias", ALIAS)):
-        text = deck.whole_circuit(f"camshare tones, {frequency:g} Hz", header, netlist,
-                                  {"force": 0, "fcode": 64, "trim": bank.fused_code()},
-                                  sources(frequency, start_phase(frequency)), STOP, SAVES,
-                                  f"{name}.txt", common)
-        decks[name] = (text, f"{name}.txt")
+        for part in range(PARTS):
+            phase = part_phase(frequency, part)
+            text = deck.whole_circuit(f"camshare tones, {frequency:g} Hz, part {part}", header, netlist,
+                                      {"force": 0, "fcode": 64, "trim": bank.fused_code()},
+                                      sources(frequency, phase), STOP, SAVES, f"{name}{part}.txt", common,
+                                      bank.HELD_RATIO * steady_held(frequency, phase))
+            decks[f"{name}{part}"] = (text, f"{name}{part}.txt")
     deck.run_all(folder, decks)
-    records = {name: wave.read_wrdata(folder / output, SAVES) for name, (_, output) in decks.items()}
+    records = {name: [wave.read_wrdata(folder / f"{name}{part}.txt", SAVES) for part in range(PARTS)]
+               for name in ("pass", "alias")}
     result, codes = figures(records)
     for name in codes:
         print(f"{name} codes: {' '.join(str(code) for code in codes[name])}")

@@ -199,7 +199,7 @@ def search_seed(seed, folder, decks, stop, say):
     def evaluate(code):
         if stop.is_set():
             raise RuntimeError("stopped because another seed failed")
-        readings = bank.run(folder, decks[code])
+        readings = bank.run(folder, decks[code])[code]
         for line in bank.describe(code, readings):
             say(f"seed {seed} {line}")
         found = bank.differences(readings)

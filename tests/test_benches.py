@@ -70,7 +70,11 @@ class Records(FileCase):
 class Tones(unittest.TestCase):
     def test_code_bit_order(self):
         _, codes = tones.read_frames(record_with(100, bank_of_time))
-        self.assertEqual(codes.tolist(), [100] * 8)
+        self.assertEqual(codes.tolist(), [100] * (tones.LAST - tones.FIRST + 1))
+        _, codes = tones.read_parts([record_with(100, bank_of_time), record_with(27, bank_of_time)])
+        self.assertEqual(codes.tolist(), [100] * 4 + [27] * 4)
+        with self.assertRaises(RuntimeError):
+            tones.read_parts([record_with(100, bank_of_time)])
 
     def test_dvalid_and_dbank_checked(self):
         with self.assertRaises(RuntimeError):
@@ -80,9 +84,24 @@ class Tones(unittest.TestCase):
 
     def test_start_phase_runs_peak_to_peak(self):
         for frequency in (tones.PASSBAND, tones.ALIAS):
-            held = measure.ideal_filter(tones.input_samples(frequency, tones.start_phase(frequency), 11))[3:11]
+            held = tones.ideal_outputs(frequency)
+            self.assertEqual(len(held), 8)
             self.assertEqual(int(np.argmax(held)), 0)
             self.assertLess(held[-1], -0.9 * held[0])
+
+    def test_parts_continue_one_record(self):
+        # each part's preset history and phase give the same outputs as one long steady run
+        for frequency in (tones.PASSBAND, tones.ALIAS):
+            joined = []
+            for part in range(tones.PARTS):
+                phase = tones.part_phase(frequency, part)
+                samples = tones.input_samples(frequency, phase, tones.LAST)
+                joined += list(measure.ideal_filter(samples, tones.steady_held(frequency, phase))[tones.FIRST - 1:])
+            self.assertTrue(np.allclose(joined, tones.ideal_outputs(frequency), atol=1e-9))
+            long_run = measure.ideal_filter(tones.input_samples(frequency, tones.start_phase(frequency), 60))
+            self.assertAlmostEqual(long_run[39], tones.steady_held(frequency, tones.start_phase(frequency) + 2 * np.pi * frequency * 40 * frames.FRAME), places=9)
+        with self.assertRaises(ValueError):
+            tones.part_phase(tones.PASSBAND, 2)
 
     def test_both_signs_required(self):
         tones.both_signs(np.array([100, 80, 64, 63, 30]), "pass")
