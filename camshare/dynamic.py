@@ -1,4 +1,23 @@
-"""The dynamic bench: bank gain difference and SNDR on a coherent 0.9375 MHz tone."""
+"""The dynamic bench: bank gain difference and SNDR on a coherent 0.9375 MHz tone.
+
+The row's figure is each bank's gain as the codes see it. The held value on a bank line is
+not that gain: the conversion divides the line's own capacitance back out (the comparator node
+moves by held x (units + line) / total, the DAC by group / total), so two banks whose lines
+differ hold different voltages for the same code. Each output is therefore referred to the code
+by its bank's own LSB step at the comparator node, as the bank bench does for a forced code:
+the node with every group at VCM (before F5) and the node before the last strobe (R10), where
+the DAC stands at the output's own code with b0 undecided, span threshold - 64 steps. The
+step is fitted over the bank's 8 outputs, and each output's value is its mid-code node voltage
+over that step. The held-value gains are printed beside it.
+
+The DAC's step is not the same at every code (about 2 % from code to code on the extracted
+array), so a gain fitted to 8 codes carries their pattern, and in a 16-output record the
+seventh harmonic lands where the bank image does. Two banks fitted on different phases of the
+tone then read a difference that neither bank has: at tt, with decks reading outputs 0 to 15,
+bank B read 1.16 % above bank A, and with each bank on the other's phases -0.03 %. So decks 2
+and 3 start one output later (outputs 9 to 16, where output 16 is output 0 three cycles on), and
+each bank converts the same magnitudes of the tone, half of its outputs on each phase set.
+"""
 
 import cmath
 import math
@@ -11,12 +30,15 @@ TONE = 15e6 / 16                  # 0.9375 MHz, 3 cycles in 16 outputs
 OUTPUTS = 16
 DECKS = 4
 READ = (2, 3, 4, 5)               # measured frames of every deck
-# The 16 outputs fall on a 22.5 degree grid of the tone's phase. A quarter step off it makes them
-# 16 different values. Half a step would pair them up and flatter the ideal SNDR by 5 dB.
+FIRST_OUTPUT = (0, 4, 9, 13)      # record output that each deck reads first, at frame READ[0]
+# The outputs fall on a 22.5 degree grid of the tone's phase. A quarter step off it makes them
+# different values (15 of them, output 16 being output 0 again). Half a step would pair them up
+# and flatter the ideal SNDR by 5 dB.
 OUTPUT_PHASE = math.pi / 32
 STOP = frames.falling(READ[-1], 12)
 SAVES = (["v(xana.line_a_p)", "v(xana.line_a_n)", "v(xana.line_b_p)", "v(xana.line_b_n)",
-          "v(dvalid)", "v(dbank)", "v(vdd)"] + tones.BITS)
+          "v(xana.cmp_p)", "v(xana.cmp_n)", "v(dvalid)", "v(dbank)", "v(vdd)"] + tones.BITS)
+NODE_READ = 0.1e-9                # before F5 and before R10, as the bank bench reads
 
 
 def held_phasor(frequency, frame):
@@ -32,18 +54,23 @@ def steady_held(phase, frame):
 
 
 def start_phase(index):
-    """Input phase of a deck, so that deck q reads outputs 4q to 4q + 3 of the record.
+    """Input phase of a deck, so that deck q reads outputs FIRST_OUTPUT[q] onwards of the record.
 
-    Each deck runs the tone 4 frames further on than the one before, and the
-    record's output 0 is frame 2 of deck 0, at OUTPUT_PHASE.
+    Deck q runs the tone FIRST_OUTPUT[q] frames further on than deck 0, and the
+    record's output 0 is frame READ[0] of deck 0, at OUTPUT_PHASE.
     """
     first = OUTPUT_PHASE - cmath.phase(held_phasor(TONE, READ[0]))
-    return first + 2 * math.pi * TONE * len(READ) * index * frames.FRAME
+    return first + 2 * math.pi * TONE * FIRST_OUTPUT[index] * frames.FRAME
+
+
+def output_indices():
+    """Record index of each output, in deck order."""
+    return [FIRST_OUTPUT[deck_index] + position for deck_index in range(DECKS) for position in range(len(READ))]
 
 
 def output_times():
-    """Time of each output of the record, one frame apart."""
-    return np.arange(OUTPUTS) * frames.FRAME
+    """Time of each output of the record, one frame an index."""
+    return np.array(output_indices()) * frames.FRAME
 
 
 def output_banks():
@@ -60,13 +87,20 @@ def ideal_held():
     return np.array(held)
 
 
+def comparator_node(record, at):
+    return wave.value_at(record, "v(xana.cmp_p)", at) - wave.value_at(record, "v(xana.cmp_n)", at)
+
+
 def read_outputs(record):
-    """Held value before F4 and code at R11 of each read frame of one deck."""
+    """Held value before F4, the comparator node at mid code (before F5) and before the last
+    strobe (R10), and the code at R11, of each read frame of one deck."""
     vdd_half = float(np.median(record["v(vdd)"])) / 2
-    held, codes = [], []
+    held, nodes, codes = [], [], []
     for frame in READ:
         bank_name = frames.converting_bank(frame)
         held.append(tones.held_value(record, frame))
+        nodes.append((comparator_node(record, frames.falling(frame, 5) - NODE_READ),
+                      comparator_node(record, frames.rising(frame, 10) - NODE_READ)))
         at = frames.rising(frame, 11)
         if wave.value_at(record, "v(dvalid)", at) < vdd_half:
             raise RuntimeError(f"frame {frame}: DVALID is low where a code is due")
@@ -76,19 +110,48 @@ def read_outputs(record):
         for name in tones.BITS:
             code = 2 * code + (wave.value_at(record, name, at) > vdd_half)
         codes.append(code)
-    return held, codes
+    return held, nodes, codes
 
 
 def join(records):
-    """Held values and codes of the 16 outputs from the decks' records, in deck order."""
+    """Held values, comparator-node pairs and codes of the 16 outputs, in deck order."""
     if len(records) != DECKS:
         raise RuntimeError(f"{len(records)} records where {DECKS} decks were run")
-    held, codes = [], []
+    held, nodes, codes = [], [], []
     for record in records:
-        deck_held, deck_codes = read_outputs(record)
+        deck_held, deck_nodes, deck_codes = read_outputs(record)
         held += deck_held
+        nodes += deck_nodes
         codes += deck_codes
-    return np.array(held), np.array(codes)
+    return np.array(held), np.array(nodes), np.array(codes)
+
+
+def code_referred(nodes, codes):
+    """Each output's value as its code sees it, in volts of the ideal held node (LSB x 12.5 mV).
+
+    nodes holds (mid-code node, node before the last strobe) of each output. Each bank's LSB
+    step at the node is the least-squares fit of mid - last = step x (threshold - 64) over its
+    outputs, where threshold = (code & ~1) + 1 is the boundary that the last strobe decides.
+    """
+    nodes = np.asarray(nodes, dtype=float)
+    codes = np.asarray(codes)
+    if nodes.shape != (OUTPUTS, 2) or codes.shape != (OUTPUTS,):
+        raise ValueError(f"expected {OUTPUTS} node pairs and {OUTPUTS} codes")
+    if not np.all(np.isfinite(nodes)):
+        raise ValueError("a comparator-node reading is not a finite number")
+    banks = np.array(output_banks())
+    values = np.empty(OUTPUTS)
+    steps = {}
+    for name in "ab":
+        chosen = banks == name
+        span = np.array([measure.force_threshold(int(code)) - measure.MID_CODE for code in codes[chosen]])
+        moved = nodes[chosen, 0] - nodes[chosen, 1]
+        step = float(np.dot(moved, span) / np.dot(span, span))
+        if not step > 0:
+            raise RuntimeError(f"bank {name.upper()}: the DAC moves the node the wrong way (step {step:g} V)")
+        steps[name] = step
+        values[chosen] = nodes[chosen, 0] / step * measure.LSB
+    return values, steps
 
 
 def bank_gains(held, ideal):
@@ -132,6 +195,12 @@ def bank_figures(held, ideal):
             "image_dbc": 20 * math.log10(abs(gain_b - gain_a) / (gain_a + gain_b))}
 
 
+def held_figures(held, ideal):
+    """The same fit on the held values of the lines, printed beside the row's figure."""
+    return {f"held_{name[5:]}": value for name, value in bank_figures(held, ideal).items()
+            if name in ("bank_gain_a", "bank_gain_b", "bank_gain_diff_pct")}
+
+
 def code_figures(codes, ideal):
     """SNDR of the codes and of the ideal quantizer on the ideal held values."""
     times = output_times()
@@ -154,13 +223,17 @@ def main():
         decks[f"part{index}"] = (text, f"part{index}.txt")
     deck.run_all(folder, decks)
     records = [wave.read_wrdata(folder / output, SAVES) for _, output in decks.values()]
-    held, codes = join(records)
+    held, nodes, codes = join(records)
     ideal = ideal_held()
+    referred, steps = code_referred(nodes, codes)
     print(f"held mV: {' '.join(f'{1e3 * value:.3f}' for value in held)}")
     print(f"ideal held mV: {' '.join(f'{1e3 * value:.3f}' for value in ideal)}")
     print(f"codes: {' '.join(str(code) for code in codes)}")
     print(f"ideal codes: {' '.join(str(code) for code in measure.ideal_codes(ideal))}")
-    result = bank_figures(held, ideal)
+    print(f"code-referred mV: {' '.join(f'{1e3 * value:.3f}' for value in referred)}")
+    print(f"LSB step at the comparator node: A {1e3 * steps['a']:.4f} mV, B {1e3 * steps['b']:.4f} mV")
+    result = bank_figures(referred, ideal)
+    result.update(held_figures(held, ideal))
     result.update(code_figures(codes, ideal))
     for name, value in result.items():
         print(f"{name} = {value:.6g}")

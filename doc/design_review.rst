@@ -213,3 +213,148 @@ were found while building and drawing the change.
      - costs trim range
      - Each bit's switch scales with its bit (1.5 um for bit 3 down to 0.19 um for bit 0).
      - make trim, whose log lists the figure of every code it ran.
+
+Review of the closed corners
+----------------------------
+
+With every transistor row met at the three corners on the extracted array, a design review of
+that circuit and whole-circuit runs beside it looked for passes that rest on effects no bench
+isolated. Its seven findings follow, each with the case that it worked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The bank line (about 290 fF) did not finish its reset to VCM at ss_cold in the
+       6.25 ns window: near VCM at 1.08 V and -20 C neither device of the transmission gate
+       is on. The line kept 3.2 % of a 0.72 V level and 7.3 % of a 0.1 V level, a 17th tap
+       of about 0.3 unit on the input at R0. A k = 1 run read 32.6 dB against the ideal
+       36.2 dB, and reject 22.37 dB against 24.55 dB. A 24 um reset switch left 3.5 %.
+     - blocks alias
+     - The line is precharged to VREFP (F1 to R1) through a PMOS alone, which is fully on
+       at that level, and the history's common mode moves to vcm + (1 - a)(VREFP - vcm),
+       about 0.75 V, which the comparator and the presets take. The bottoms of the bank,
+       kicked through the finger capacitors by the precharge, recover through VCM switches
+       widened from 32 to 64 um. The VCM reset of the lines stays for the end of the frame
+       (R12 to F15). The bench's first version read 0.79 LSB at ss_cold; now 1.2e-4 LSB or
+       less at all three corners (doc/failures.md).
+     - benches/line_reset.sp, project row line_reset (0.1 LSB, the largest of ten levels
+       from 0.05 V to full scale on both sides) at every corner; the planted fault
+       precharge_to_vcm (line B precharged to VCM instead) must fail it. Project row alias1
+       (k = 1, at least the specification's 30 dB) at every corner.
+   * - 19
+     - The controller's outputs drove up to 44 um of switch gate through ideal bridges with
+       100 ps edges. A kit buffer into the in_a load gave a 0.75 ns edge at ss_cold, and the
+       switch drivers' charge was missing from the power row.
+     - misreports power, threatens the reset and sample windows
+     - A switch driver in the analog top (design/switch_driver.sp) for IN_X, the precharge,
+       the line reset, H_X, SEL_X, SHARE, the node resets and the strobe, each sized for its
+       load, supplied from VDD. The bridges' delay and edges per corner come from a kit
+       buffer into the largest driver's input (benches/ctrl_edges.sp).
+     - ctrl_edges at every corner (printed: edges, delay and the input capacitance of each
+       kind of controller load, which the README gives per pin); tones' power row counts the
+       drivers.
+   * - 20
+     - Nothing cleared the history after RST_N, and DVALID rose in frame 1. A full-scale
+       stale history gave about 21, 7, 2.4 and 0.8 LSB of error on the first four outputs.
+     - gives wrong first outputs
+     - A reset that holds both CLK edges clears the history, the lines and the units (the
+       line reset, SHARE, H_X and the node resets held on) until the first CLK edge after
+       RST_N rises. A reset shorter than one period resets the logic only.
+     - camshare/startup.py, project row startup (1 LSB on the first two outputs with DVALID
+       high, history preset to +0.7 V) at every corner; tests/rtl/schedule_tb.sv checks the
+       clear, a release in the CLK-high half and a short reset that must not clear.
+   * - 21
+     - The trim switches were sized for 20 kohm um near VCM, where the kit gives 55 to 120,
+       so the trim nodes settled in 1.3 to 2.9 ns at ss_cold and line B carried more than
+       line A, an alternating error that a DC trim cannot null.
+     - costs bank margin
+     - Trim switches at 3 um for bit 3, scaled by the bit, with the kit's resistance in the
+       comment; make trim run again (nominal code 6).
+     - bank at every corner; dynamic (bank_dynamic) at every corner.
+   * - 22
+     - The banks differed on a moving input: bank B 0.8 % (tt) and 1.2 % (ss_cold) more
+       gain than bank A at code 7, an image about 44 dB down, and an SNDR of 36.8 dB at
+       ss_cold from the transistors alone, where the ideal filter gives 40.0 dB.
+     - threatens sndr
+     - Findings 18 and 21 mended, and the bank trimmed at the nominal code found with no
+       mismatch (code 6), where the dynamic runs before had used the mid code 8. The bench
+       refers each output to the code and gives each bank half of each phase set, because
+       the held value and a fit to one bank's codes both misread the bank difference. Not
+       closed: the banks still differ by about 0.5 % in the codes (0.49 % at tt, 0.60 % at
+       ss_cold), and the cause is not found (doc/failures.md). The SNDR from the
+       transistors reads 39.9 dB at both corners against 40.2 dB from the ideal filter.
+     - camshare/dynamic.py, project row bank_dynamic (0.2 %) at every corner, which also
+       prints the transistors' SNDR beside the ideal filter and quantizer on the same
+       outputs; signoff/pending lists the row as missed.
+   * - 23
+     - camshare/deck.py wrote ngspice's start-up file into the run folder again for every
+       deck, while decks started before it read it; of eight decks started together three
+       lost the kit's PSP models.
+     - fails CI at random
+     - The start-up file is written once per folder before any deck starts, and a deck
+       refuses a folder without it.
+     - tests/test_deck.py starts eight decks in one folder.
+   * - 24
+     - CI's critical path: tones took 60 minutes at ss_cold as two 12-frame decks, bank 43
+       minutes, and the whole run 3930 s.
+     - CI over its time
+     - Tones runs each tone as two decks of 7 frames from a preset history, and bank runs
+       its two codes' decks side by side.
+     - .ci/run prints its wall time; the README gives the clean-clone run.
+
+Review of the precharge and the clocked clear
+---------------------------------------------
+
+The line precharge to VREFP and the start-up clear change the switching scheme and the frame
+schedule, so the changed plan went to one reviewer with the specification and nothing else,
+who worked cases through it at the worst corner and reported four findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - A reset released while CLK is high ended the clear at the next rising edge, R0 of the
+       first frame, so the units of tap 0 were still held at VCM by the clear while tap 0
+       samples.
+     - gives a wrong first output
+     - The clear is the AND of a rising-edge and a falling-edge flop that sample RST_N, so
+       it starts only once a reset holds both edges and ends at the first edge after the
+       release, R15 or F0, before tap 0 samples.
+     - tests/rtl/schedule_tb.sv releases a reset in a CLK-high half and checks the clear's
+       end; a rising-edge-only clear fails that bench (run as a scratch check, not kept).
+       Project row startup.
+   * - 26
+     - The plan's history and unit capacitances did not give one consistent a, so the noise
+       budget and the common-mode shift of the history computed from them disagreed.
+     - misstates a budget
+     - The project takes a from the step bench (held ratio 0.627 on the extracted array)
+       for the presets and the common mode. The noise budget is derived again with the model.
+     - step (iir) at every corner. The model is not built yet (pending).
+   * - 27
+     - With the lines precharged to VREFP, a difference between the p and n lines'
+       capacitances no longer cancels: it gives a differential offset, and because the banks
+       alternate, a bank term.
+     - costs offset and bank margin
+     - Not changed. The p and n lines are drawn alike, and the bank and dynamic rows see
+       what is left.
+     - bank and dynamic at every corner. No row prints the p and n line capacitances
+       apart; signoff/pending lists it.
+   * - 28
+     - Long decks: the added whole-circuit rows would take single benches past the per-run
+       time and CI past its limit.
+     - CI over its time
+     - As row 24.
+     - As row 24.

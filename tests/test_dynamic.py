@@ -21,26 +21,46 @@ def held_with(gains, phases=(0.0, 0.0), offsets=(0.0, 0.0)):
     return np.array(held)
 
 
-def record_with(held, codes, bank_of_frame=frames.converting_bank, dvalid=VDD):
-    """One deck's record, each read frame holding its value and code from F0 to the next F0."""
+def nodes_for(values, codes, steps):
+    """Comparator-node pairs (mid code, before the last strobe) of outputs whose code-referred
+    values (V of the ideal held node) are values, with each bank's LSB step at the node."""
+    pairs = []
+    for value, code, name in zip(values, codes, dynamic.output_banks()):
+        step = steps["ab".index(name)]
+        span = measure.force_threshold(int(code)) - measure.MID_CODE
+        pairs.append((value / measure.LSB * step, (value / measure.LSB - span) * step))
+    return np.array(pairs)
+
+
+def record_with(held, codes, bank_of_frame=frames.converting_bank, dvalid=VDD, nodes=None):
+    """One deck's record, each read frame holding its value and code from F0 to the next F0,
+    and its comparator node at the mid-code reading until F5, at the last-strobe one after."""
     times = np.linspace(0, dynamic.STOP, 20001)
     frame_of = np.clip(((times - frames.FIRST_F0) // frames.FRAME).astype(int), 0, dynamic.READ[-1])
     by_frame = dict(zip(dynamic.READ, zip(held, codes)))
     values = np.array([by_frame.get(frame, (0.0, 0))[0] for frame in frame_of])
     words = np.array([by_frame.get(frame, (0.0, 0))[1] for frame in frame_of])
+    if nodes is None:
+        nodes = [(0.0, 0.0)] * len(held)
+    node_of = dict(zip(dynamic.READ, nodes))
+    late = (times - frames.FIRST_F0 - frame_of * frames.FRAME) > 5 * frames.SLOT
+    node = np.array([node_of.get(frame, (0.0, 0.0))[int(after)] for frame, after in zip(frame_of, late)])
     record = {"time": times, "v(vdd)": np.full_like(times, VDD), "v(dvalid)": np.full_like(times, dvalid),
               "v(dbank)": np.array([VDD if frame >= 1 and bank_of_frame(frame) == "b" else 0.0
                                     for frame in frame_of])}
     for side in "ab":
         record[f"v(xana.line_{side}_p)"] = 0.6 + values / 2
         record[f"v(xana.line_{side}_n)"] = 0.6 - values / 2
+    record["v(xana.cmp_p)"] = 0.75 + node / 2
+    record["v(xana.cmp_n)"] = 0.75 - node / 2
     for position, name in enumerate(tones.BITS):
         record[name] = VDD * ((words >> (6 - position)) & 1).astype(float)
     return record
 
 
-def records_with(held, codes, **options):
-    return [record_with(held[4 * index:4 * index + 4], codes[4 * index:4 * index + 4], **options)
+def records_with(held, codes, nodes=None, **options):
+    return [record_with(held[4 * index:4 * index + 4], codes[4 * index:4 * index + 4],
+                        nodes=None if nodes is None else nodes[4 * index:4 * index + 4], **options)
             for index in range(dynamic.DECKS)]
 
 
@@ -52,7 +72,9 @@ class Record(unittest.TestCase):
         self.assertTrue(np.allclose(ideal, expected, atol=1e-12))
         self.assertAlmostEqual(phase, dynamic.OUTPUT_PHASE, places=9)
         self.assertAlmostEqual(offset, 0.0, places=12)
-        self.assertEqual(len(set(np.round(ideal, 9))), dynamic.OUTPUTS)
+        # output 16 is output 0 three cycles on, so 15 values differ
+        self.assertEqual(len(set(np.round(ideal, 9))), dynamic.OUTPUTS - 1)
+        self.assertEqual(sorted(dynamic.output_indices()), list(range(8)) + list(range(9, 17)))
 
     def test_preset_is_the_steady_state(self):
         for index in range(dynamic.DECKS):
@@ -72,8 +94,10 @@ class Record(unittest.TestCase):
     def test_codes_and_held_values_read_back(self):
         held = held_with((0.634, 0.640))
         codes = measure.ideal_codes(dynamic.ideal_held())
-        read_held, read_codes = dynamic.join(records_with(held, codes))
+        nodes = nodes_for(dynamic.ideal_held(), codes, (4e-3, 4.1e-3))
+        read_held, read_nodes, read_codes = dynamic.join(records_with(held, codes, nodes))
         self.assertTrue(np.allclose(read_held, held, atol=1e-9))
+        self.assertTrue(np.allclose(read_nodes, nodes, atol=1e-9))
         self.assertEqual(read_codes.tolist(), codes.tolist())
 
     def test_wrong_dbank_or_dvalid_fails(self):
@@ -128,6 +152,66 @@ class BankGain(unittest.TestCase):
             dynamic.bank_figures(garbled, ideal)
         with self.assertRaises(RuntimeError):
             dynamic.bank_figures(np.zeros(16), ideal)
+
+
+class PhaseSets(unittest.TestCase):
+    def test_banks_convert_the_same_magnitudes(self):
+        ideal = dynamic.ideal_held()
+        banks = np.array(dynamic.output_banks())
+        for name in "ab":
+            self.assertEqual(sorted(np.round(np.abs(ideal[banks == "a"]), 9)),
+                             sorted(np.round(np.abs(ideal[banks == name]), 9)))
+
+    def test_a_step_pattern_common_to_both_banks_reads_little(self):
+        # a transfer that wiggles from code to code, the same in both banks, is no bank
+        # difference; decks on outputs 0 to 15 read 2.2 % for it, the phase sets 0.025 %
+        ideal = dynamic.ideal_held()
+        bent = ideal + 0.01 * np.sin(40 * ideal)
+        gains = dynamic.bank_gains(bent, ideal)
+        self.assertLess(abs(gains["b"][0] / gains["a"][0] - 1), 0.0005)
+        saved = dynamic.FIRST_OUTPUT
+        try:
+            dynamic.FIRST_OUTPUT = (0, 4, 8, 12)
+            ideal = dynamic.ideal_held()
+            gains = dynamic.bank_gains(ideal + 0.01 * np.sin(40 * ideal), ideal)
+            self.assertGreater(abs(gains["b"][0] / gains["a"][0] - 1), 0.01)
+        finally:
+            dynamic.FIRST_OUTPUT = saved
+
+
+class CodeReferred(unittest.TestCase):
+    def test_steps_divide_out(self):
+        # banks whose nodes differ by their steps alone hold the same code-referred values
+        ideal = dynamic.ideal_held()
+        codes = measure.ideal_codes(ideal)
+        values, steps = dynamic.code_referred(nodes_for(ideal, codes, (4.0e-3, 4.2e-3)), codes)
+        self.assertTrue(np.allclose(values, ideal, atol=1e-12))
+        self.assertAlmostEqual(steps["a"], 4.0e-3, places=12)
+        self.assertAlmostEqual(steps["b"], 4.2e-3, places=12)
+        gains = dynamic.bank_gains(values, ideal)
+        self.assertAlmostEqual(gains["a"][0], 1.0, places=9)
+        self.assertAlmostEqual(gains["b"][0], 1.0, places=9)
+
+    def test_code_gain_difference_is_read(self):
+        ideal = dynamic.ideal_held()
+        held = held_with((1.0, 1.004))
+        codes = measure.ideal_codes(held)
+        values, _ = dynamic.code_referred(nodes_for(held, codes, (4.0e-3, 3.9e-3)), codes)
+        result = dynamic.bank_figures(values, ideal)
+        self.assertAlmostEqual(result["bank_gain_diff_pct"], 0.4, places=6)
+
+    def test_bad_nodes_fail(self):
+        ideal = dynamic.ideal_held()
+        codes = measure.ideal_codes(ideal)
+        nodes = nodes_for(ideal, codes, (4.0e-3, 4.0e-3))
+        with self.assertRaises(ValueError):
+            dynamic.code_referred(nodes[:15], codes)
+        garbled = nodes.copy()
+        garbled[2, 1] = float("nan")
+        with self.assertRaises(ValueError):
+            dynamic.code_referred(garbled, codes)
+        with self.assertRaisesRegex(RuntimeError, "wrong way"):
+            dynamic.code_referred(-nodes, codes)
 
 
 class Sndr(unittest.TestCase):

@@ -27,6 +27,31 @@ active anti-alias filter, which costs a 1.2 V radio its headroom and power. Full
 
 Banks A and B take turns: while one samples, the other shares and converts. Each side (p and n)
 has its own array. The clock buffer, tap gates, drivers, comparator and controller serve both.
+Before a bank shares, its lines are precharged to VREFP through a PMOS alone (F1 to R1), which
+is fully on at that level where a transmission gate near VCM is not at the slow and cold
+corner. The history therefore sits at a common mode of about vcm + (1 - a)(VREFP - vcm),
+0.75 V, which the comparator takes.
+
+## Pins and reset
+
+The controller's outputs drive the analog top through one small input each. The flow loads
+them with these capacitances, charge over swing on a rising edge, from benches/ctrl_edges.sp
+(a kit sg13g2_buf_1 into each kind of load) at tt, ss_cold and ff_hot; the figures name the
+run in the results below.
+
+| Pins | Load inside the macro | Input capacitance |
+|---|---|---|
+| in_a, in_b, pre_a, pre_b, rst_a, rst_b, hist_a, hist_b, sel_a, sel_b, share_a, share_b, crst, stb | one switch driver (0.75/1.5 um input inverter) | 4.3 to 4.7 fF |
+| en_a0 to en_a15, en_b0 to en_b15 | one tap gate's enable | 1.1 to 1.2 fF |
+| a8u, a8d, b8u, b8d | the 8-unit bottom driver's inputs | 6.4 to 7.1 fF |
+| a4u to l1d (the 4-, 2- and 1-unit groups) | a smaller bottom driver's inputs | below the 8-unit figure; not measured apart |
+| clk | the clock buffer | not measured by a bench yet |
+
+RST_N is asynchronous for the logic. A reset that holds at least one rising and one falling
+CLK edge, with CLK running, also clears the history, both banks' lines and units and the
+comparator and LSB nodes, from the second of those edges until the first CLK edge after RST_N
+rises; the start-up row holds 16 CLK periods. A reset shorter than that resets the logic and
+leaves the history as it was. DVALID first rises in frame 1 after the release.
 
 | Block | Source |
 |---|---|
@@ -36,6 +61,7 @@ has its own array. The clock buffer, tap gates, drivers, comparator and controll
 | Clock buffer | design/clock_buffer.sp |
 | Bottom-plate driver | design/bottom_driver.sp |
 | StrongARM comparator | design/strongarm.sp |
+| Switch driver, one for each switch control | design/switch_driver.sp |
 | Analog top, with estimated wire loads outside the drawn array | design/camshare_analog.sp |
 | Controller | rtl/camshare_ctrl.sv |
 | Drawn capacitor array (gdstk) | layout/cdac_array.py |

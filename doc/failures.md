@@ -180,6 +180,56 @@ to banks A, B, A and B, so a gain difference between the banks entered a (0.5 % 
 about 0.03). Fix: with each bank's FIR part free, y3 - y1 = a y2 and y4 - y2 = a (y3 - y1),
 and the bench takes the mean of the two; signoff sim then read 0.331, 0.343 and 0.320.
 
+**Line reset left at ss_cold.** The first line-reset bench (read 3.5 ns after R1) read
+3.1e-6 LSB at tt, 5.2e-5 at ff_hot and 0.794 LSB at ss_cold, 8.45 % of a 0.05 V level on line
+B, with the line reset to VCM through its transmission gate. Near VCM at 1.08 V and -20 C
+neither device is on; a 24 um switch and every trim bit off did not close it. Fix: the line is
+precharged to VREFP before it shares (F1 to R1) through a 4 um PMOS, which has its whole
+overdrive there, and the history's common mode moves to about 0.75 V.
+
+**Bank bottoms kicked by the precharge.** With the precharge in, line_reset at ss_cold still
+read 0.37 % on the floating line. The precharge moves the line by up to 0.4 V, which the
+finger capacitors carry to the bottoms of the bank, and their 32 um VCM switches took about
+1.7 ns to bring them back, after the line had floated. Fix: VCM switches of 64 um and their
+inverters widened (about 1 uV left; 96 um read the same).
+
+**Clear released in the CLK-high half.** A start-up clear sampled on the rising edge alone,
+released while CLK is high, held tap 0's units at VCM into R0, when tap 0 samples (design
+review row 25). A reset of the fixture's 8 ns, which holds no rising edge, would also have
+cleared. Fix: the clear is the AND of a rising-edge and a falling-edge flop, so it needs a
+reset that holds both edges and ends at the first edge after the release. The rising-edge
+version fails tests/rtl/schedule_tb.sv.
+
+**Banks differ on a moving input (open).** The row bank_dynamic holds the two banks' gain
+difference on a -1 dBFS tone at 0.9375 MHz to 0.2 %. Every figure below is from `signoff sim
+signoff/camshare.toml dynamic` with the array extracted and the other blocks schematic, no
+mismatch. Attempts:
+- At trim code 8, the first dynamic runs read bank B's held value 0.96 % (tt) and 0.99 %
+  (ss_cold) below bank A's, and -1.06 % at tt after the precharge and the drivers went in.
+  `make trim` with no mismatch found code 6 (0.0061 LSB, 0.263 LSB at code 8), and the
+  whole-circuit benches now hold the fused code of their seed: -0.48 % at tt.
+- The held value is not what the codes see: the conversion divides the line's own
+  capacitance back out, and line B at code 6 is heavier than line A at code 4 (the step
+  bench reads a = 0.3288 for A's shares and 0.3256 for B's, and the comparator node's LSB
+  step is 1.45 % smaller for B). The bench now refers each output to the code with its bank's
+  own LSB step at the comparator node, as the bank bench does: +1.17 % at tt at code 6,
+  +0.72 % at code 4 and +1.58 % at code 8 (about 0.22 % a code, as the static bank row's
+  0.25 LSB over two codes at 57 LSB).
+- The DAC's step changes by about 2 % from code to code, so a gain fitted to one bank's 8
+  codes carries their pattern. The same decks read one frame later, each bank on the other's
+  phases, gave -0.03 % at tt. The bench now gives each bank half of each phase set (decks 2
+  and 3 start one output later), and reads +0.49 % at tt and +0.60 % at ss_cold (image
+  -52.3 and -50.5 dBc); a pattern common to both banks that read 2.2 % before reads 0.025 %
+  (tests/test_dynamic.py).
+So the banks differ by about 0.5 % in the codes on a moving input, where the static bank row
+at the same code reads 0.018 LSB at +-90 % (0.03 %). A linear model of the alternating shares
+with each bank's a and line weight, fitted to the held values, predicts +0.42 % at DC as
+well, which the static row does not see: the difference depends on the input's motion, and its
+cause is not found yet. By the slope above a code about two below the static optimum would
+null it at tt, where the static row would read about 0.26 LSB; neither code was run with the
+phase sets, and a trim fitted to the moving input is not what `make trim` does. The row stays
+missed in signoff/pending.
+
 **CI over its 30-minute aim (open).** With the extracted array a clean-clone `.ci/run` takes
 55 to 60 minutes on 8 cores (3502 s for the landing run of 0fd0db2). The whole-circuit
 benches run about 230 frames over the three corners, bank 120 of them (two seeds, two codes,
