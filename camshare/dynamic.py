@@ -94,22 +94,12 @@ def comparator_node(record, at):
 def read_outputs(record):
     """Held value before F4, the comparator node at mid code (before F5) and before the last
     strobe (R10), and the code at R11, of each read frame of one deck."""
-    vdd_half = float(np.median(record["v(vdd)"])) / 2
     held, nodes, codes = [], [], []
     for frame in READ:
-        bank_name = frames.converting_bank(frame)
         held.append(tones.held_value(record, frame))
         nodes.append((comparator_node(record, frames.falling(frame, 5) - NODE_READ),
                       comparator_node(record, frames.rising(frame, 10) - NODE_READ)))
-        at = frames.rising(frame, 11)
-        if wave.value_at(record, "v(dvalid)", at) < vdd_half:
-            raise RuntimeError(f"frame {frame}: DVALID is low where a code is due")
-        if (wave.value_at(record, "v(dbank)", at) > vdd_half) != (bank_name == "b"):
-            raise RuntimeError(f"frame {frame}: DBANK does not name bank {bank_name.upper()}")
-        code = 0
-        for name in tones.BITS:
-            code = 2 * code + (wave.value_at(record, name, at) > vdd_half)
-        codes.append(code)
+        codes.append(tones.read_code(record, frames.rising(frame, 11), frames.converting_bank(frame), frame))
     return held, nodes, codes
 
 

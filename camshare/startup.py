@@ -51,15 +51,7 @@ def readings(record):
         at = frames.falling(frame + SHIFT, 4) - tones.HELD_READ
         held.append(wave.value_at(record, f"v(xana.line_{bank}_p)", at)
                     - wave.value_at(record, f"v(xana.line_{bank}_n)", at))
-        at = frames.rising(frame + SHIFT, 11)
-        if wave.value_at(record, "v(dvalid)", at) < vdd_half:
-            raise RuntimeError(f"frame {frame}: DVALID is low where the code is due")
-        if (wave.value_at(record, "v(dbank)", at) > vdd_half) != (bank == "b"):
-            raise RuntimeError(f"frame {frame}: DBANK does not name bank {bank.upper()}")
-        code = 0
-        for name in tones.BITS:
-            code = 2 * code + (wave.value_at(record, name, at) > vdd_half)
-        codes.append(code)
+        codes.append(tones.read_code(record, frames.rising(frame + SHIFT, 11), bank, frame))
     return held, codes
 
 

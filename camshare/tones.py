@@ -84,22 +84,25 @@ def held_value(record, frame):
             - wave.value_at(record, f"v(xana.line_{bank}_n)", at))
 
 
+def read_code(record, at, bank, frame):
+    """The code on DOUT at time at, with DVALID high and DBANK naming bank ('a' or 'b')."""
+    vdd_half = float(np.median(record["v(vdd)"])) / 2
+    if wave.value_at(record, "v(dvalid)", at) < vdd_half:
+        raise RuntimeError(f"frame {frame}: DVALID is low where a code is due")
+    if (wave.value_at(record, "v(dbank)", at) > vdd_half) != (bank == "b"):
+        raise RuntimeError(f"frame {frame}: DBANK does not name bank {bank.upper()}")
+    code = 0
+    for name in BITS:
+        code = 2 * code + (wave.value_at(record, name, at) > vdd_half)
+    return code
+
+
 def read_frames(record):
     """Held differential voltage before F4 and the code of each measured frame."""
-    vdd_half = float(np.median(record["v(vdd)"])) / 2
     held, codes = [], []
     for frame in range(FIRST, LAST + 1):
-        bank = frames.converting_bank(frame)
         held.append(held_value(record, frame))
-        at = frames.rising(frame, 11)
-        if wave.value_at(record, "v(dvalid)", at) < vdd_half:
-            raise RuntimeError(f"frame {frame}: DVALID is low where a code is due")
-        if (wave.value_at(record, "v(dbank)", at) > vdd_half) != (bank == "b"):
-            raise RuntimeError(f"frame {frame}: DBANK does not name bank {bank.upper()}")
-        code = 0
-        for name in BITS:
-            code = 2 * code + (wave.value_at(record, name, at) > vdd_half)
-        codes.append(code)
+        codes.append(read_code(record, frames.rising(frame, 11), frames.converting_bank(frame), frame))
     return np.array(held), np.array(codes)
 
 
