@@ -242,8 +242,8 @@ isolated. Its seven findings follow, each with the case that it worked.
        about 0.75 V, which the comparator and the presets take. The bottoms of the bank,
        kicked through the finger capacitors by the precharge, recover through VCM switches
        widened from 32 to 64 um. The VCM reset of the lines stays for the end of the frame
-       (R12 to F15). The bench's first version read 0.79 LSB at ss_cold; now 1.2e-4 LSB or
-       less at all three corners (doc/failures.md).
+       (R12 to F15). The bench's first version read 0.79 LSB at ss_cold; now 1.3e-4 LSB or
+       less at all three corners (doc/failures.md), and reject at ss_cold 24.57 dB.
      - benches/line_reset.sp, project row line_reset (0.1 LSB, the largest of ten levels
        from 0.05 V to full scale on both sides) at every corner; the planted fault
        precharge_to_vcm (line B precharged to VCM instead) must fail it. Project row alias1
@@ -288,8 +288,9 @@ isolated. Its seven findings follow, each with the case that it worked.
        refers each output to the code and gives each bank half of each phase set, because
        the held value and a fit to one bank's codes both misread the bank difference. Not
        closed: the banks still differ by about 0.5 % in the codes (0.49 % at tt, 0.60 % at
-       ss_cold), and the cause is not found (doc/failures.md). The SNDR from the
-       transistors reads 39.9 dB at both corners against 40.2 dB from the ideal filter.
+       ss_cold, 0.51 % at ff_hot), and the cause is not found (doc/failures.md). The SNDR
+       from the transistors reads 39.9, 39.9 and 39.3 dB against 40.2 dB from the ideal
+       filter.
      - camshare/dynamic.py, project row bank_dynamic (0.2 %) at every corner, which also
        prints the transistors' SNDR beside the ideal filter and quantizer on the same
        outputs; signoff/pending lists the row as missed.

@@ -45,7 +45,7 @@ run in the results below.
 | en_a0 to en_a15, en_b0 to en_b15 | one tap gate's enable | 1.1 to 1.2 fF |
 | a8u, a8d, b8u, b8d | the 8-unit bottom driver's inputs | 6.4 to 7.1 fF |
 | a4u to l1d (the 4-, 2- and 1-unit groups) | a smaller bottom driver's inputs | below the 8-unit figure; not measured apart |
-| clk | the clock buffer | not measured by a bench yet |
+| clk | the clock buffer's first inverter, 3 um NMOS and 6 um PMOS | not measured by a bench |
 
 RST_N is asynchronous for the logic. A reset that holds at least one rising and one falling
 CLK edge, with CLK running, also clears the history, both banks' lines and units and the
@@ -69,36 +69,54 @@ leaves the history as it was. DVALID first rises in frame 1 after the release.
 ## Results
 
 The figures below come from `.ci/run` (`make test`, which runs `signoff run` on each
-configuration) on a clean clone of commit c4a9ebb with an empty HOME (signoff 1.6c), which
-ended SIGNOFF OPEN for signoff/camshare.toml (only the pending rows open) and SIGNOFF PASS for
-signoff/cdac_array.toml. The capacitor array is simulated from its extraction (Magic,
-capacitance only) in every bench that holds it: tones, step, bank, alias15 and taps. The other
-blocks are schematics, with estimated wire loads for the wires that run outside the array
-(bank lines, history, comparator and LSB ports, clock spine). The sampling and dac_settle
-benches hold their own units with the extracted track part (5.30 fF a unit) as estimates. The
-model is not built. The fused codes come from `make trim` on the same circuit and its
-extraction (design/trim_codes.txt).
+configuration) on a clean clone of commit 88b47df with an empty HOME (signoff 1.6c), which
+ended SIGNOFF OPEN for signoff/camshare.toml (only the pending rows open, bank_dynamic among
+them) and SIGNOFF PASS for signoff/cdac_array.toml, in 4256 s on 8 cores. The capacitor array
+is simulated from its extraction (Magic, capacitance only) in every bench that holds it: tones,
+step, bank, alias15, alias1, dynamic, startup, line_reset and taps. The other blocks are
+schematics, with estimated wire loads for the wires that run outside the array (bank lines,
+history, comparator and LSB ports, clock spine, switch-driver outputs). The sampling and
+dac_settle benches hold their own units with the extracted track part (5.30 fF a unit) as
+estimates. The model is not built. Every whole-circuit bench holds the fused trim code of its
+seed from `make trim` on the same circuit (design/trim_codes.txt; code 6 with no mismatch and
+for seeds 1 and 2).
 
-Against the earlier clean-clone run of commit c0bba8d, the trim capacitors were resized and
-moved (doc/failures.md), which put line B at code 8 about 12 fF heavier: bank_untrimmed rose
-(0.132, 0.147 LSB at tt before), gain at ss_cold went from +1.82 to +2.16 %, iir at ff_hot
-from 0.320 to 0.319, and reject at ss_cold from 22.67 to 22.37 dB.
+Against the clean-clone run of commit c4a9ebb, the lines are precharged to VREFP before they
+share, the switches have their own drivers, the VCM and trim switches are wider and the trim
+code is 6 instead of 8: reject at ss_cold rose from 22.37 to 24.57 dB (ideal 24.55 dB), power
+at tt from 47.6 to 62.3 uW, and the bank row at ss_cold fell from 0.19 to 0.07 LSB.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| reject: 5.3125 MHz against 312.5 kHz (ideal 24.55 dB) | at least 22 dB | 24.47 dB | 22.37 dB | 24.51 dB | array extracted |
-| alias15: 75.078 MHz, k = 15 (ideal 35.9 dB; project row) | at least 30 dB | 40.61 dB | 33.46 dB | 40.68 dB | array extracted |
-| iir: IIR coefficient from a step | 0.313 to 0.353 | 0.329 | 0.341 | 0.319 | array extracted |
-| bank: bank difference at +-90 %, seeds 1 and 2, fused codes 6 and 7 | at most 0.5 LSB | 0.043, 0.053 LSB | 0.193, 0.203 LSB | 0.125, 0.053 LSB | array extracted |
-| bank_untrimmed: the same at code 8 (printed) | | 0.222, 0.172 LSB | 0.454, 0.371 LSB | 0.127, 0.069 LSB | array extracted |
-| power: VDD, VREFP, VREFN and VCM | at most 150 uW (tt) | 47.6 uW | 37.9 uW | 62.4 uW | array extracted |
+| reject: 5.3125 MHz against 312.5 kHz (ideal 24.55 dB) | at least 22 dB | 24.39 dB | 24.57 dB | 24.44 dB | array extracted |
+| alias15: 75.078 MHz, k = 15 (ideal 35.9 dB; project row) | at least 30 dB | 40.55 dB | 40.00 dB | 40.85 dB | array extracted |
+| alias1: 5.078 MHz, k = 1 (ideal 36.2 dB; project row) | at least 30 dB | 39.66 dB | 39.65 dB | 40.01 dB | array extracted |
+| iir: IIR coefficient from a step (A's and B's shares printed apart) | 0.313 to 0.353 | 0.327 (0.329, 0.326) | 0.335 (0.336, 0.333) | 0.318 (0.319, 0.317) | array extracted |
+| bank: bank difference at +-90 %, seeds 1 and 2, fused code 6 | at most 0.5 LSB | 0.018, 0.005 LSB | 0.063, 0.070 LSB | 0.084, 0.075 LSB | array extracted |
+| bank_untrimmed: the same at code 8 (printed) | | 0.255, 0.271 LSB | 0.348, 0.344 LSB | 0.174, 0.196 LSB | array extracted |
+| bank_dynamic: banks' gain difference in the codes, 0.9375 MHz at -1 dBFS (project row) | at most 0.2 % | 0.49 % (missed) | 0.60 % (missed) | 0.51 % (missed) | array extracted |
+| SNDR of the transistors on the same 16 outputs, no noise (ideal 40.16 dB; printed) | | 39.91 dB | 39.92 dB | 39.26 dB | array extracted |
+| power: VDD, VREFP, VREFN and VCM, switch drivers in | at most 150 uW (tt) | 62.3 uW | 49.7 uW | 81.7 uW | array extracted |
 | convert_tt and convert: largest code error | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | array extracted |
-| gain: signed gain error (project row) | -1 % to +3 % | +0.44 % | +2.16 % | +1.77 % | array extracted |
-| sample_settle: sampling error before the edge (project row) | at most 0.1 LSB | 1.6e-05 LSB | 0.088 LSB | 0.00019 LSB | schematic |
-| dac_settle: DAC error at the strobe (project row) | at most 0.25 LSB | 0.00032 LSB | 0.010 LSB | 0.003 LSB | schematic |
-| tap_spread: spread of the 16 tap weights (project row) | at most 1 % | 0.63 % | 0.74 % | 0.66 % | array extracted |
+| gain: signed gain error (project row) | -1 % to +3 % | +0.20 % | -0.54 % | +1.77 % | array extracted |
+| line_reset: what a line keeps of its level after the precharge (project row) | at most 0.1 LSB | 0 LSB | 1.3e-4 LSB | 1.3e-4 LSB | array extracted |
+| startup: first two outputs after a 16-period reset, history at +0.7 V (project row) | at most 1 LSB | 0.0065 LSB | 0.0062 LSB | 0.0069 LSB | array extracted |
+| sample_settle: sampling error before the edge (project row) | at most 0.1 LSB | 1.6e-05 LSB | 0.080 LSB | 0.00019 LSB | schematic |
+| dac_settle: DAC error at the strobe (project row) | at most 0.25 LSB | 0.00031 LSB | 0.015 LSB | 0.0026 LSB | schematic |
+| tap_spread: spread of the 16 tap weights (project row) | at most 1 % | 0.81 % | 0.60 % | 0.65 % | array extracted |
 | alias, sndr, model_gap | | not built | | | model |
 | logic_bench, logic_reset, flow_route, flow_setup, flow_hold | | not built | | | |
+
+The planted faults both failed their rows as they must: precharge_to_vcm (line B's precharge
+to VCM instead of VREFP) fails line_reset, and tap_pmos_phase fails sample_settle.
+
+The controller's loads, from `signoff sim signoff/camshare.toml ctrl_edges` at each corner on
+commit 88b47df (schematic; ctrl_edges is not a row, so `signoff run` does not run it): a kit
+sg13g2_buf_1 into a switch driver's input gives 10 to 90 % edges of 97/72 ps (rise/fall) at
+tt, 137/106 ps at ss_cold and 72/60 ps at ff_hot, with 100, 145 and 74 ps of delay. The
+fixture's bridges take these edges. The input capacitances of the table under Pins and reset
+are the same runs: switch driver 4.48, 4.26 and 4.70 fF, tap enable 1.15, 1.08 and 1.23 fF,
+8-unit bottom driver 6.74, 6.37 and 7.09 fF at tt, ss_cold and ff_hot.
 
 The drawn array, from `signoff run signoff/cdac_array.toml` in the same run (extracted): zero
 DRC errors, LVS matched, 244.7 x 92.7 um for both sides, 0.032 fF of top-plate spread between
@@ -132,9 +150,10 @@ IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with NumPy and gdstk, KLayout, Magic 
 `make` builds the controller for d_cosim, and `make tables` remakes the gm/ID, switch and
 delay tables (build/tables) and doc/sizing_tables.png. With the extracted array a whole-circuit
 frame of 200 ns costs about 90 s on one thread when eight ngspice processes share the 8 cores
-(tones at tt: two 12-frame decks in 18 minutes), so a whole-circuit bench takes 8 to 30 minutes.
-A full `make test` took 3930 s on 8 cores in a clean clone of commit c4a9ebb, with an empty HOME,
-over the 30 minutes aimed at (doc/failures.md).
+(tones at ss_cold, four 7-frame decks, in 11 minutes under `signoff sim`). `signoff run` starts
+every bench at once, about 28 ngspice processes on the 8 cores, so in the clean-clone run of
+commit 88b47df tones took 32 to 43 minutes a corner, bank 20 to 27, step 17 to 25 and the rest
+less, and the whole `make test` 4256 s (doc/failures.md).
 
 The trim codes come from `make trim` (camshare/trim.py), which `make test` never runs. For each
 seed of the bank row it holds the DAC near +-90 % of full scale as the bank bench does,

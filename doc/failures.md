@@ -219,7 +219,7 @@ mismatch. Attempts:
   codes carries their pattern. The same decks read one frame later, each bank on the other's
   phases, gave -0.03 % at tt. The bench now gives each bank half of each phase set (decks 2
   and 3 start one output later), and reads +0.49 % at tt and +0.60 % at ss_cold (image
-  -52.3 and -50.5 dBc); a pattern common to both banks that read 2.2 % before reads 0.025 %
+  -52.3 and -50.5 dBc), and +0.51 % at ff_hot in the clean-clone run of 88b47df; a pattern common to both banks that read 2.2 % before reads 0.025 %
   (tests/test_dynamic.py).
 So the banks differ by about 0.5 % in the codes on a moving input, where the static bank row
 at the same code reads 0.018 LSB at +-90 % (0.03 %). A linear model of the alternating shares
@@ -247,6 +247,17 @@ Taken: the bank decks stop at B's read, F11 of frame 4, not at F0 of frame 5 (6 
 Not tried: shorter warm-up in tones with a preset history, which would leave the circuit's
 gain error decaying into the measured frames (a^2 instead of a^4 of it), against a convert
 row that reads 1 LSB of its 1 LSB.
+Later, with the rows for alias at k = 1, start-up and the dynamic bank added (about 350
+frames over the three corners), the c4a9ebb run took 3930 s, tones 60 minutes at ss_cold as
+two 12-frame decks and bank 43. Taken: tones runs each tone as two 7-frame decks from a preset
+history (two warm-up frames; convert read 1 LSB at every corner in the run below, with the
+circuit changed as well, so the split's own effect on it was not measured apart), and bank
+runs its two codes' four decks side by side.
+The clean-clone run of 88b47df took 4256 s, below the 90 minutes. Still open: `signoff run`
+starts every bench at once, about 28 ngspice processes on 8 cores, so a bench's wall time is
+set by the whole load, and tones took 32 to 43 minutes a corner, bank 20 to 27 and step 17 to
+25, over the 25 minutes aimed at for one bench. Alone under `signoff sim`, tones at ss_cold
+takes 11 minutes and dynamic 8.
 
 ## Comparator and clock buffer
 
