@@ -238,10 +238,10 @@ isolated. Its seven findings follow, each with the case that it worked.
        36.2 dB, and reject 22.37 dB against 24.55 dB. A 24 um reset switch left 3.5 %.
      - blocks alias
      - The line is precharged to VREFP (F1 to R1) through a PMOS alone, which is fully on
-       at that level, and the history's common mode moves to vcm + (1 - a)(VREFP - vcm),
-       about 0.75 V, which the comparator and the presets take. The bottoms of the bank,
-       kicked through the finger capacitors by the precharge, recover through VCM switches
-       widened from 32 to 64 um. The VCM reset of the lines stays for the end of the frame
+       at that level, and the history's common mode moves to vcm + (1 - r)(VREFP - vcm),
+       with r = 0.63 the held ratio, about 0.75 V, which the comparator and the presets
+       take. The bottoms of the bank, kicked through the finger capacitors by the
+       precharge, recover through VCM switches widened from 32 to 64 um. The VCM reset of the lines stays for the end of the frame
        (R12 to F15). The bench's first version read 0.79 LSB at ss_cold; now 1.3e-4 LSB or
        less at all three corners (doc/failures.md), and reject at ss_cold 24.57 dB.
      - benches/line_reset.sp, project row line_reset (0.1 LSB, the largest of ten levels

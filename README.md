@@ -29,15 +29,28 @@ Banks A and B take turns: while one samples, the other shares and converts. Each
 has its own array. The clock buffer, tap gates, drivers, comparator and controller serve both.
 Before a bank shares, its lines are precharged to VREFP through a PMOS alone (F1 to R1), which
 is fully on at that level where a transmission gate near VCM is not at the slow and cold
-corner. The history therefore sits at a common mode of about vcm + (1 - a)(VREFP - vcm),
-0.75 V, which the comparator takes.
+corner. The history therefore sits at a common mode of about vcm + (1 - r)(VREFP - vcm),
+where r = 0.63 is the held ratio that the step bench reads: 0.75 V, which the comparator takes.
+
+| Block | Source |
+|---|---|
+| Capacitor array | design/cdac_array.sp |
+| Transmission gate | design/tgate.sp |
+| Tap gate and S_k | design/tap_gate.sp |
+| Clock buffer | design/clock_buffer.sp |
+| Bottom-plate driver | design/bottom_driver.sp |
+| StrongARM comparator | design/strongarm.sp |
+| Switch driver, one for each switch control | design/switch_driver.sp |
+| Analog top, with estimated wire loads outside the drawn array | design/camshare_analog.sp |
+| Controller | rtl/camshare_ctrl.sv |
+| Drawn capacitor array (gdstk) | layout/cdac_array.py |
 
 ## Pins and reset
 
 The controller's outputs drive the analog top through one small input each. The flow loads
 them with these capacitances, charge over swing on a rising edge, from benches/ctrl_edges.sp
 (a kit sg13g2_buf_1 into each kind of load) at tt, ss_cold and ff_hot; the figures name the
-run in the results below.
+runs in the results below.
 
 | Pins | Load inside the macro | Input capacitance |
 |---|---|---|
@@ -52,19 +65,6 @@ CLK edge, with CLK running, also clears the history, both banks' lines and units
 comparator and LSB nodes, from the second of those edges until the first CLK edge after RST_N
 rises; the start-up row holds 16 CLK periods. A reset shorter than that resets the logic and
 leaves the history as it was. DVALID first rises in frame 1 after the release.
-
-| Block | Source |
-|---|---|
-| Capacitor array | design/cdac_array.sp |
-| Transmission gate | design/tgate.sp |
-| Tap gate and S_k | design/tap_gate.sp |
-| Clock buffer | design/clock_buffer.sp |
-| Bottom-plate driver | design/bottom_driver.sp |
-| StrongARM comparator | design/strongarm.sp |
-| Switch driver, one for each switch control | design/switch_driver.sp |
-| Analog top, with estimated wire loads outside the drawn array | design/camshare_analog.sp |
-| Controller | rtl/camshare_ctrl.sv |
-| Drawn capacitor array (gdstk) | layout/cdac_array.py |
 
 ## Results
 
@@ -106,6 +106,11 @@ at tt from 47.6 to 62.3 uW, and the bank row at ss_cold fell from 0.19 to 0.07 L
 | tap_spread: spread of the 16 tap weights (project row) | at most 1 % | 0.81 % | 0.60 % | 0.65 % | array extracted |
 | alias, sndr, model_gap | | not built | | | model |
 | logic_bench, logic_reset, flow_route, flow_setup, flow_hold | | not built | | | |
+
+The bank row at ss_cold over trim codes 5 to 8, seeds 1 and 2: 0.080 and 0.067 LSB at code 5,
+0.063 and 0.070 at code 6, 0.189 and 0.201 at code 7, 0.348 and 0.344 at code 8 (codes 6 and 8
+from the run above, codes 5 and 7 from `signoff sim signoff/camshare.toml bank --corner
+ss_cold` on the same circuit in a scratch copy whose design/trim_codes.txt held that code).
 
 The planted faults both failed their rows as they must: precharge_to_vcm (line B's precharge
 to VCM instead of VREFP) fails line_reset, and tap_pmos_phase fails sample_settle.
