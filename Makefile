@@ -5,16 +5,22 @@ BUILD := build
 VVP := $(BUILD)/rtl/camshare_ctrl.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl tables layout test unit logic smoke signoff sim trim trim-weights crossings clean
+.PHONY: all rtl tables layout test unit logic smoke signoff sim trim trim-weights crossings clean cosim-path
 
 all: rtl
 
 rtl: $(VVP)
 
 # what d_cosim loads
-$(VVP): rtl/camshare_ctrl.sv rtl/camshare_ctrl_cosim.sv
+$(VVP): rtl/camshare_ctrl.sv rtl/camshare_ctrl_cosim.sv | cosim-path
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s camshare_ctrl_cosim $^
+
+# ngspice lowercases the netlist, the controller's path in d_cosim's sim_args among it, so in a
+# checkout under a path with capitals the controller would not load and the analog would run
+# without it; every target that needs the controller stops here instead
+cosim-path:
+	@case '$(CURDIR)' in *[A-Z]*) echo "make: $(CURDIR) has capitals, which ngspice lowercases in the controller's d_cosim path; use a checkout under a lowercase path" >&2; exit 1;; esac
 
 # gm/ID, switch and delay tables, and doc/sizing_tables.png
 tables:

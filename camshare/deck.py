@@ -38,7 +38,14 @@ def command(main, name):
 
 
 def inline(path):
-    """A level above the leaf cells, with $ROOT made the project's path."""
+    """A level above the leaf cells, with $ROOT made the project's path.
+
+    ngspice lowercases the netlist, paths in d_cosim's sim_args too, so a project path with
+    capitals would leave the controller unloaded; that stops here with its reason.
+    """
+    if str(ROOT) != str(ROOT).lower():
+        raise RuntimeError(f"{ROOT} has capitals, which ngspice lowercases in the controller's "
+                           "d_cosim path; use a checkout under a lowercase path")
     return (ROOT / path).read_text().replace("$ROOT", str(ROOT))
 
 

@@ -54,5 +54,17 @@ class StartupFile(unittest.TestCase):
                 self.assertLess(current, -1e-6, f"{name}: the NMOS carries no current")
 
 
+
+class ProjectPath(unittest.TestCase):
+    def test_capitals_in_the_path_stop_the_deck(self):
+        # ngspice would lowercase the controller's path and run the analog without it
+        with mock.patch.object(deck, "ROOT", Path("/tmp/Checkout")):
+            with self.assertRaisesRegex(RuntimeError, "capitals"):
+                deck.inline("benches/controller.sp")
+
+    def test_lowercase_path_reads(self):
+        self.assertIn(str(deck.ROOT), deck.inline("benches/controller.sp"))
+
+
 if __name__ == "__main__":
     unittest.main()

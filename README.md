@@ -152,7 +152,8 @@ IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with NumPy and gdstk, KLayout, Magic 
     make trim-weights  # what each trim code adds to its line on the extracted array, MIMs for equal steps
     make crossings  # each block's shortest bench at the crossings of the ranges (build/crossings)
 
-`make` builds the controller for d_cosim, and `make tables` remakes the gm/ID, switch and
+The checkout must lie under a path without capitals: ngspice lowercases the netlist, the
+controller's path for d_cosim among it, so `make` stops otherwise. `make` builds the controller for d_cosim, and `make tables` remakes the gm/ID, switch and
 delay tables (build/tables) and doc/sizing_tables.png. With the extracted array a whole-circuit
 frame of 200 ns costs about 90 s on one thread when eight ngspice processes share the 8 cores
 (tones at ss_cold, four 7-frame decks, in 11 minutes under `signoff sim`). `signoff run` starts

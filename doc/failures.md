@@ -230,6 +230,14 @@ null it at tt, where the static row would read about 0.26 LSB; neither code was 
 phase sets, and a trim fitted to the moving input is not what `make trim` does. The row stays
 missed in signoff/pending.
 
+**Controller not loaded under a path with capitals.** A dynamic run in a scratch copy under
+/tmp/expA stopped with "frame 2: DVALID is low where a code is due": ngspice lowercases the
+netlist, the controller's path in d_cosim's sim_args too, so it looked for /tmp/expa, warned
+of mismatched co-simulator port counts and ran the analog with no controller. The whole-circuit
+command benches stop on DVALID, but a deck bench such as step has no such check. Fix: `make`
+stops every target that needs the controller when the checkout's path has capitals, and
+camshare/deck.py refuses such a path with its reason (tests/test_deck.py).
+
 **CI over its 30-minute aim (open).** With the extracted array a clean-clone `.ci/run` takes
 55 to 60 minutes on 8 cores (3502 s for the landing run of 0fd0db2). The whole-circuit
 benches run about 230 frames over the three corners, bank 120 of them (two seeds, two codes,
