@@ -69,11 +69,12 @@ leaves the history as it was. DVALID first rises in frame 1 after the release.
 ## Results
 
 The figures below come from `.ci/run` (`make test`, which runs `signoff run` on each
-configuration) on a clean clone of commit 88b47df with an empty HOME (signoff 1.6c), which
+configuration) on a clean clone of commit 86aa143 with an empty HOME (signoff 1.6c), which
 ended SIGNOFF OPEN for signoff/camshare.toml (only the pending rows open, bank_dynamic among
-them) and SIGNOFF PASS for signoff/cdac_array.toml, in 4256 s on 8 cores. The capacitor array
-is simulated from its extraction (Magic, capacitance only) in every bench that holds it: tones,
-step, bank, alias15, alias1, dynamic, startup, line_reset and taps. The other blocks are
+them) and SIGNOFF PASS for signoff/cdac_array.toml, in 3953 s on 8 cores. The clean-clone run
+of commit 88b47df, the same circuit and benches, read the same figures in 4256 s. The capacitor
+array is simulated from its extraction (Magic, capacitance only) in every bench that holds it:
+tones, step, bank, alias15, alias1, dynamic, startup, line_reset and taps. The other blocks are
 schematics, with estimated wire loads for the wires that run outside the array (bank lines,
 history, comparator and LSB ports, clock spine, switch-driver outputs). The sampling and
 dac_settle benches hold their own units with the extracted track part (5.30 fF a unit) as
@@ -109,7 +110,7 @@ at tt from 47.6 to 62.3 uW, and the bank row at ss_cold fell from 0.19 to 0.07 L
 
 The bank row at ss_cold over trim codes 5 to 8, seeds 1 and 2: 0.080 and 0.067 LSB at code 5,
 0.063 and 0.070 at code 6, 0.189 and 0.201 at code 7, 0.348 and 0.344 at code 8 (codes 6 and 8
-from the run above, codes 5 and 7 from `signoff sim signoff/camshare.toml bank --corner
+from the runs above, codes 5 and 7 from `signoff sim signoff/camshare.toml bank --corner
 ss_cold` on the same circuit in a scratch copy whose design/trim_codes.txt held that code).
 
 The planted faults both failed their rows as they must: precharge_to_vcm (line B's precharge
@@ -158,8 +159,8 @@ delay tables (build/tables) and doc/sizing_tables.png. With the extracted array 
 frame of 200 ns costs about 90 s on one thread when eight ngspice processes share the 8 cores
 (tones at ss_cold, four 7-frame decks, in 11 minutes under `signoff sim`). `signoff run` starts
 every bench at once, about 28 ngspice processes on the 8 cores, so in the clean-clone run of
-commit 88b47df tones took 32 to 43 minutes a corner, bank 20 to 27, step 17 to 25 and the rest
-less, and the whole `make test` 4256 s (doc/failures.md).
+commit 86aa143 tones took 28 to 40 minutes a corner, bank 18 to 26, step 15 to 23 and the rest
+less, and the whole `make test` 3953 s (doc/failures.md).
 
 The trim codes come from `make trim` (camshare/trim.py), which `make test` never runs. For each
 seed of the bank row it holds the DAC near +-90 % of full scale as the bank bench does,

@@ -219,16 +219,20 @@ mismatch. Attempts:
   codes carries their pattern. The same decks read one frame later, each bank on the other's
   phases, gave -0.03 % at tt. The bench now gives each bank half of each phase set (decks 2
   and 3 start one output later), and reads +0.49 % at tt and +0.60 % at ss_cold (image
-  -52.3 and -50.5 dBc), and +0.51 % at ff_hot in the clean-clone run of 88b47df; a pattern common to both banks that read 2.2 % before reads 0.025 %
-  (tests/test_dynamic.py).
-So the banks differ by about 0.5 % in the codes on a moving input, where the static bank row
-at the same code reads 0.018 LSB at +-90 % (0.03 %). A linear model of the alternating shares
-with each bank's a and line weight, fitted to the held values, predicts +0.42 % at DC as
-well, which the static row does not see: the difference depends on the input's motion, and its
-cause is not found yet. By the slope above a code about two below the static optimum would
-null it at tt, where the static row would read about 0.26 LSB; neither code was run with the
-phase sets, and a trim fitted to the moving input is not what `make trim` does. The row stays
-missed in signoff/pending.
+  -52.3 and -50.5 dBc), and +0.51 % at ff_hot in the clean-clone run of 88b47df; a pattern
+  common to both banks that read 2.2 % before reads 0.025 % (tests/test_dynamic.py).
+
+So the banks differ by about 0.5 % in the codes on a moving input, where the static bank row at
+the same code reads 0.018 LSB at +-90 % (0.03 %). A linear model of the alternating shares (a
+scratch script, not kept in the project) with each bank's a (step bench) and its own sampled
+weight, fitted to the held values at tt, and each bank's code-to-held ratio from the same run,
+predicts +0.51 % at DC as well, which the static row does not see: the difference depends on
+the input's motion, and its cause is not found yet. The same bench at -7 dBFS (a scratch copy
+with the tone's amplitude changed, tt) read +0.55 %, so the difference scales with the input
+and is not a level-dependent one. By the slope above a code about two below the static optimum
+would null it at tt, where the static row would read about 0.26 LSB; neither code was run with
+the phase sets, and a trim fitted to the moving input is not what `make trim` does. The row
+stays missed in signoff/pending.
 
 **Controller not loaded under a path with capitals.** A dynamic run in a scratch copy under
 /tmp/expA stopped with "frame 2: DVALID is low where a code is due": ngspice lowercases the
@@ -261,10 +265,10 @@ two 12-frame decks and bank 43. Taken: tones runs each tone as two 7-frame decks
 history (two warm-up frames; convert read 1 LSB at every corner in the run below, with the
 circuit changed as well, so the split's own effect on it was not measured apart), and bank
 runs its two codes' four decks side by side.
-The clean-clone run of 88b47df took 4256 s, below the 90 minutes. Still open: `signoff run`
-starts every bench at once, about 28 ngspice processes on 8 cores, so a bench's wall time is
-set by the whole load, and tones took 32 to 43 minutes a corner, bank 20 to 27 and step 17 to
-25, over the 25 minutes aimed at for one bench. Alone under `signoff sim`, tones at ss_cold
+The clean-clone runs of 88b47df and 86aa143 took 4256 s and 3953 s, below the 90 minutes.
+Still open: `signoff run` starts every bench at once, about 28 ngspice processes on 8 cores,
+so a bench's wall time is set by the whole load, and in the run of 86aa143 tones took 28 to 40
+minutes a corner, bank 18 to 26 and step 15 to 23, over the 25 minutes aimed at for one bench. Alone under `signoff sim`, tones at ss_cold
 takes 11 minutes and dynamic 8.
 
 ## Comparator and clock buffer
