@@ -20,6 +20,7 @@ READS = {"a": 3, "b": 4}
 STOP = frames.falling(READS["b"], 11)          # B's residue is read just before R10
 HELD_RATIO = deck.HELD_RATIO
 SAVES = ["v(xana.cmp_p)", "v(xana.cmp_n)"]
+NODE_READ = 0.1e-9                             # before F5 and before R10
 TRIM_FILE = Path(__file__).resolve().parent.parent / "design/trim_codes.txt"
 
 
@@ -47,6 +48,13 @@ def fused_code():
     return trim_code(os.environ.get("SIGNOFF_SEED", ""))
 
 
+def node_pair(record, frame):
+    """Differential comparator node of a frame's conversion with every group at VCM (before F5)
+    and with the DAC at its last code before the final strobe (before R10)."""
+    return tuple(wave.value_at(record, "v(xana.cmp_p)", at) - wave.value_at(record, "v(xana.cmp_n)", at)
+                 for at in (frames.falling(frame, 5) - NODE_READ, frames.rising(frame, 10) - NODE_READ))
+
+
 def residues(record, fcode):
     """Residue in LSB of each bank, each scaled by its own measured LSB step."""
     threshold = measure.force_threshold(fcode)
@@ -54,9 +62,8 @@ def residues(record, fcode):
     for bank, frame in READS.items():
         if frames.converting_bank(frame) != bank:
             raise RuntimeError(f"frame {frame} is not a conversion of bank {bank.upper()}")
-        node = [wave.value_at(record, "v(xana.cmp_p)", at) - wave.value_at(record, "v(xana.cmp_n)", at)
-                for at in (frames.falling(frame, 5) - 0.1e-9, frames.rising(frame, 10) - 0.1e-9)]
-        result[bank], _ = measure.residue_lsb(node[0], node[1], threshold)
+        mid, forced = node_pair(record, frame)
+        result[bank], _ = measure.residue_lsb(mid, forced, threshold)
     return result
 
 

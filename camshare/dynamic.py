@@ -38,7 +38,6 @@ OUTPUT_PHASE = math.pi / 32
 STOP = frames.falling(READ[-1], 12)
 SAVES = (["v(xana.line_a_p)", "v(xana.line_a_n)", "v(xana.line_b_p)", "v(xana.line_b_n)",
           "v(xana.cmp_p)", "v(xana.cmp_n)", "v(dvalid)", "v(dbank)", "v(vdd)"] + tones.BITS)
-NODE_READ = 0.1e-9                # before F5 and before R10, as the bank bench reads
 
 
 def held_phasor(frequency, frame):
@@ -87,18 +86,13 @@ def ideal_held():
     return np.array(held)
 
 
-def comparator_node(record, at):
-    return wave.value_at(record, "v(xana.cmp_p)", at) - wave.value_at(record, "v(xana.cmp_n)", at)
-
-
 def read_outputs(record):
     """Held value before F4, the comparator node at mid code (before F5) and before the last
     strobe (R10), and the code at R11, of each read frame of one deck."""
     held, nodes, codes = [], [], []
     for frame in READ:
         held.append(tones.held_value(record, frame))
-        nodes.append((comparator_node(record, frames.falling(frame, 5) - NODE_READ),
-                      comparator_node(record, frames.rising(frame, 10) - NODE_READ)))
+        nodes.append(bank.node_pair(record, frame))
         codes.append(tones.read_code(record, frames.rising(frame, 11), frames.converting_bank(frame), frame))
     return held, nodes, codes
 
