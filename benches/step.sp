@@ -14,7 +14,7 @@ camshare step: IIR coefficient from the held voltages after an input step
 .include benches/controller.sp
 .include benches/fixture.sp
 
-.param force=0 fcode=64 trim=6
+.param force=0 fcode=64 trim=4
 .ic v(xana.hist_p)=0.746 v(xana.hist_n)=0.746
 vsrcp srcp 0 {vcm + 0.2}
 vsrcn srcn 0 {vcm - 0.2}

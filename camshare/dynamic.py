@@ -1,22 +1,29 @@
 """The dynamic bench: bank gain difference and SNDR on a coherent 0.9375 MHz tone.
 
-The row's figure is each bank's gain as the codes see it. The held value on a bank line is
+The row's figure is each bank's gain as its codes see it. The held value on a bank line is
 not that gain: the conversion divides the line's own capacitance back out (the comparator node
 moves by held x (units + line) / total, the DAC by group / total), so two banks whose lines
-differ hold different voltages for the same code. Each output is therefore referred to the code
-by its bank's own LSB step at the comparator node, as the bank bench does for a forced code:
-the node with every group at VCM (before F5) and the node before the last strobe (R10), where
-the DAC stands at the output's own code with b0 undecided, span threshold - 64 steps. The
-step is fitted over the bank's 8 outputs, and each output's value is its mid-code node voltage
-over that step. The held-value gains are printed beside it.
+differ hold different voltages for the same code. Nor are the bank's 8 codes themselves a good
+fit: its DAC's groups do not weigh exactly 32, 16, 8, 4, 2 and 1 LSB, and on 8 outputs a
+coherent record folds the transfer's 7th and 9th harmonics onto the tone, so a fit to the codes
+(or to node values referred to a step fitted over the same codes) reads whichever phases of
+that pattern the bank happened to convert.
 
-The DAC's step is not the same at every code (about 2 % from code to code on the extracted
-array), so a gain fitted to 8 codes carries their pattern, and in a 16-output record the
-seventh harmonic lands where the bank image does. Two banks fitted on different phases of the
-tone then read a difference that neither bank has: at tt, with decks reading outputs 0 to 15,
-bank B read 1.16 % above bank A, and with each bank on the other's phases -0.03 %. So decks 2
-and 3 start one output later (outputs 9 to 16, where output 16 is output 0 three cycles on), and
-each bank converts the same magnitudes of the tone, half of its outputs on each phase set.
+So each conversion is read at the comparator node before F5 (every group at VCM, the held
+charge over the node's capacitance) and before each strobe from R5 to R10, which gives the
+node step of each of the six DAC decisions. Each bank's held charge at the node is fitted as a
+sine over its 8 outputs, and converted over a whole cycle of the tone by a SAR with the bank's
+own mean steps; the fundamental of its values before rounding over the ideal filter's
+amplitude is the bank's gain. The same steps must rebuild the record's own codes to within
+one, or the bench stops. The held-value gains and the step-fit figure are printed beside it.
+On the circuit of 5e45ce1 the rebuilt SAR read +0.50 % at tt with these decks and +0.65 %
+with decks on outputs 0 to 15, where the step fit read +0.49 % and +1.17 %.
+
+The decks: a gain fitted to 8 codes carries the DAC's code-to-code pattern, and in a 16-output
+record the seventh harmonic lands where the bank image does. So decks 2 and 3 start one output
+later (outputs 9 to 16, where output 16 is output 0 three cycles on), and each bank converts the
+same magnitudes of the tone, half of its outputs on each phase set, which keeps the SNDR and
+the printed fits comparable between the banks.
 """
 
 import cmath
@@ -36,6 +43,9 @@ FIRST_OUTPUT = (0, 4, 9, 13)      # record output that each deck reads first, at
 # and flatter the ideal SNDR by 5 dB.
 OUTPUT_PHASE = math.pi / 32
 STOP = frames.falling(READ[-1], 12)
+# DAC decisions read from the node: groups of 8, 4 and 2 bank units, then the LSB section's 4, 2, 1
+DECISION_LSB = (32, 16, 8, 4, 2, 1)
+TRANSFER_POINTS = 4096            # phases of the whole cycle that each bank's SAR converts
 SAVES = (["v(xana.line_a_p)", "v(xana.line_a_n)", "v(xana.line_b_p)", "v(xana.line_b_n)",
           "v(xana.cmp_p)", "v(xana.cmp_n)", "v(dvalid)", "v(dbank)", "v(vdd)"] + tones.BITS)
 
@@ -86,19 +96,27 @@ def ideal_held():
     return np.array(held)
 
 
+def conversion_nodes(record, frame):
+    """Differential comparator node of a frame's conversion before F5, with every group at VCM,
+    and before each strobe from R5 to R10, after each of the six DAC decisions."""
+    times = [frames.falling(frame, 5)] + [frames.rising(frame, slot) for slot in range(5, 11)]
+    return tuple(wave.value_at(record, "v(xana.cmp_p)", at - bank.NODE_READ)
+                 - wave.value_at(record, "v(xana.cmp_n)", at - bank.NODE_READ) for at in times)
+
+
 def read_outputs(record):
-    """Held value before F4, the comparator node at mid code (before F5) and before the last
-    strobe (R10), and the code at R11, of each read frame of one deck."""
+    """Held value before F4, the comparator node through the conversion (conversion_nodes),
+    and the code at R11, of each read frame of one deck."""
     held, nodes, codes = [], [], []
     for frame in READ:
         held.append(tones.held_value(record, frame))
-        nodes.append(bank.node_pair(record, frame))
+        nodes.append(conversion_nodes(record, frame))
         codes.append(tones.read_code(record, frames.rising(frame, 11), frames.converting_bank(frame), frame))
     return held, nodes, codes
 
 
 def join(records):
-    """Held values, comparator-node pairs and codes of the 16 outputs, in deck order."""
+    """Held values, comparator-node readings and codes of the 16 outputs, in deck order."""
     if len(records) != DECKS:
         raise RuntimeError(f"{len(records)} records where {DECKS} decks were run")
     held, nodes, codes = [], [], []
@@ -110,19 +128,27 @@ def join(records):
     return np.array(held), np.array(nodes), np.array(codes)
 
 
-def code_referred(nodes, codes):
-    """Each output's value as its code sees it, in volts of the ideal held node (LSB x 12.5 mV).
-
-    nodes holds (mid-code node, node before the last strobe) of each output. Each bank's LSB
-    step at the node is the least-squares fit of mid - last = step x (threshold - 64) over its
-    outputs, where threshold = (code & ~1) + 1 is the boundary that the last strobe decides.
-    """
+def checked_nodes(nodes, codes):
     nodes = np.asarray(nodes, dtype=float)
     codes = np.asarray(codes)
-    if nodes.shape != (OUTPUTS, 2) or codes.shape != (OUTPUTS,):
-        raise ValueError(f"expected {OUTPUTS} node pairs and {OUTPUTS} codes")
+    readings = len(DECISION_LSB) + 1
+    if nodes.shape != (OUTPUTS, readings) or codes.shape != (OUTPUTS,):
+        raise ValueError(f"expected {readings} comparator-node readings and a code for each of {OUTPUTS} outputs")
     if not np.all(np.isfinite(nodes)):
         raise ValueError("a comparator-node reading is not a finite number")
+    return nodes, codes
+
+
+def code_referred(nodes, codes):
+    """Each output's value referred to the code by a step fitted over its bank's codes, in volts
+    of the ideal held node (LSB x 12.5 mV); printed beside the row, which does not use it.
+
+    Each bank's LSB step at the node is the least-squares fit of mid - last = step x
+    (threshold - 64) over its outputs, where mid is the node before F5, last the node before the
+    last strobe, and threshold = (code & ~1) + 1 the boundary that the last strobe decides.
+    """
+    nodes, codes = checked_nodes(nodes, codes)
+    nodes = nodes[:, [0, -1]]
     banks = np.array(output_banks())
     values = np.empty(OUTPUTS)
     steps = {}
@@ -136,6 +162,103 @@ def code_referred(nodes, codes):
         steps[name] = step
         values[chosen] = nodes[chosen, 0] / step * measure.LSB
     return values, steps
+
+
+def decision_steps(nodes, codes):
+    """Each bank's mean node step (V) of each DAC decision, from the readings of its outputs.
+
+    Every decision moves the node towards the threshold, down after a 1 and up after a 0, and
+    each step's sign must agree with the bit that the record's code holds.
+    """
+    nodes, codes = checked_nodes(nodes, codes)
+    banks = np.array(output_banks())
+    steps = {}
+    for name in "ab":
+        chosen = banks == name
+        moves = np.diff(nodes[chosen], axis=1)
+        bits = np.array([[(int(code) >> (6 - position)) & 1 for position in range(len(DECISION_LSB))]
+                         for code in codes[chosen]])
+        expected = np.where(bits == 1, -1.0, 1.0)
+        if np.any(np.sign(moves) != expected):
+            raise RuntimeError(f"bank {name.upper()}: a DAC step moves the node against the code's bit")
+        steps[name] = np.abs(moves).mean(axis=0)
+    return steps
+
+
+def sar(node, steps):
+    """Codes that a SAR with these node steps per decision gives for comparator-node values
+    (b6 from the node's sign, then each step taken down after a 1 and up after a 0), and the
+    node left before the last strobe."""
+    node = np.array(node, dtype=float)
+    high = node > 0
+    codes = np.where(high, measure.MID_CODE, 0)
+    for index, step in enumerate(steps):
+        node = node - np.where(high, step, -step)
+        high = node > 0
+        codes = codes + np.where(high, 2 ** (len(steps) - 1 - index), 0)
+    return codes.astype(int), node
+
+
+def sar_codes(node, steps):
+    return sar(node, steps)[0]
+
+
+def sar_values(node, steps):
+    """The SAR's value before rounding: the threshold that its last strobe decides,
+    (code & ~1) + 1, plus the node left there over the last step. It keeps the DAC's own
+    pattern and leaves out the rounding, whose fundamental on a sine moves by a fifth of a
+    small gain difference, up or down, with the amplitude's place on the code grid."""
+    codes, left = sar(node, steps)
+    return (codes & ~1) + 1 + left / steps[-1]
+
+
+def transfer_gains(nodes, codes, ideal):
+    """Gain and phase (rad) of each bank as its codes see it, against the ideal held values.
+
+    The bank's held charge at the node (the reading before F5) is fitted as a sine over its 8
+    outputs, and a SAR with the bank's own steps converts that sine over a whole cycle; the
+    fundamental of its values before rounding (sar_values) over the ideal's fitted amplitude
+    is the gain. The steps must
+    give the record's codes back within one code, the most that a decision on a node within
+    the steps' spread of its threshold can change.
+    """
+    nodes, codes = checked_nodes(nodes, codes)
+    ideal = np.asarray(ideal, dtype=float)
+    if ideal.shape != (OUTPUTS,):
+        raise ValueError(f"expected {OUTPUTS} ideal held values")
+    steps = decision_steps(nodes, codes)
+    times = output_times()
+    banks = np.array(output_banks())
+    theta = 2 * math.pi * np.arange(TRANSFER_POINTS) / TRANSFER_POINTS
+    result = {}
+    for name in "ab":
+        chosen = banks == name
+        rebuilt = sar_codes(nodes[chosen, 0], steps[name])
+        if np.any(np.abs(rebuilt - codes[chosen]) > 1):
+            raise RuntimeError(f"bank {name.upper()}: its DAC steps rebuild codes {rebuilt.tolist()} "
+                               f"where the record holds {codes[chosen].tolist()}")
+        amplitude, phase, offset = measure.sine_fit(times[chosen], nodes[chosen, 0], TONE)
+        reference, reference_phase, _ = measure.sine_fit(times[chosen], ideal[chosen], TONE)
+        if not amplitude > 0 or not reference > 0:
+            raise RuntimeError(f"bank {name.upper()} holds no tone: check the record")
+        transfer = sar_values(amplitude * np.cos(theta) + offset, steps[name]) - measure.MID_CODE
+        fundamental = 2 * abs(np.mean(transfer * np.exp(-1j * theta)))
+        result[name] = (fundamental * measure.LSB / reference,
+                        math.remainder(phase - reference_phase, 2 * math.pi))
+    return result, steps
+
+
+def step_figures(steps):
+    """Each decision's step per LSB over the bank's first (group of 8), and how far bank B's
+    pattern strays from A's; the LSB section's weight is the bridge's."""
+    result = {}
+    relative = {}
+    for name in "ab":
+        per_lsb = np.asarray(steps[name]) / np.array(DECISION_LSB)
+        relative[name] = per_lsb / per_lsb[0]
+        result[f"lsb_section_weight_{name}"] = float(np.mean(relative[name][3:]))
+    result["dac_pattern_diff_pct"] = float(100 * np.max(np.abs(relative["b"] / relative["a"] - 1)))
+    return result
 
 
 def bank_gains(held, ideal):
@@ -165,7 +288,10 @@ def bank_gains(held, ideal):
 
 
 def bank_figures(held, ideal):
-    gains = bank_gains(held, ideal)
+    return gain_figures(bank_gains(held, ideal))
+
+
+def gain_figures(gains):
     (gain_a, phase_a), (gain_b, phase_b) = gains["a"], gains["b"]
     difference = 100 * (gain_b / gain_a - 1)
     if gain_a == gain_b:
@@ -209,15 +335,22 @@ def main():
     records = [wave.read_wrdata(folder / output, SAVES) for _, output in decks.values()]
     held, nodes, codes = join(records)
     ideal = ideal_held()
-    referred, steps = code_referred(nodes, codes)
+    referred, fitted = code_referred(nodes, codes)
+    gains, steps = transfer_gains(nodes, codes, ideal)
     print(f"held mV: {' '.join(f'{1e3 * value:.3f}' for value in held)}")
     print(f"ideal held mV: {' '.join(f'{1e3 * value:.3f}' for value in ideal)}")
     print(f"codes: {' '.join(str(code) for code in codes)}")
     print(f"ideal codes: {' '.join(str(code) for code in measure.ideal_codes(ideal))}")
-    print(f"code-referred mV: {' '.join(f'{1e3 * value:.3f}' for value in referred)}")
-    print(f"LSB step at the comparator node: A {1e3 * steps['a']:.4f} mV, B {1e3 * steps['b']:.4f} mV")
-    result = bank_figures(referred, ideal)
+    print(f"held charge at the comparator node mV: {' '.join(f'{1e3 * value:.3f}' for value in nodes[:, 0])}")
+    for name in "ab":
+        print(f"bank {name.upper()} node step per decision mV: "
+              f"{' '.join(f'{1e3 * value:.4f}' for value in steps[name])}")
+    print(f"step-fit referred mV: {' '.join(f'{1e3 * value:.3f}' for value in referred)}")
+    print(f"step fitted over the codes: A {1e3 * fitted['a']:.4f} mV, B {1e3 * fitted['b']:.4f} mV")
+    result = gain_figures(gains)
+    result.update(step_figures(steps))
     result.update(held_figures(held, ideal))
+    result["step_fit_gain_diff_pct"] = bank_figures(referred, ideal)["bank_gain_diff_pct"]
     result.update(code_figures(codes, ideal))
     for name, value in result.items():
         print(f"{name} = {value:.6g}")

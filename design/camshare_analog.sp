@@ -184,8 +184,13 @@ xsel_b_n line_b_n cmp_n sel_b_g vdd vss sel_switch
 
 * trim switches, line B from TRIM, line A tied to code 4
 * With line A at code 8, as at first, `make trim` on the extracted array found code 12 for both
-* seeds at tt: the array and its switches leave line B about 4 fF short of line A. Line A at
-* code 4 puts the banks level near B's middle code, so the trim keeps its range for mismatch.
+* seeds at tt, and with line A at code 4 it found code 6. Neither was a line short of the other:
+* bank B's DAC groups and bank A's sampled charge carried parasitics that the other bank's did
+* not (doc/failures.md, the banks on a moving input), and the trim offset them with line
+* capacitance. On the array drawn alike for both banks, the banks level with B at code 4, the
+* same code as line A, so both lines and both IIR coefficients match. That leaves B's trim 4
+* codes (0.5 LSB at 90 % of full scale) down and 11 up, against the 5 fF (2.5 codes) of line
+* mismatch that the plan allows; line A stays at code 4, where the IIR coefficient was set.
 xtrb0_p line_b_p trb0_p trim0 vdd vss trim_switch bit=0
 xtrb1_p line_b_p trb1_p trim1 vdd vss trim_switch bit=1
 xtrb2_p line_b_p trb2_p trim2 vdd vss trim_switch bit=2

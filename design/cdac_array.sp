@@ -61,6 +61,11 @@ xub15 tb15 bfb cap_cmim w=4u l=4u mm_ok=1
 * read a = 0.355 at tt, so the part was cut to 175.6 fF (a = 0.333). With the line-side DAC
 * capacitors at 4.8 fF a unit and this part at 157.4 fF, step read 0.327, 0.336 and 0.317 at
 * tt, ss_cold and ff_hot. a moved about 0.00075 for each fF here, so the part is 165.5 fF.
+* It is drawn as two halves of equal area on either side of the bridge (xhcb below it), so that
+* both banks' line caps sit beside a history half. With the whole part on A's side and the
+* bridge beside line B's cap of group 2, the extraction gave 0.77 fF from the comparator node
+* to B's group of 2 (0.03 fF to A's) and 0.76 fF from the LSB node to line B (0.30 fF to line
+* A): bank B's b3 weighed 2 % more than A's at the comparator node, which no line trim nulls.
 xh0 hist vss cap_cmim w=4u l=4u mm_ok=1
 xh1 hist vss cap_cmim w=4u l=4u mm_ok=1
 xh2 hist vss cap_cmim w=4u l=4u mm_ok=1
@@ -69,7 +74,7 @@ xh4 hist vss cap_cmim w=4u l=4u mm_ok=1
 xh5 hist vss cap_cmim w=4u l=4u mm_ok=1
 xh6 hist vss cap_cmim w=4u l=4u mm_ok=1
 xh7 hist vss cap_cmim w=4u l=4u mm_ok=1
-xhc hist vss cap_cmim w=10.451u l=10.451u mm_ok=1
+xhca hist vss cap_cmim w=7.39u l=7.39u mm_ok=1
 
 * LSB section, 4 + 2 + 1 units and the termination unit
 xl0 lsb bl4 cap_cmim w=4u l=4u mm_ok=1
@@ -88,6 +93,7 @@ xl7 lsb vcm_plate cap_cmim w=4u l=4u mm_ok=1
 * it to the 4-unit group's bottoms (c4) and 1.6 fF to the comparator node, which adds to the
 * bridge. Cb = Cu (1 + e) C_L / (4 Cu + c4 - Cu (1 + e)) = 133.5 fF, so 131.9 fF of MIM.
 xbr lsb cmp cap_cmim w=9.324u l=9.324u mm_ok=1
+xhcb hist vss cap_cmim w=7.39u l=7.39u mm_ok=1
 
 * line-side DAC capacitors
 * Each unit samples with its unit-side parasitic c_u (S_k junctions and gate overlap, the

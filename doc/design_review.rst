@@ -285,15 +285,14 @@ isolated. Its seven findings follow, each with the case that it worked.
      - threatens sndr
      - Findings 18 and 21 mended, and the bank trimmed at the nominal code found with no
        mismatch (code 6), where the dynamic runs before had used the mid code 8. The bench
-       refers each output to the code and gives each bank half of each phase set, because
-       the held value and a fit to one bank's codes both misread the bank difference. Not
-       closed: the banks still differ by about 0.5 % in the codes (0.49 % at tt, 0.60 % at
-       ss_cold, 0.51 % at ff_hot), and the cause is not found (doc/failures.md). The SNDR
-       from the transistors reads 39.9, 39.9 and 39.3 dB against 40.2 dB from the ideal
-       filter.
+       gives each bank half of each phase set. That left about 0.5 % in the codes (0.49 %
+       at tt, 0.60 % at ss_cold, 0.51 % at ff_hot), whose cause, the banks' unequal DAC
+       weights and sampled parasitics in the drawn array, is row 29. With the array drawn
+       alike for both banks and the trim at code 4, the row reads -0.011 % at tt and
+       +0.079 % at ss_cold (doc/failures.md).
      - camshare/dynamic.py, project row bank_dynamic (0.2 %) at every corner, which also
        prints the transistors' SNDR beside the ideal filter and quantizer on the same
-       outputs; signoff/pending lists the row as missed.
+       outputs, each bank's DAC steps and the step-fit figure.
    * - 23
      - camshare/deck.py wrote ngspice's start-up file into the run folder again for every
        deck, while decks started before it read it; of eight decks started together three
@@ -359,3 +358,46 @@ who worked cases through it at the worst corner and reported four findings.
      - CI over its time
      - As row 24.
      - As row 24.
+
+Findings of the dynamic bank bench
+----------------------------------
+
+Reading the comparator node before every strobe of the dynamic bench's conversions gave each
+bank's DAC step per decision, which the whole-circuit rows had not looked at. Two findings
+follow; these came from the bench and the extraction, not from a reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - On the drawn array bank B's DAC was not a scaled copy of A's: per LSB, B's group of 2
+       stepped the node 2.1 % more than A's against the group of 8, from 0.77 fF between
+       B's group of 2 and the comparator node (the bridge beside line B's cap of group 2)
+       and B's bottom lanes under the units' top-plate islands; A's units sampled 1.9 fF more
+       of the other bank's bottoms. The trim balanced the mixture at code 120's pattern with
+       line capacitance (code 6 against A's 4), and the tone read +0.50 % at tt through a
+       SAR rebuilt from the measured steps.
+     - misses bank_dynamic
+     - The history compensation in two halves around the bridge, bottom lanes clear of the
+       islands and swapped between the halves, bank B's groups rising at the inner edge.
+       Group weights now match within 0.07 fF, and `make trim` finds code 4, line A's code.
+     - camshare/dynamic.py: bank_dynamic at every corner, with dac_pattern_diff_pct
+       printed; bank at every corner; cdac_array's rows (top_spread, finger_ratio).
+   * - 30
+     - The LSB section steps 0.970 of its weight at tt, 1.007 at ss_cold and 0.937 at ff_hot
+       against the bank's group of 8, so each b3 transition is up to 0.5 LSB off, where the
+       plan gives the bridge weight error 0.1 LSB; the dynamic bench's SNDR at ff_hot reads
+       37.2 dB against 40.2 dB ideal. The bridge's formula leaves out the bank tops' coupling
+       to their own bottoms, and the LSB node's own capacitance is wiring, which the cap
+       corners move against the MIMs.
+     - costs DNL, threatens sndr
+     - Not changed yet: no bridge size centres a 7 % spread over the corners, and a larger
+       bridge lowers the gain row's margin at ss_cold.
+     - Printed by the dynamic bench (lsb_section_weight_a, lsb_section_weight_b); no row.
+       signoff/pending lists it as bridge_weight.

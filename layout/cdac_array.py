@@ -213,7 +213,8 @@ def draw_cap(canvas, x, y, w, l):
 
 
 class Side:
-    """One side. Group risers stand at the outer (left) edge, line B's at the inner edge."""
+    """One side. Bank A's group risers stand at the outer (left) edge, bank B's and line B's at
+    the inner edge."""
 
     def __init__(self, parts):
         self.parts = parts
@@ -361,6 +362,7 @@ class Side:
         self.y_edge_top = self.y_top + size + 2 * PLATE + 400
         self.y_edge_bottom = self.y_bottom - 2 * PLATE - 400
         self.x_bus_end = self.x_of(COLUMNS) - PLATE
+        self.x_bus_start = self.x_of(0) - self.channel + PLATE
         self.x_ground = self.x_of(-1) - 2 * PLATE + RING_STRAP // 2
 
         self.draw_banks()
@@ -467,10 +469,18 @@ class Side:
     def draw_banks(self):
         canvas, size = self.canvas, self.size
         order = []
+        self.bottoms = {}
         for letter in "AB":
+            self.bottoms[letter] = []
             for part in self.bank[letter]:
                 if part.bottom not in order:
                     order.append(part.bottom)
+                    self.bottoms[letter].append(part.bottom)
+        # Bank B's groups rise at the inner edge, as line B does. Rising at the outer edge, their
+        # lanes under the odd row ran from that edge past the centre block to B's line caps, and
+        # the group of 2 took 0.42 fF from the LSB node's lane, against 0.08 fF for A's.
+        for net in self.bottoms["B"]:
+            self.riser_side[net] = "right"
 
         # Every track runs from just past the inner row's via to the edge, so the two tracks of a
         # channel stay equal and no longer than the inner unit needs.
@@ -490,8 +500,12 @@ class Side:
                 flip = rows is self.bottom_rows
                 nets = [net for net in order if any(self.bank_places[(pattern_row, column)].bottom == net
                                                     for column in range(COLUMNS))]
-                for lane, net in enumerate(nets):
-                    self.add_bus(net, self.bus_y(y, lane, flip), self.x_bus_end)
+                lanes = self.row_lanes(y, nets, flip)
+                # Every lane spans the same channels, the dummy column's included, whichever
+                # edge its riser stands at, so that it crosses the same tracks in both banks.
+                for net, lane in lanes.items():
+                    for x in (self.x_bus_start, self.x_bus_end):
+                        self.add_bus(net, self.bus_y(y, lane, flip), x)
 
                 # Column -1 is a dummy, but its island and tracks stay, tied to vss through the
                 # dummy's plate, so that column 0 has the same neighbours as the rest.
@@ -500,7 +514,7 @@ class Side:
                     if column >= 0:
                         part = self.bank_places[(pattern_row, column)]
                         draw_cap(canvas, x, y, size, size)
-                        self.bottom_tap(x, self.bus_y(y, nets.index(part.bottom), flip), part.bottom)
+                        self.bottom_tap(x, self.bus_y(y, lanes[part.bottom], flip), part.bottom)
 
                     # top plate to its own track through a Metal5 island across the channel
                     middle = y + size // 2
@@ -516,6 +530,36 @@ class Side:
                         edge = self.y_edge_top - 150 if y_edge > y else self.y_edge_bottom + 150
                         self.labels.append((part.top, METAL4, track, edge))
                 pattern_row += 1
+
+    def row_lanes(self, y, nets, flip):
+        """Lane of each bottom net under a bank row.
+
+        Every unit's top plate crosses the channel on a Metal5 island at the row's middle, and
+        in the inner row its tracks cross the lanes on the side of the middle that faces the
+        edge. A group's lane under the islands takes about 0.05 fF from each top of the row into
+        its DAC weight: with bank B's lanes there, as the nets' order first put them, B's groups
+        of 8, 4 and 2 weighed 0.4, 0.35 and 0.7 fF more than A's. So no lane runs under the
+        islands. One bank's lanes sit below them and the other's above, A below in the upper
+        half and B below in the lower one, so that each bank has the lanes that the tracks cross
+        in one half. A bank's lanes stay together: a bank-A lane beside a bank-B one took 72 fF
+        between the groups of 8, which would kick one bank's bottoms with the other's code.
+        """
+        def under_island(lane):
+            centre = self.bus_y(y, lane, flip) - y
+            return abs(centre - self.size // 2) < 500 + WIRE // 2 + 100
+
+        banks = [[net for net in nets if net in members] for members in self.bottoms.values()]
+        if flip:
+            banks.reverse()
+        count = max(len(members) for members in banks)
+        islands = [lane for lane in range(2 * count + 3) if under_island(lane)]
+        below = [lane for lane in range(min(islands))]
+        above = [lane for lane in range(max(islands) + 1, max(islands) + 1 + count)]
+        if len(banks[0]) > len(below):
+            raise SystemExit(f"{len(banks[0])} lanes of a bank do not fit below the islands")
+        lanes = dict(zip(banks[0], below))
+        lanes.update(zip(banks[1], above))
+        return lanes
 
     def ring_y(self, up):
         """Middle of the ring's outer Metal5 strap, at the top edge or the bottom one."""

@@ -21,15 +21,40 @@ def held_with(gains, phases=(0.0, 0.0), offsets=(0.0, 0.0)):
     return np.array(held)
 
 
+def conversion(node, steps):
+    """The seven comparator-node readings and the code of a SAR with these steps per decision."""
+    readings, high, code = [node], node > 0, measure.MID_CODE if node > 0 else 0
+    for index, step in enumerate(steps):
+        node = node - step if high else node + step
+        readings.append(node)
+        high = node > 0
+        code += 2 ** (len(steps) - 1 - index) if high else 0
+    return readings, code
+
+
+def nodes_and_codes(values, steps):
+    """Readings and codes of outputs whose held charge at the node is values / LSB x the
+    bank's first step / 32, with each bank's steps per decision (V)."""
+    nodes, codes = [], []
+    for value, name in zip(values, dynamic.output_banks()):
+        bank_steps = steps["ab".index(name)]
+        readings, code = conversion(value / measure.LSB * bank_steps[0] / 32, bank_steps)
+        nodes.append(readings)
+        codes.append(code)
+    return np.array(nodes), np.array(codes)
+
+
+def binary(step):
+    return np.array(dynamic.DECISION_LSB, dtype=float) * step
+
+
 def nodes_for(values, codes, steps):
-    """Comparator-node pairs (mid code, before the last strobe) of outputs whose code-referred
-    values (V of the ideal held node) are values, with each bank's LSB step at the node."""
-    pairs = []
-    for value, code, name in zip(values, codes, dynamic.output_banks()):
-        step = steps["ab".index(name)]
-        span = measure.force_threshold(int(code)) - measure.MID_CODE
-        pairs.append((value / measure.LSB * step, (value / measure.LSB - span) * step))
-    return np.array(pairs)
+    """Comparator-node readings of outputs whose code-referred values (V of the ideal held node)
+    are values, with each bank's LSB step at the node and a binary DAC."""
+    nodes, rebuilt = nodes_and_codes(values, [binary(step) for step in steps])
+    if rebuilt.tolist() != list(codes):
+        raise AssertionError("the test's codes are not the binary SAR's")
+    return nodes
 
 
 def record_with(held, codes, bank_of_frame=frames.converting_bank, dvalid=VDD, nodes=None):
@@ -40,11 +65,14 @@ def record_with(held, codes, bank_of_frame=frames.converting_bank, dvalid=VDD, n
     by_frame = dict(zip(dynamic.READ, zip(held, codes)))
     values = np.array([by_frame.get(frame, (0.0, 0))[0] for frame in frame_of])
     words = np.array([by_frame.get(frame, (0.0, 0))[1] for frame in frame_of])
+    readings = len(dynamic.DECISION_LSB) + 1
     if nodes is None:
-        nodes = [(0.0, 0.0)] * len(held)
+        nodes = [(0.0,) * readings] * len(held)
     node_of = dict(zip(dynamic.READ, nodes))
-    late = (times - frames.FIRST_F0 - frame_of * frames.FRAME) > 5 * frames.SLOT
-    node = np.array([node_of.get(frame, (0.0, 0.0))[int(after)] for frame, after in zip(frame_of, late)])
+    # the DAC takes decision k at F(4 + k), and the node holds it until the next step
+    slot = np.floor((times - frames.FIRST_F0 - frame_of * frames.FRAME) / frames.SLOT).astype(int)
+    step = np.clip(slot - 4, 0, readings - 1)
+    node = np.array([node_of.get(frame, (0.0,) * readings)[index] for frame, index in zip(frame_of, step)])
     record = {"time": times, "v(vdd)": np.full_like(times, VDD), "v(dvalid)": np.full_like(times, dvalid),
               "v(dbank)": np.array([VDD if frame >= 1 and bank_of_frame(frame) == "b" else 0.0
                                     for frame in frame_of])}
@@ -212,6 +240,56 @@ class CodeReferred(unittest.TestCase):
             dynamic.code_referred(garbled, codes)
         with self.assertRaisesRegex(RuntimeError, "wrong way"):
             dynamic.code_referred(-nodes, codes)
+
+
+class TransferGain(unittest.TestCase):
+    def figures(self, values, steps):
+        nodes, codes = nodes_and_codes(values, steps)
+        gains, _ = dynamic.transfer_gains(nodes, codes, dynamic.ideal_held())
+        return dynamic.gain_figures(gains)
+
+    def test_equal_banks_read_no_difference(self):
+        result = self.figures(dynamic.ideal_held(), [binary(4.0e-3), binary(4.1e-3)])
+        self.assertAlmostEqual(result["bank_gain_a"], 1.0, delta=0.002)
+        self.assertAlmostEqual(result["bank_gain_diff_pct"], 0.0, delta=0.005)
+
+    def test_charge_difference_is_read(self):
+        result = self.figures(held_with((1.0, 1.004)), [binary(4.0e-3), binary(4.0e-3)])
+        self.assertAlmostEqual(result["bank_gain_diff_pct"], 0.4, delta=0.01)
+
+    def test_dac_pattern_of_one_bank_is_read_and_a_common_one_is_not(self):
+        heavy = binary(4.0e-3) * np.array([1, 1, 1.02, 1, 1, 1])
+        one = self.figures(dynamic.ideal_held(), [binary(4.0e-3), heavy])
+        # the same pattern in both banks leaves only a 0.01 % difference of charge
+        both = self.figures(held_with((1.0, 1.0001)), [heavy, heavy])
+        self.assertGreater(abs(one["bank_gain_diff_pct"]), 0.05)
+        self.assertAlmostEqual(both["bank_gain_diff_pct"], 0.01, delta=0.003)
+
+    def test_codes_the_steps_do_not_rebuild_fail(self):
+        nodes, codes = nodes_and_codes(dynamic.ideal_held(), [binary(4.0e-3), binary(4.0e-3)])
+        codes[5] += 2
+        with self.assertRaises(RuntimeError):
+            dynamic.transfer_gains(nodes, codes, dynamic.ideal_held())
+
+    def test_step_against_the_bit_fails(self):
+        nodes, codes = nodes_and_codes(dynamic.ideal_held(), [binary(4.0e-3), binary(4.0e-3)])
+        nodes[3, 2:] = 2 * nodes[3, 1] - nodes[3, 2:]
+        with self.assertRaisesRegex(RuntimeError, "against the code's bit"):
+            dynamic.decision_steps(nodes, codes)
+
+    def test_step_figures(self):
+        light = binary(4.0e-3) * np.array([1, 1, 1, 0.96, 0.96, 0.96])
+        result = dynamic.step_figures({"a": light, "b": light * np.array([1, 1, 1.02, 1, 1, 1])})
+        self.assertAlmostEqual(result["lsb_section_weight_a"], 0.96, places=9)
+        self.assertAlmostEqual(result["dac_pattern_diff_pct"], 2.0, places=6)
+
+    def test_garbled_readings_fail(self):
+        nodes, codes = nodes_and_codes(dynamic.ideal_held(), [binary(4.0e-3), binary(4.0e-3)])
+        with self.assertRaises(ValueError):
+            dynamic.transfer_gains(nodes[:, :2], codes, dynamic.ideal_held())
+        nodes[1, 4] = float("nan")
+        with self.assertRaises(ValueError):
+            dynamic.transfer_gains(nodes, codes, dynamic.ideal_held())
 
 
 class Sndr(unittest.TestCase):

@@ -200,7 +200,7 @@ cleared. Fix: the clear is the AND of a rising-edge and a falling-edge flop, so 
 reset that holds both edges and ends at the first edge after the release. The rising-edge
 version fails tests/rtl/schedule_tb.sv.
 
-**Banks differ on a moving input (open).** The row bank_dynamic holds the two banks' gain
+**Banks differ on a moving input.** The row bank_dynamic holds the two banks' gain
 difference on a -1 dBFS tone at 0.9375 MHz to 0.2 %. Every figure below is from `signoff sim
 signoff/camshare.toml dynamic` with the array extracted and the other blocks schematic, no
 mismatch. Attempts:
@@ -222,17 +222,55 @@ mismatch. Attempts:
   -52.3 and -50.5 dBc), and +0.51 % at ff_hot in the clean-clone run of 88b47df; a pattern
   common to both banks that read 2.2 % before reads 0.025 % (tests/test_dynamic.py).
 
-So the banks differ by about 0.5 % in the codes on a moving input, where the static bank row at
-the same code reads 0.018 LSB at +-90 % (0.03 %). A linear model of the alternating shares (a
-scratch script, not kept in the project) with each bank's a (step bench) and its own sampled
-weight, fitted to the held values at tt, and each bank's code-to-held ratio from the same run,
-predicts +0.51 % at DC as well, which the static row does not see: the difference depends on
-the input's motion, and its cause is not found yet. The same bench at -7 dBFS (a scratch copy
-with the tone's amplitude changed, tt) read +0.55 %, so the difference scales with the input
-and is not a level-dependent one. By the slope above a code about two below the static optimum
-would null it at tt, where the static row would read about 0.26 LSB; neither code was run with
-the phase sets, and a trim fitted to the moving input is not what `make trim` does. The row
-stays missed in signoff/pending.
+At that point the banks differed by about 0.5 % in the codes on a moving input, where the static
+bank row at the same code read 0.018 LSB at +-90 % (0.03 %). A linear model of the alternating
+shares (a scratch script, not kept in the project) predicted +0.51 % at DC as well, and the
+same bench at -7 dBFS (a scratch copy, tt) read +0.55 %, so the difference was not a level
+effect.
+
+Cause, found with the comparator node read before every strobe (R5 to R10) in the records of
+the dynamic bench at tt and ss_cold on the circuit of 5e45ce1: bank B's DAC was not a scaled
+copy of bank A's. Per LSB and against its own group of 8, B's group of 2 stepped the node 2.1 %
+more than A's did, and B's LSB section 0.3 % more. In the extraction, B's group of 2 took
+0.77 fF from the comparator node (A's 0.03 fF) and 0.68 fF more than A's from its own units'
+tops, and the LSB node took 0.76 fF from line B and 0.30 fF from line A: the odd row held the
+bridge beside line B's cap of group 2 and the history compensation beside line A's, and in each
+bank row bank B's bottom lanes ran under the units' top-plate islands. A's units in turn took
+1.9 fF more than B's from the other bank's bottoms, charge that they sample and the DAC does not
+cancel. The static row's trim nulled this mixture with line capacitance at code 120's DAC
+pattern; a sine weighs the groups otherwise (the group of 8 most), so the mixture showed on
+the tone. A SAR rebuilt from each bank's mean steps, converting its fitted held charge over a
+whole cycle, read +0.50 % at tt and +0.58 % at ss_cold from those records, so the difference
+was in the codes, while a fit to the 8 codes themselves moved between +1.17 % and +0.49 % with
+the phases that the decks gave each bank, because on 8 outputs the DAC's pattern folds onto the
+tone. The earlier note that the layout left line B "a few fF short" (trim range spent on the
+layout) read the same mixture as a line difference.
+
+Fix, in the layout: the history compensation is drawn as two halves on either side of the
+bridge, so that both banks' line caps sit beside a history half; no bottom lane runs under the
+islands, one bank's lanes sit below them and the other's above, swapped between the upper and
+lower halves, every lane spans the same channels, and bank B's groups rise at the inner edge.
+The extraction then gives B - A of -0.07, -0.03 and +0.02 fF for the groups of 8, 4 and 2,
+0.29 fF from the LSB node to each line, and 3.37 fF from each bank's tops to the other bank's
+bottoms. `make trim` found code 4 for no mismatch and both seeds, the code that line A is tied
+to, so both lines and both IIR coefficients match. The bench now takes the rebuilt SAR's gain as the row's
+figure, and prints the step-fit figure and the steps beside it. `signoff sim signoff/camshare.toml
+dynamic` then read -0.011 % at tt, +0.079 % at ss_cold and -0.091 % at ff_hot (step fit
+-0.012, +0.081 and -0.091 %; the banks' DAC patterns within 0.04 % of each other), and bank at
+ss_cold 0.042 and 0.063 LSB for seeds 1 and 2.
+
+**LSB section off its weight (open).** The same readings give the LSB section's step per LSB
+against the bank's group of 8: 0.970 at tt, 1.007 at ss_cold and 0.937 at ff_hot for both banks
+(0.964 at tt before the layout change above). Each b3 transition is then about 0.24, 0.06 and
+0.50 LSB wide of its 8 LSB, against the plan's 0.1 LSB for the bridge weight error, and the
+dynamic bench's 16 outputs at ff_hot read an SNDR of 37.2 dB against 40.2 dB from the ideal
+quantizer (41.3 and 41.8 dB at tt and ss_cold). The corners move the weight by 7 % because
+the bridge and the LSB section are MIM and the LSB node's 60 fF of its own is wiring, which the
+cap corners move apart, so no bridge size centres it at every corner. The bridge's formula (design/cdac_array.sp) counts the bank unit's
+line-side DAC part but not its tops' coupling to its own bottoms (about 0.8 fF a unit). Not
+changed here: a larger bridge also lowers the converter's gain (ss_cold reads -0.54 % against
+the gain row's -1 %), so it wants the line-side DAC capacitors set again with it. No row holds
+it; signoff/pending lists it as bridge_weight, and the model takes the measured weights.
 
 **Controller not loaded under a path with capitals.** A dynamic run in a scratch copy under
 /tmp/expA stopped with "frame 2: DVALID is low where a code is due": ngspice lowercases the
