@@ -69,49 +69,56 @@ leaves the history as it was. DVALID first rises in frame 1 after the release.
 ## Results
 
 The figures below come from `.ci/run` (`make test`, which runs `signoff run` on each
-configuration) on a clean clone of commit 86aa143 with an empty HOME (signoff 1.6c), which
-ended SIGNOFF OPEN for signoff/camshare.toml (only the pending rows open, bank_dynamic among
-them) and SIGNOFF PASS for signoff/cdac_array.toml, in 3953 s on 8 cores. The clean-clone run
-of commit 88b47df, the same circuit and benches, read the same figures in 4256 s. The capacitor
+configuration) on a clean clone of commit e4b7fc6 with an empty HOME (signoff 1.6c), which
+ended SIGNOFF OPEN for signoff/camshare.toml (only the pending items open) and SIGNOFF PASS for
+signoff/cdac_array.toml, in 4664 s on 8 cores; its longest benches were tones at ss_cold
+(45 min), bank at ss_cold (30 min) and step at ss_cold (25 min). The capacitor
 array is simulated from its extraction (Magic, capacitance only) in every bench that holds it:
 tones, step, bank, alias15, alias1, dynamic, startup, line_reset and taps. The other blocks are
 schematics, with estimated wire loads for the wires that run outside the array (bank lines,
 history, comparator and LSB ports, clock spine, switch-driver outputs). The sampling and
 dac_settle benches hold their own units with the extracted track part (5.30 fF a unit) as
 estimates. The model is not built. Every whole-circuit bench holds the fused trim code of its
-seed from `make trim` on the same circuit (design/trim_codes.txt; code 6 with no mismatch and
-for seeds 1 and 2).
+seed from `make trim` on the same circuit (design/trim_codes.txt; code 4 with no mismatch and
+for seeds 1 and 2, the code that line A is tied to).
 
 Against the clean-clone run of commit c4a9ebb, the lines are precharged to VREFP before they
-share, the switches have their own drivers, the VCM and trim switches are wider and the trim
-code is 6 instead of 8: reject at ss_cold rose from 22.37 to 24.57 dB (ideal 24.55 dB), power
-at tt from 47.6 to 62.3 uW, and the bank row at ss_cold fell from 0.19 to 0.07 LSB.
+share, the switches have their own drivers, the VCM and trim switches are wider: reject at
+ss_cold rose from 22.37 to 24.57 dB (ideal 24.55 dB, run of 86aa143), power at tt from 47.6 to
+62.3 uW. Against the clean-clone run of 86aa143, the array is drawn alike for both banks (the
+history compensation in two halves around the bridge, the bottom lanes clear of the units'
+top-plate islands, bank B's groups rising at the inner edge) and the trim code is 4 instead of
+6: the dynamic bank difference fell from 0.49, 0.60 and 0.51 % to 0.011, 0.079 and 0.091 % at
+tt, ss_cold and ff_hot, and the IIR coefficients of the two banks' shares now agree within
+0.0012 at every corner, where they differed by 0.003.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| reject: 5.3125 MHz against 312.5 kHz (ideal 24.55 dB) | at least 22 dB | 24.39 dB | 24.57 dB | 24.44 dB | array extracted |
-| alias15: 75.078 MHz, k = 15 (ideal 35.9 dB; project row) | at least 30 dB | 40.55 dB | 40.00 dB | 40.85 dB | array extracted |
-| alias1: 5.078 MHz, k = 1 (ideal 36.2 dB; project row) | at least 30 dB | 39.66 dB | 39.65 dB | 40.01 dB | array extracted |
-| iir: IIR coefficient from a step (A's and B's shares printed apart) | 0.313 to 0.353 | 0.327 (0.329, 0.326) | 0.335 (0.336, 0.333) | 0.318 (0.319, 0.317) | array extracted |
-| bank: bank difference at +-90 %, seeds 1 and 2, fused code 6 | at most 0.5 LSB | 0.018, 0.005 LSB | 0.063, 0.070 LSB | 0.084, 0.075 LSB | array extracted |
-| bank_untrimmed: the same at code 8 (printed) | | 0.255, 0.271 LSB | 0.348, 0.344 LSB | 0.174, 0.196 LSB | array extracted |
-| bank_dynamic: banks' gain difference in the codes, 0.9375 MHz at -1 dBFS (project row) | at most 0.2 % | 0.49 % (missed) | 0.60 % (missed) | 0.51 % (missed) | array extracted |
-| SNDR of the transistors on the same 16 outputs, no noise (ideal 40.16 dB; printed) | | 39.91 dB | 39.92 dB | 39.26 dB | array extracted |
-| power: VDD, VREFP, VREFN and VCM, switch drivers in | at most 150 uW (tt) | 62.3 uW | 49.7 uW | 81.7 uW | array extracted |
+| reject: 5.3125 MHz against 312.5 kHz (ideal 24.55 dB) | at least 22 dB | 24.34 dB | 24.52 dB | 24.39 dB | array extracted |
+| alias15: 75.078 MHz, k = 15 (ideal 35.9 dB; project row) | at least 30 dB | 40.40 dB | 39.84 dB | 40.75 dB | array extracted |
+| alias1: 5.078 MHz, k = 1 (ideal 36.2 dB; project row) | at least 30 dB | 39.47 dB | 39.39 dB | 39.78 dB | array extracted |
+| iir: IIR coefficient from a step (A's and B's shares printed apart) | 0.313 to 0.353 | 0.332 (0.332, 0.332) | 0.339 (0.339, 0.339) | 0.323 (0.322, 0.323) | array extracted |
+| bank: bank difference at +-90 %, seeds 1 and 2, fused code 4 | at most 0.5 LSB | 0.043, 0.006 LSB | 0.063, 0.042 LSB | 0.017, 0.045 LSB | array extracted |
+| bank_untrimmed: the same at code 8 (printed) | | 0.573, 0.540 LSB | 0.618, 0.602 LSB | 0.523, 0.490 LSB | array extracted |
+| bank_dynamic: banks' gain difference in the codes, 0.9375 MHz at -1 dBFS (project row) | at most 0.2 % | 0.011 % | 0.079 % | 0.091 % | array extracted |
+| SNDR of the transistors on the same 16 outputs, no noise (ideal 40.16 dB; printed) | | 41.31 dB | 41.84 dB | 37.15 dB | array extracted |
+| LSB section's weight against the bank's group of 8, both banks (printed; bridge_weight pending) | | 0.970 | 1.007 | 0.937 | array extracted |
+| power: VDD, VREFP, VREFN and VCM, switch drivers in | at most 150 uW (tt) | 62.3 uW | 49.6 uW | 81.6 uW | array extracted |
 | convert_tt and convert: largest code error | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | array extracted |
-| gain: signed gain error (project row) | -1 % to +3 % | +0.20 % | -0.54 % | +1.77 % | array extracted |
-| line_reset: what a line keeps of its level after the precharge (project row) | at most 0.1 LSB | 0 LSB | 1.3e-4 LSB | 1.3e-4 LSB | array extracted |
-| startup: first two outputs after a 16-period reset, history at +0.7 V (project row) | at most 1 LSB | 0.0065 LSB | 0.0062 LSB | 0.0069 LSB | array extracted |
+| gain: signed gain error (project row) | -1 % to +3 % | +0.20 % | -0.26 % | +1.37 % | array extracted |
+| line_reset: what a line keeps of its level after the precharge (project row) | at most 0.1 LSB | 3.2e-5 LSB | 1.3e-4 LSB | 1.6e-4 LSB | array extracted |
+| startup: first two outputs after a 16-period reset, history at +0.7 V (project row) | at most 1 LSB | 0.013 LSB | 0.012 LSB | 0.014 LSB | array extracted |
 | sample_settle: sampling error before the edge (project row) | at most 0.1 LSB | 1.6e-05 LSB | 0.080 LSB | 0.00019 LSB | schematic |
 | dac_settle: DAC error at the strobe (project row) | at most 0.25 LSB | 0.00031 LSB | 0.015 LSB | 0.0026 LSB | schematic |
-| tap_spread: spread of the 16 tap weights (project row) | at most 1 % | 0.81 % | 0.60 % | 0.65 % | array extracted |
+| tap_spread: spread of the 16 tap weights (project row) | at most 1 % | 0.70 % | 0.61 % | 0.66 % | array extracted |
 | alias, sndr, model_gap | | not built | | | model |
 | logic_bench, logic_reset, flow_route, flow_setup, flow_hold | | not built | | | |
 
-The bank row at ss_cold over trim codes 5 to 8, seeds 1 and 2: 0.080 and 0.067 LSB at code 5,
-0.063 and 0.070 at code 6, 0.189 and 0.201 at code 7, 0.348 and 0.344 at code 8 (codes 6 and 8
-from the runs above, codes 5 and 7 from `signoff sim signoff/camshare.toml bank --corner
-ss_cold` on the same circuit in a scratch copy whose design/trim_codes.txt held that code).
+The bank row at ss_cold over trim codes 4 to 8, seeds 1 and 2: 0.063 and 0.042 LSB at code 4,
+0.223 and 0.202 at code 5, 0.349 and 0.337 at code 6, 0.472 and 0.460 at code 7, 0.618 and 0.602
+at code 8 (codes 4 and 8 from the run above, codes 5 to 7 from `signoff sim
+signoff/camshare.toml bank --corner ss_cold` on the circuit of e4b7fc6 in scratch copies whose
+design/trim_codes.txt held that code).
 
 The planted faults both failed their rows as they must: precharge_to_vcm (line B's precharge
 to VCM instead of VREFP) fails line_reset, and tap_pmos_phase fails sample_settle.
@@ -125,11 +132,13 @@ are the same runs: switch driver 4.48, 4.26 and 4.70 fF, tap enable 1.15, 1.08 a
 8-unit bottom driver 6.74, 6.37 and 7.09 fF at tt, ss_cold and ff_hot.
 
 The drawn array, from `signoff run signoff/cdac_array.toml` in the same run (extracted): zero
-DRC errors, LVS matched, 244.7 x 92.7 um for both sides, 0.032 fF of top-plate spread between
+DRC errors, LVS matched, 246.5 x 92.7 um for both sides, 0.044 fF of top-plate spread between
 the 32 units of a side, no coupling between bank A and bank B top plates in the extraction,
-and finger capacitors within 2 % of the track part of c_u. Each unit's top plate carries
-5.30 fF of track and fringe, 0.20 fF of it to the other unit of its column, which the stretch
-row top_parasitic (1.5 fF) prints as missed. The crossings of the ranges are in
+and finger capacitors within 1.3 % of the track part of c_u. Each unit's top plate carries
+5.29 fF of track and fringe, which the stretch row top_parasitic (1.5 fF) prints as missed.
+In the same extraction the groups of 8, 4 and 2 of the two banks differ by -0.07, -0.03 and
++0.02 fF in what the comparator side couples to their bottoms, and each bank's tops couple
+3.37 fF to the other bank's bottoms (read from build/extracted/cdac_array.spice). The crossings of the ranges are in
 doc/crossings.md.
 
 ## Sign-off

@@ -257,7 +257,7 @@ to, so both lines and both IIR coefficients match. The bench now takes the rebui
 figure, and prints the step-fit figure and the steps beside it. `signoff sim signoff/camshare.toml
 dynamic` then read -0.011 % at tt, +0.079 % at ss_cold and -0.091 % at ff_hot (step fit
 -0.012, +0.081 and -0.091 %; the banks' DAC patterns within 0.04 % of each other), and bank at
-ss_cold 0.042 and 0.063 LSB for seeds 1 and 2.
+ss_cold 0.042 and 0.063 LSB for seeds 1 and 2; the clean-clone run of e4b7fc6 read the same.
 
 **LSB section off its weight (open).** The same readings give the LSB section's step per LSB
 against the bank's group of 8: 0.970 at tt, 1.007 at ss_cold and 0.937 at ff_hot for both banks
@@ -268,8 +268,9 @@ quantizer (41.3 and 41.8 dB at tt and ss_cold). The corners move the weight by 7
 the bridge and the LSB section are MIM and the LSB node's 60 fF of its own is wiring, which the
 cap corners move apart, so no bridge size centres it at every corner. The bridge's formula (design/cdac_array.sp) counts the bank unit's
 line-side DAC part but not its tops' coupling to its own bottoms (about 0.8 fF a unit). Not
-changed here: a larger bridge also lowers the converter's gain (ss_cold reads -0.54 % against
-the gain row's -1 %), so it wants the line-side DAC capacitors set again with it. No row holds
+changed here: a larger bridge also lowers the converter's gain (ss_cold reads -0.26 % against
+the gain row's -1 % in the clean-clone run of e4b7fc6), so it wants the line-side DAC
+capacitors set again with it. No row holds
 it; signoff/pending lists it as bridge_weight, and the model takes the measured weights.
 
 **Controller not loaded under a path with capitals.** A dynamic run in a scratch copy under
@@ -306,8 +307,12 @@ runs its two codes' four decks side by side.
 The clean-clone runs of 88b47df and 86aa143 took 4256 s and 3953 s, below the 90 minutes.
 Still open: `signoff run` starts every bench at once, about 28 ngspice processes on 8 cores,
 so a bench's wall time is set by the whole load, and in the run of 86aa143 tones took 28 to 40
-minutes a corner, bank 18 to 26 and step 15 to 23, over the 25 minutes aimed at for one bench. Alone under `signoff sim`, tones at ss_cold
-takes 11 minutes and dynamic 8.
+minutes a corner, bank 18 to 26 and step 15 to 23, over the 25 minutes aimed at for one bench.
+Alone under `signoff sim`, tones at ss_cold takes 11 minutes and dynamic 8. The clean-clone run
+of e4b7fc6, with the dynamic bench reading seven nodes a conversion (the same frames), took
+4664 s: tones 31 to 45 minutes a corner, bank 20 to 30, step 17 to 25, and dynamic, which
+started after 58 minutes, 13 to 16. That is below the 90 minutes but closer to them, and the
+model's benches come next.
 
 ## Comparator and clock buffer
 
