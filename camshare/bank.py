@@ -48,11 +48,16 @@ def fused_code():
     return trim_code(os.environ.get("SIGNOFF_SEED", ""))
 
 
+def node_before(record, times):
+    """Differential comparator node NODE_READ before each of the given edges."""
+    return tuple(wave.value_at(record, "v(xana.cmp_p)", at - NODE_READ)
+                 - wave.value_at(record, "v(xana.cmp_n)", at - NODE_READ) for at in times)
+
+
 def node_pair(record, frame):
     """Differential comparator node of a frame's conversion with every group at VCM (before F5)
     and with the DAC at its last code before the final strobe (before R10)."""
-    return tuple(wave.value_at(record, "v(xana.cmp_p)", at) - wave.value_at(record, "v(xana.cmp_n)", at)
-                 for at in (frames.falling(frame, 5) - NODE_READ, frames.rising(frame, 10) - NODE_READ))
+    return node_before(record, (frames.falling(frame, 5), frames.rising(frame, 10)))
 
 
 def residues(record, fcode):

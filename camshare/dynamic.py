@@ -99,9 +99,8 @@ def ideal_held():
 def conversion_nodes(record, frame):
     """Differential comparator node of a frame's conversion before F5, with every group at VCM,
     and before each strobe from R5 to R10, after each of the six DAC decisions."""
-    times = [frames.falling(frame, 5)] + [frames.rising(frame, slot) for slot in range(5, 11)]
-    return tuple(wave.value_at(record, "v(xana.cmp_p)", at - bank.NODE_READ)
-                 - wave.value_at(record, "v(xana.cmp_n)", at - bank.NODE_READ) for at in times)
+    return bank.node_before(record, [frames.falling(frame, 5)]
+                            + [frames.rising(frame, slot) for slot in range(5, 11)])
 
 
 def read_outputs(record):
@@ -199,10 +198,6 @@ def sar(node, steps):
     return codes.astype(int), node
 
 
-def sar_codes(node, steps):
-    return sar(node, steps)[0]
-
-
 def sar_values(node, steps):
     """The SAR's value before rounding: the threshold that its last strobe decides,
     (code & ~1) + 1, plus the node left there over the last step. It keeps the DAC's own
@@ -218,9 +213,8 @@ def transfer_gains(nodes, codes, ideal):
     The bank's held charge at the node (the reading before F5) is fitted as a sine over its 8
     outputs, and a SAR with the bank's own steps converts that sine over a whole cycle; the
     fundamental of its values before rounding (sar_values) over the ideal's fitted amplitude
-    is the gain. The steps must
-    give the record's codes back within one code, the most that a decision on a node within
-    the steps' spread of its threshold can change.
+    is the gain. The steps must give the record's codes back within one code, the most that a
+    decision on a node within the steps' spread of its threshold can change.
     """
     nodes, codes = checked_nodes(nodes, codes)
     ideal = np.asarray(ideal, dtype=float)
@@ -233,7 +227,7 @@ def transfer_gains(nodes, codes, ideal):
     result = {}
     for name in "ab":
         chosen = banks == name
-        rebuilt = sar_codes(nodes[chosen, 0], steps[name])
+        rebuilt, _ = sar(nodes[chosen, 0], steps[name])
         if np.any(np.abs(rebuilt - codes[chosen]) > 1):
             raise RuntimeError(f"bank {name.upper()}: its DAC steps rebuild codes {rebuilt.tolist()} "
                                f"where the record holds {codes[chosen].tolist()}")

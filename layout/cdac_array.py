@@ -553,6 +553,8 @@ class Side:
             banks.reverse()
         count = max(len(members) for members in banks)
         islands = [lane for lane in range(2 * count + 3) if under_island(lane)]
+        if not islands:
+            raise SystemExit("no lane of a bank row lies under the top-plate islands")
         below = [lane for lane in range(min(islands))]
         above = [lane for lane in range(max(islands) + 1, max(islands) + 1 + count)]
         if len(banks[0]) > len(below):
