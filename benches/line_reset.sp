@@ -25,7 +25,9 @@ vclk clk_s 0 pulse(0 {vdd} 0 100p 100p 6.15n 12.5n)
 rclk clk_s clk 50
 
 * one level every 37.5 ns; the line floats from R1 and is read just before F2, where it would share
+* The first count levels are run and read.
 .param l0=-0.8 l1=-0.4 l2=-0.2 l3=-0.1 l4=-0.05 l5=0.05 l6=0.1 l7=0.2 l8=0.4 l9=0.8
+.csparam count=10
 vsrcp srcp 0 pwl(0 {vcm+l0/2} 31n {vcm+l0/2} 31.1n {vcm+l1/2} 68.5n {vcm+l1/2} 68.6n {vcm+l2/2}
 + 106n {vcm+l2/2} 106.1n {vcm+l3/2} 143.5n {vcm+l3/2} 143.6n {vcm+l4/2} 181n {vcm+l4/2}
 + 181.1n {vcm+l5/2} 218.5n {vcm+l5/2} 218.6n {vcm+l6/2} 256n {vcm+l6/2} 256.1n {vcm+l7/2}
@@ -60,7 +62,8 @@ xana vinp vinn vrefp vrefn cm clk vdd 0 trim0 trim1 trim2 trim3 clk_buf comp_q
 
 .control
 save v(xana.line_a_p) v(xana.line_a_n) v(xana.line_b_p) v(xana.line_b_n) srcp srcn
-tran 0.1n 370n 0 0.5n
+let stop = 32.5n + 37.5n*(count - 1)
+tran 0.1n $&stop 0 0.5n
 
 * The residue r joins the next share as charge c r on 16 (Cu + c_u) + c + C_H, three halves
 * of 16 (Cu + c_u) + c, so it moves the held value by (1 - rho) r / 1.5. The held value's LSB
@@ -70,8 +73,9 @@ let lsb = 12.5m
 let per_volt = (1 - rho)/(1.5*rho*lsb)
 let worst = 0
 let worst_ratio = 0
-foreach k 0 1 2 3 4 5 6 7 8 9
-  let t_read = 30.85n + 37.5n*$k
+let k = 0
+while k < count
+  let t_read = 30.85n + 37.5n*k
   meas tran ap find v(xana.line_a_p) at=$&t_read
   meas tran an find v(xana.line_a_n) at=$&t_read
   meas tran bp find v(xana.line_b_p) at=$&t_read
@@ -96,6 +100,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9
     let worst_ratio = abs((bp - bn)/level)
   end
   unlet ap an bp bn sp sn
+  let k = k + 1
 end
 let worst_pct = 100*worst_ratio
 echo "line_residue_lsb = $&worst"

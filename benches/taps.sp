@@ -1,4 +1,4 @@
-camshare taps: the weight of each of bank A's 16 taps on one DC level, through the real sampling paths
+camshare taps: the weight of each of bank A's 16 taps on one DC level, through the real sampling paths, and the share
 .include $ROOT/design/tgate.sp
 .include $ROOT/design/camshare_analog.sp
 .include $ROOT/design/tap_gate.sp
@@ -9,6 +9,8 @@ camshare taps: the weight of each of bank A's 16 taps on one DC level, through t
 .options method=gear reltol=1e-4 rshunt=1e11
 * p side at 0.5 V, n side at 0.7 V: the p side samples near the switches' weakest point
 .param level=-0.2 tc=0.4n
+* the history at zero differential, at the share's common mode (numbers only in .ic)
+.ic v(hist_p)=0.746 v(hist_n)=0.746
 
 * supplies, references and common mode, 20 ohm each
 vdd vdd 0 {vdd}
@@ -37,8 +39,14 @@ xclkload clk_buf 0 cap_cmim w=3.5u l=3.5u mm_ok=0
 * line reset and all S_A close at the end of the conversion frame, line reset opens at
 * F15 (18.8 ns), all S_A at R15 (25.05 ns), and IN_A closes at R0 (37.55 ns)
 vrst rst_a 0 pwl(0 {vdd} {18.8n+tc} {vdd} {18.9n+tc} 0)
-vshare share_a 0 pwl(0 {vdd} {25.05n+tc} {vdd} {25.15n+tc} 0)
-vin in_a 0 pwl(0 0 {37.55n+tc} 0 {37.65n+tc} {vdd})
+* In the conversion frame that follows, IN_A opens at R0 (237.55 ns), the line is precharged to
+* VREFP from F1 to R1, all S_A and H_A close at F2 (256.3 ns) and H_A opens at R3 (275.05 ns).
+* S_k takes back from the shared node the charge that it gave its unit as it opened, so only
+* the share shows what the bank brings of the level; the line is read before F4 (281.3 ns).
+vshare share_a 0 pwl(0 {vdd} {25.05n+tc} {vdd} {25.15n+tc} 0 {256.3n+tc} 0 {256.4n+tc} {vdd})
+vin in_a 0 pwl(0 0 {37.55n+tc} 0 {37.65n+tc} {vdd} {237.55n+tc} {vdd} {237.65n+tc} 0)
+vpre pre_a 0 pwl(0 0 {243.8n+tc} 0 {243.9n+tc} {vdd} {250.05n+tc} {vdd} {250.15n+tc} 0)
+vhist hist_a 0 pwl(0 0 {256.3n+tc} 0 {256.4n+tc} {vdd} {275.05n+tc} {vdd} {275.15n+tc} 0)
 ven0 en_a0 0 pwl(0 0 {31.3n+tc} 0 {31.4n+tc} {vdd} {43.8n+tc} {vdd} {43.9n+tc} 0)
 ven1 en_a1 0 pwl(0 0 {43.8n+tc} 0 {43.9n+tc} {vdd} {56.3n+tc} {vdd} {56.4n+tc} 0)
 ven2 en_a2 0 pwl(0 0 {56.3n+tc} 0 {56.4n+tc} {vdd} {68.8n+tc} {vdd} {68.9n+tc} 0)
@@ -61,8 +69,10 @@ xin_p vinp line_p in_a vdd 0 in_switch
 xin_n vinn line_n in_a vdd 0 in_switch
 xrst_p line_p cm rst_a vdd 0 reset_switch
 xrst_n line_n cm rst_a vdd 0 reset_switch
-xhist_p line_p hist_p 0 vdd 0 hist_switch
-xhist_n line_n hist_n 0 vdd 0 hist_switch
+xpre_p line_p vrefp pre_a vdd 0 precharge_switch
+xpre_n line_n vrefp pre_a vdd 0 precharge_switch
+xhist_p line_p hist_p hist_a vdd 0 hist_switch
+xhist_n line_n hist_n hist_a vdd 0 hist_switch
 xsel_p line_p cmp_p 0 vdd 0 sel_switch
 xsel_n line_n cmp_n 0 vdd 0 sel_switch
 xtra0_p line_p tra0_p 0 vdd 0 trim_switch bit=0
@@ -108,8 +118,8 @@ xcdac ta0_p ta1_p ta2_p ta3_p ta4_p ta5_p ta6_p ta7_p ta8_p ta9_p ta10_p ta11_p 
 + ta0_n ta1_n ta2_n ta3_n ta4_n ta5_n ta6_n ta7_n ta8_n ta9_n ta10_n ta11_n ta12_n ta13_n ta14_n ta15_n cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm cm hist_n cmp_n cm ba8_n ba4_n ba2_n cm cm cm bfa_n cm cm cm cm tra0_n tra1_n tra2_n tra3_n cm cm cm cm line_n cm cm 0 cdac_array
 
 .control
-save ta0_p ta0_n ta1_p ta1_n ta2_p ta2_n ta3_p ta3_n ta4_p ta4_n ta5_p ta5_n ta6_p ta6_n ta7_p ta7_n ta8_p ta8_n ta9_p ta9_n ta10_p ta10_n ta11_p ta11_n ta12_p ta12_n ta13_p ta13_n ta14_p ta14_n ta15_p ta15_n ba8_p ba8_n ba4_p ba4_n ba2_p ba2_n bfa_p bfa_n inp_s inn_s
-tran 0.1n 236n
+save line_p line_n ta0_p ta0_n ta1_p ta1_n ta2_p ta2_n ta3_p ta3_n ta4_p ta4_n ta5_p ta5_n ta6_p ta6_n ta7_p ta7_n ta8_p ta8_n ta9_p ta9_n ta10_p ta10_n ta11_p ta11_n ta12_p ta12_n ta13_p ta13_n ta14_p ta14_n ta15_p ta15_n ba8_p ba8_n ba4_p ba4_n ba2_p ba2_n bfa_p bfa_n inp_s inn_s
+tran 0.1n 282n 0 0.5n
 
 * each unit's held differential voltage, top less bottom, after F16 of frame 0 (231.3 ns)
 meas tran in_p find v(inp_s) at=234n
@@ -201,6 +211,16 @@ let weight_min = vecmin(weights)
 let weight_max = vecmax(weights)
 print weights
 echo "tap_spread_pct = $&spread"
+
+* the bank's held level after the share, before F4
+meas tran share_line_p find v(line_p) at=281.2n
+meas tran share_line_n find v(line_n) at=281.2n
+meas tran share_in_p find v(inp_s) at=281.2n
+meas tran share_in_n find v(inn_s) at=281.2n
+let share_level = share_in_p - share_in_n
+let share_held = share_line_p - share_line_n
+echo "share_level = $&share_level"
+echo "share_held = $&share_held"
 echo "tap_weight_min = $&weight_min"
 echo "tap_weight_max = $&weight_max"
 .endc

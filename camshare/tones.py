@@ -1,6 +1,8 @@
 """The tones bench: a passband tone and an alias tone through the whole converter.
 
-Each tone is applied alone at -1 dBFS. Its eight measured outputs come from two decks run side
+Each tone is applied alone at -1 dBFS. The model's rejection of the same two tones comes from
+block decks that run beside the whole-circuit ones at the same corner, and model_gap_db holds it
+against the transistors'. Its eight measured outputs come from two decks run side
 by side, four each, so that no deck runs long. In each deck frame 0 samples, frames 1 and 2 warm
 up a history preset by .ic to the steady state, and frames 3 to 6 are measured; the second deck
 runs the tone four frames further on. The start phase puts the first measured output at the
@@ -13,7 +15,7 @@ import math
 
 import numpy as np
 
-from camshare import bank, deck, frames, measure, wave
+from camshare import bank, blocks, deck, frames, measure, model, wave
 
 PASSBAND = 312.5e3
 ALIAS = 5.3125e6
@@ -166,10 +168,18 @@ def main():
                                       sources(frequency, phase), STOP, SAVES, f"{name}{part}.txt", common,
                                       bank.HELD_RATIO * steady_held(frequency, phase))
             decks[f"{name}{part}"] = (text, f"{name}{part}.txt")
+    block_texts = blocks.decks(header, netlist, common)
+    decks.update({name: (text, f"{name}.log") for name, text in block_texts.items()})
     deck.run_all(folder, decks)
+    logs = {name: (folder / f"{name}.log").read_text(errors="replace") for name in block_texts}
+    parameters = model.Parameters(blocks.parameters(logs, netlist), model.corner_inputs())
     records = {name: [wave.read_wrdata(folder / f"{name}{part}.txt", SAVES) for part in range(PARTS)]
                for name in ("pass", "alias")}
     result, codes = figures(records)
+    for line in parameters.describe():
+        print(line)
+    result["model_reject_db"] = model.reject_db(parameters, PASSBAND, ALIAS, OUTPUT_ALIAS)
+    result["model_gap_db"] = abs(result["model_reject_db"] - result["reject_db"])
     for name in codes:
         print(f"{name} codes: {' '.join(str(code) for code in codes[name])}")
     for name, value in result.items():

@@ -401,3 +401,49 @@ follow; these came from the bench and the extraction, not from a reviewer.
        bridge lowers the gain row's margin at ss_cold.
      - Printed by the dynamic bench (lsb_section_weight_a, lsb_section_weight_b); no row.
        signoff/pending lists it as bridge_weight.
+
+Findings of the model
+---------------------
+
+Building the model from block runs and setting it beside the whole-circuit rows gave three
+findings. These came from the model's own runs and the transistors' records, not from a
+reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - The alias rows held the transistors' held magnitude against the ideal filter's, but the
+       held node carries only about 0.62 of the ideal value, because the line takes its share
+       of every sample. alias1 read 39.47 dB at tt against the ideal 36.2 dB, and k = 15 read
+       4.5 dB better than the ideal equation with no mechanism behind it.
+     - misreports the alias rows by 4 dB
+     - Each alias bench reads each bank's own gain at the held node from a DC run and holds
+       the alias against the ideal passband times that gain. alias1 at tt reads 35.38 dB.
+     - alias1 and alias15 at every corner, with held_gain_a and held_gain_b printed; the
+       model's rejection without mismatch at k = 1 and k = 15 beside them (doc/model.md).
+   * - 32
+     - S_k gives its unit 5 to 9 % of the level as channel charge when it opens and takes
+       charge back from the shared node when it closes for the share. The net is a gain that
+       falls with level (0.4342 of the level at 0.2 V and 0.4208 at -0.72 V after one share at
+       tt), a compression that the whole circuit shows too (its held values on the 312.5 kHz
+       tone fall 1.8 % from 0.26 to 0.67 V at tt). It costs the model's SNDR about 0.7 dB at
+       ff_hot.
+     - costs sndr margin
+     - Not changed. The model takes the bank's level from the share run rather than from the
+       held unit.
+     - The model bench's sndr at every corner; the taps bench prints share_level and
+       share_held.
+   * - 33
+     - With the LSB section at 0.933 of its weight at ff_hot, the model's SNDR after trim is
+       35.8 dB worst of 200 seeds, under the specification's 36 dB; the weight alone leaves
+       36.5 dB without noise, 39.0 dB at its full weight.
+     - misses sndr at ff_hot
+     - Open with row 30: the bridge must be set again for the LSB node's wiring.
+     - The model bench's sndr at ff_hot; signoff/pending lists sndr.

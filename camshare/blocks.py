@@ -1,0 +1,302 @@
+"""Block simulations that give the model its parameters, run at the bench's own corner.
+
+The model bench and the tones bench each run these decks themselves, through the corner header
+and leaf netlist that signoff hands them, and read every parameter from the logs. The deck
+benches (taps with the share that follows, line reset, sampling, DAC settling, comparator
+noise) are run as written, with their parameters set here; the capacitances come from AC probes on the analog top.
+"""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from camshare import bank, deck
+
+LEAF_CELLS = ["cdac_array", "tgate", "tap_gate", "clock_buffer", "bottom_driver", "strongarm", "switch_driver"]
+TAP_LEVELS = (-0.72, -0.3, 0.2, 0.64)   # differential DC levels of the taps decks
+RESIDUE_LEVELS = (-0.8, -0.2, 0.05, 0.4, 0.8)
+PROBE_FREQUENCY = 1e6
+UNITS = 16
+GROUPS = {"8": 8, "4": 4, "2": 2}   # a bank's switched groups, b5 to b3
+LSB_GROUPS = {"4": 4, "2": 2, "1": 1}
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+# deck benches, as signoff would run them
+
+def bench_text(path, header, netlist, params=None, title=None):
+    """A bench deck with the corner header and leaf netlist in place of its own includes.
+
+    Includes of leaf cells are dropped, because the netlist brings them (the drawn array as
+    extracted), and the levels above them are read in with $ROOT set. Each entry of params
+    replaces the value of that name on the deck's .param or .csparam lines.
+    """
+    lines = (deck.ROOT / path).read_text().splitlines()
+    text = [title or lines[0], f".include {header}", f".include {netlist}"]
+    leaf = {f"$ROOT/design/{cell}.sp" for cell in LEAF_CELLS}
+    found = set()
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            if words[1] in leaf:
+                continue
+            line = line.replace("$ROOT", str(deck.ROOT))
+            if not Path(line.split()[1]).is_file():
+                raise RuntimeError(f"{path}: included file {line.split()[1]} is missing")
+        elif words and words[0].lower() in (".param", ".csparam", ".ic"):
+            for name, value in (params or {}).items():
+                line, count = re.subn(rf"(?<![\w]){re.escape(name)}=\S+", f"{name}={value}", line)
+                if count:
+                    found.add(name)
+        text.append(line.replace("$ROOT", str(deck.ROOT)))
+    missing = set(params or {}) - found
+    if missing:
+        raise RuntimeError(f"{path}: no parameter {', '.join(sorted(missing))} to set")
+    return "\n".join(text) + "\n"
+
+
+def printed(log, name):
+    """Every value printed as 'name = number' in a log, in order."""
+    values = [float(match) for match in re.findall(rf"^\s*{name}\s*=\s*({NUMBER})\b", log, re.MULTILINE)]
+    if not values:
+        raise RuntimeError(f"the log prints no {name}")
+    if not all(math.isfinite(value) for value in values):
+        raise RuntimeError(f"{name} is not a finite number in the log")
+    return values
+
+
+def one(log, name):
+    values = printed(log, name)
+    if len(values) != 1:
+        raise RuntimeError(f"the log prints {name} {len(values)} times where once was expected")
+    return values[0]
+
+
+# capacitances from AC probes on the analog top
+
+def macro_lines(controls):
+    """The analog top with every pin static; controls {pin: 0 or 1} drive switches on."""
+    pins = ["in_a", "in_b", "pre_a", "pre_b", "rst_a", "rst_b", "hist_a", "hist_b", "sel_a", "sel_b",
+            "share_a", "share_b", "crst", "stb"]
+    pins += [f"en_{bank_}{slot}" for bank_ in "ab" for slot in range(UNITS)]
+    pins += [f"{group}{way}" for group in ("a8", "a4", "a2", "b8", "b4", "b2", "l4", "l2", "l1") for way in "ud"]
+    lines = ["vdd vdd 0 {vdd}", "vrefp vrefp 0 {vrefp}", "vrefn vrefn 0 {vrefn}", "vcm cm 0 {vcm}",
+             "vinp vinp 0 {vcm}", "vinn vinn 0 {vcm}", "vclk clk 0 0"]
+    for pin in pins:
+        lines.append(f"vc_{pin} c_{pin} 0 {{{controls.get(pin, 0)}*vdd}}")
+    for bit in range(4):
+        lines.append(f"vtrim{bit} trim{bit} 0 0")
+    lines.append("xana vinp vinn vrefp vrefn cm clk vdd 0 trim0 trim1 trim2 trim3 clk_buf comp_q")
+    lines.append("+ " + " ".join(f"c_{pin}" for pin in pins) + " camshare_analog")
+    return lines
+
+
+def probe_name(node):
+    return "vp_" + node
+
+
+def probe_lines(nodes, level):
+    return [f"{probe_name(node)} xana.{node} 0 dc {{{level(node)}}} ac 0" for node in nodes]
+
+
+def measure_lines(drive, receivers, label):
+    """Control lines: AC on drive's probe, capacitance into each receiver's probe (fF).
+
+    The driven node's own total capacitance is printed as label_self, the coupling into a
+    receiver as label_to_receiver.
+    """
+    lines = [f"alter @{probe_name(drive)}[acmag]=1", f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}",
+             f"let c_self = -imag(i({probe_name(drive)}))/(2*pi*{PROBE_FREQUENCY:g})*1e15",
+             f'echo "{label}_self = $&c_self"']
+    for node in receivers:
+        lines += [f"let c_to = imag(i({probe_name(node)}))/(2*pi*{PROBE_FREQUENCY:g})*1e15",
+                  f'echo "{label}_to_{node} = $&c_to"']
+    lines.append(f"alter @{probe_name(drive)}[acmag]=0")
+    return lines
+
+
+def trim_lines(code):
+    return [f"alter @vtrim{bit}[dc]={'$&vdd_level' if (code >> bit) & 1 else '0'}" for bit in range(4)]
+
+
+def caps_decks(header, netlist, common):
+    """Three AC decks {name: text}: unit tops while sampling, lines at their shares, and the
+    comparator and LSB nodes with each DAC group while converting."""
+    head = [f".include {header}", f".include {netlist}", deck.inline("design/camshare_analog.sp"),
+            f".param common={common:.6f}", ".csparam vdd_level={vdd}", ".options rshunt=1e11"]
+    sides = ("p", "n")
+
+    def level(node):
+        return "common" if node.startswith(("line", "hist")) else "vcm"
+
+    # unit tops with every switch open, and a lone unit MIM
+    tops = [f"t{bank_}{slot}_{side}" for bank_ in "ab" for slot in range(UNITS) for side in sides]
+    others = [f"{node}_{side}" for node in ("line_a", "line_b", "hist", "cmp", "lsb") for side in sides]
+    lines = ["camshare model: unit-top capacitances while sampling"] + head + macro_lines({})
+    lines += probe_lines(tops + others, level)
+    lines += ["xref ref 0 cap_cmim w=4u l=4u", "vp_ref ref 0 dc {vcm} ac 0", ".control"]
+    lines += ["alter @vp_ref[acmag]=1", f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}",
+              f"let c_ref = -imag(i(vp_ref))/(2*pi*{PROBE_FREQUENCY:g})*1e15", 'echo "unit_mim = $&c_ref"',
+              "alter @vp_ref[acmag]=0"]
+    for node in tops:
+        lines += measure_lines(node, [], node)
+    lines += [".endc", ".end"]
+    decks = {"caps_tops": "\n".join(lines) + "\n"}
+
+    # each bank's line at its share, with and without the history, over line B's codes
+    probed = [f"{node}_{side}" for node in ("line_a", "line_b", "cmp", "lsb") for side in sides]
+    lines = ["camshare model: line capacitances at the share"] + head + macro_lines({}) + probe_lines(probed, level)
+    lines.append(".control")
+    for bank_ in "ab":
+        codes = range(16) if bank_ == "b" else [None]
+        for code in codes:
+            if code is not None:
+                lines += trim_lines(code)
+            suffix = "" if code is None else f"_code{code}"
+            lines += [f"alter @vc_share_{bank_}[dc]=$&vdd_level"]
+            for side in sides:
+                lines += measure_lines(f"line_{bank_}_{side}", [], f"held_{bank_}_{side}{suffix}")
+            lines += [f"alter @vc_hist_{bank_}[dc]=$&vdd_level"]
+            for side in sides:
+                lines += measure_lines(f"line_{bank_}_{side}", [], f"share_{bank_}_{side}{suffix}")
+            lines += [f"alter @vc_share_{bank_}[dc]=0", f"alter @vc_hist_{bank_}[dc]=0"]
+    lines += [".endc", ".end"]
+    decks["caps_share"] = "\n".join(lines) + "\n"
+
+    # comparator and LSB nodes while converting, and what each group's bottoms couple to them
+    bottoms = [f"b{bank_}{group}_{side}" for bank_ in "ab" for group in GROUPS for side in sides]
+    bottoms += [f"bl{group}_{side}" for group in LSB_GROUPS for side in sides]
+    probed = [f"{node}_{side}" for node in ("line_a", "line_b", "lsb", "hist") for side in sides] + bottoms
+    lines = ["camshare model: comparator and LSB nodes while converting"] + head
+    lines += macro_lines({}) + probe_lines(probed, level)
+    lines.append(".control")
+    for bank_ in "ab":
+        lines += [f"alter @vc_share_{bank_}[dc]=$&vdd_level", f"alter @vc_sel_{bank_}[dc]=$&vdd_level"]
+        for side in sides:
+            main, lsb = f"line_{bank_}_{side}", f"lsb_{side}"
+            lines += measure_lines(main, [lsb], f"node_{bank_}_{side}")
+            lines += measure_lines(lsb, [main], f"lsb_{bank_}_{side}")
+            groups = [f"b{bank_}{group}_{side}" for group in GROUPS] + [f"bl{group}_{side}" for group in LSB_GROUPS]
+            for bottom in groups:
+                lines += measure_lines(bottom, [main, lsb], f"dac_{bank_}_{bottom}")
+        lines += [f"alter @vc_share_{bank_}[dc]=0", f"alter @vc_sel_{bank_}[dc]=0"]
+    lines += [".endc", ".end"]
+    decks["caps_convert"] = "\n".join(lines) + "\n"
+    return decks
+
+
+def read_caps(logs):
+    """Capacitances in fF, averaged over the p and n sides, from the three AC logs."""
+    tops, share, convert = logs["caps_tops"], logs["caps_share"], logs["caps_convert"]
+    caps = {"unit_mim": one(tops, "unit_mim")}
+
+    def mean(log, name):
+        return 0.5 * (one(log, name.format(side="p")) + one(log, name.format(side="n")))
+
+    for bank_ in "ab":
+        caps[f"top_{bank_}"] = np.array([mean(tops, f"t{bank_}{slot}_{{side}}_self") for slot in range(UNITS)])
+        caps[f"node_{bank_}"] = mean(convert, f"node_{bank_}_{{side}}_self")
+        caps[f"lsb_{bank_}"] = mean(convert, f"lsb_{bank_}_{{side}}_self")
+        caps[f"bridge_{bank_}"] = mean(convert, f"node_{bank_}_{{side}}_to_lsb_{{side}}")
+        for group in GROUPS:
+            name = f"dac_{bank_}_b{bank_}{group}_{{side}}"
+            caps[f"group_{bank_}{group}_main"] = mean(convert, f"{name}_to_line_{bank_}_{{side}}")
+            caps[f"group_{bank_}{group}_lsb"] = mean(convert, f"{name}_to_lsb_{{side}}")
+        for group in LSB_GROUPS:
+            name = f"dac_{bank_}_bl{group}_{{side}}"
+            caps[f"lsb_{bank_}{group}_main"] = mean(convert, f"{name}_to_line_{bank_}_{{side}}")
+            caps[f"lsb_{bank_}{group}_lsb"] = mean(convert, f"{name}_to_lsb_{{side}}")
+    caps["held_a"] = mean(share, "held_a_{side}_self")
+    caps["share_a"] = mean(share, "share_a_{side}_self")
+    caps["held_b"] = np.array([mean(share, f"held_b_{{side}}_code{code}_self") for code in range(16)])
+    caps["share_b"] = np.array([mean(share, f"share_b_{{side}}_code{code}_self") for code in range(16)])
+    for name, value in caps.items():
+        if not np.all(np.asarray(value) > 0) and "_lsb" not in name and "_main" not in name:
+            raise RuntimeError(f"capacitance {name} came out {value}, which no circuit gives")
+    return caps
+
+
+# MIM instances of the array netlist, for the mismatch draws
+
+def array_mims(netlist):
+    """cap_cmim instances of cdac_array in the leaf netlist: [(plus, minus, area in um2)]."""
+    text = Path(netlist).read_text()
+    body = re.search(r"^\.subckt\s+cdac_array\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not body:
+        raise RuntimeError(f"{netlist} holds no cdac_array")
+    lines = body.group(1).replace("\n+", " ").splitlines()
+    mims = []
+    for line in lines:
+        words = line.split()
+        if len(words) >= 4 and words[0].lower().startswith("x") and "cap_cmim" in [word.lower() for word in words]:
+            index = [word.lower() for word in words].index("cap_cmim")
+            params = dict(re.findall(r"(\w+)=(\S+)", " ".join(words[index + 1:])))
+            try:
+                width, length = (float(params[key].rstrip("u")) for key in ("w", "l"))
+            except (KeyError, ValueError):
+                raise RuntimeError(f"{netlist}: can't read the size of {words[0]}") from None
+            mims.append((words[1].lower(), words[2].lower(), width * length))
+    if len(mims) < 2 * 2 * UNITS:
+        raise RuntimeError(f"{netlist}: {len(mims)} MIMs in cdac_array, fewer than the banks' units")
+    return mims
+
+
+# the model's block runs
+
+def decks(header, netlist, common):
+    """Every block deck of the model {name: text}."""
+    runs = caps_decks(header, netlist, common)
+    history = f"{common:.6f}"
+    for index, level in enumerate(TAP_LEVELS):
+        runs[f"taps{index}"] = bench_text("benches/taps.sp", header, netlist,
+                                          {"level": f"{level:g}", "v(hist_p)": history, "v(hist_n)": history})
+    residue = {f"l{index}": f"{level:g}" for index, level in enumerate(RESIDUE_LEVELS)}
+    residue.update(count=len(RESIDUE_LEVELS), trim=bank.fused_code())
+    runs["line_reset"] = bench_text("benches/line_reset.sp", header, netlist, residue)
+    runs["sampling"] = bench_text("benches/sampling.sp", header, netlist)
+    runs["dac_settle"] = bench_text("benches/dac_settle.sp", header, netlist)
+    runs["comparator_noise"] = bench_text("benches/comparator_noise.sp", header, netlist)
+    return runs
+
+
+def run(folder, header, netlist, common):
+    """Run the block decks side by side and return their logs {name: text}."""
+    texts = decks(header, netlist, common)
+    deck.run_all(folder, {name: (text, f"{name}.log") for name, text in texts.items()})
+    return {name: (Path(folder) / f"{name}.log").read_text(errors="replace") for name in texts}
+
+
+def read_taps(log):
+    """Each bank-A unit's held voltage, top less bottom, differential, and the input level."""
+    level = one(log, "in_p") - one(log, "in_n")
+    held = [(one(log, f"top{slot}_p") - one(log, f"bot{slot}_p")) - (one(log, f"top{slot}_n") - one(log, f"bot{slot}_n"))
+            for slot in range(UNITS)]
+    return level, np.array(held)
+
+
+def read_residue(log):
+    """The lines' differential level just before the share, per input level: (levels, A, B)."""
+    names = ("ap", "an", "bp", "bn", "sp", "sn")
+    values = {name: np.array(printed(log, name)) for name in names}
+    if len({len(array) for array in values.values()}) != 1 or len(values["ap"]) != len(RESIDUE_LEVELS):
+        raise RuntimeError(f"the line reset log reads {len(values['ap'])} levels where {len(RESIDUE_LEVELS)} were run")
+    return values["sp"] - values["sn"], values["ap"] - values["an"], values["bp"] - values["bn"]
+
+
+def parameters(logs, netlist):
+    """Every parameter of the model from the block logs, with the array's MIMs."""
+    found = {"caps": read_caps(logs), "mims": array_mims(netlist)}
+    taps = [read_taps(logs[f"taps{index}"]) for index in range(len(TAP_LEVELS))]
+    found["tap_levels"] = np.array([level for level, _ in taps])
+    found["tap_held"] = np.array([held for _, held in taps])
+    shares = [(one(logs[f"taps{index}"], "share_level"), one(logs[f"taps{index}"], "share_held"))
+              for index in range(len(TAP_LEVELS))]
+    found["share_levels"] = np.array([level for level, _ in shares])
+    found["share_held"] = np.array([held for _, held in shares])
+    found["residue"] = read_residue(logs["line_reset"])
+    found["sample_settle_lsb"] = one(logs["sampling"], "sample_settle_lsb")
+    found["dac_settle_lsb"] = one(logs["dac_settle"], "dac_settle_lsb")
+    found["comparator_noise_uv"] = one(logs["comparator_noise"], "comparator_noise_uv")
+    return found

@@ -74,11 +74,11 @@ ended SIGNOFF OPEN for signoff/camshare.toml (only the pending items open) and S
 signoff/cdac_array.toml, in 4664 s on 8 cores; its longest benches were tones at ss_cold
 (45 min), bank at ss_cold (30 min) and step at ss_cold (25 min). The capacitor
 array is simulated from its extraction (Magic, capacitance only) in every bench that holds it:
-tones, step, bank, alias15, alias1, dynamic, startup, line_reset and taps. The other blocks are
+tones, step, bank, alias15, alias1, dynamic, startup, line_reset, taps and model. The other blocks are
 schematics, with estimated wire loads for the wires that run outside the array (bank lines,
 history, comparator and LSB ports, clock spine, switch-driver outputs). The sampling and
 dac_settle benches hold their own units with the extracted track part (5.30 fF a unit) as
-estimates. The model is not built. Every whole-circuit bench holds the fused trim code of its
+estimates. Every whole-circuit bench holds the fused trim code of its
 seed from `make trim` on the same circuit (design/trim_codes.txt; code 4 with no mismatch and
 for seeds 1 and 2, the code that line A is tied to).
 
@@ -95,8 +95,8 @@ tt, ss_cold and ff_hot, and the IIR coefficients of the two banks' shares now ag
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | reject: 5.3125 MHz against 312.5 kHz (ideal 24.55 dB) | at least 22 dB | 24.34 dB | 24.52 dB | 24.39 dB | array extracted |
-| alias15: 75.078 MHz, k = 15 (ideal 35.9 dB; project row) | at least 30 dB | 40.40 dB | 39.84 dB | 40.75 dB | array extracted |
-| alias1: 5.078 MHz, k = 1 (ideal 36.2 dB; project row) | at least 30 dB | 39.47 dB | 39.39 dB | 39.78 dB | array extracted |
+| alias15: 75.078 MHz, k = 15 (ideal 35.9 dB; project row) | at least 30 dB | see below | | | array extracted |
+| alias1: 5.078 MHz, k = 1 (ideal 36.2 dB; project row) | at least 30 dB | 35.38 dB (see below) | | | array extracted |
 | iir: IIR coefficient from a step (A's and B's shares printed apart) | 0.313 to 0.353 | 0.332 (0.332, 0.332) | 0.339 (0.339, 0.339) | 0.323 (0.322, 0.323) | array extracted |
 | bank: bank difference at +-90 %, seeds 1 and 2, fused code 4 | at most 0.5 LSB | 0.043, 0.006 LSB | 0.063, 0.042 LSB | 0.017, 0.045 LSB | array extracted |
 | bank_untrimmed: the same at code 8 (printed) | | 0.573, 0.540 LSB | 0.618, 0.602 LSB | 0.523, 0.490 LSB | array extracted |
@@ -111,8 +111,28 @@ tt, ss_cold and ff_hot, and the IIR coefficients of the two banks' shares now ag
 | sample_settle: sampling error before the edge (project row) | at most 0.1 LSB | 1.6e-05 LSB | 0.080 LSB | 0.00019 LSB | schematic |
 | dac_settle: DAC error at the strobe (project row) | at most 0.25 LSB | 0.00031 LSB | 0.015 LSB | 0.0026 LSB | schematic |
 | tap_spread: spread of the 16 tap weights (project row) | at most 1 % | 0.70 % | 0.61 % | 0.66 % | array extracted |
-| alias, sndr, model_gap | | not built | | | model |
+| alias: model, worst k of k x 5 MHz + 78.125 kHz, 5th percentile of 200 seeds | at least 30 dB (33 stretch) | 35.73 dB | 35.74 dB | 35.74 dB | model |
+| alias_edges: the same over both edges, plus and minus 78.125 kHz (project row) | at least 30 dB | 35.73 dB | 35.73 dB | 35.74 dB | model |
+| sndr: model, 1.00098 MHz at -1 dBFS after the model's trim, worst of 200 seeds (pending; sndr_tt holds tt alone) | at least 36 dB (38 stretch) | 37.22 dB | 38.47 dB | 35.80 dB | model |
+| model without mismatch: alias at k = 1 and k = 15, SNDR with noise (printed) | | 36.27, 35.87, 37.49 dB | 36.26, 35.88, 38.66 dB | 36.25, 35.88, 36.35 dB | model |
+| model without mismatch: gain error of the codes (printed; transistors in the gain row) | | +1.46 % | -0.06 % | +4.39 % | model |
+| model_gap: model's rejection of row 1 against the transistors' | at most 1 dB | 0.22 dB | 0.04 dB | 0.17 dB | model and array extracted |
 | logic_bench, logic_reset, flow_route, flow_setup, flow_hold | | not built | | | |
+
+The alias rows now hold the alias against the ideal passband times each bank's own gain at
+the held node, read from a third run at a DC level (0.622 and 0.624 at tt), because the held
+node carries only about 0.62 of the ideal value. Before, they read about 4 dB high: 39.47,
+39.39 and 39.78 dB for k = 1 and 40.40, 39.84 and 40.75 dB for k = 15 in the run above. alias1
+at tt reads 35.38 dB from `signoff sim signoff/camshare.toml alias1 --corner tt` on the
+working tree of the model's commit; the other alias figures come with its clean-clone run.
+
+The model rows come from the model (camshare/model.py, doc/model.md) on its block runs:
+`signoff sim signoff/camshare.toml model --corner tt` in a scratch copy of the same working tree
+for tt, and the same block decks run at ss_cold and ff_hot in a scratch folder with the header
+that signoff writes, for the other two corners. model_gap uses the model's 24.56 dB at every
+corner against the transistors' reject of the run above; the tones bench prints its own. The
+model's SNDR misses 36 dB at ff_hot, where the LSB section's weight of 0.933 alone leaves
+36.5 dB without noise (signoff/pending, doc/failures.md).
 
 The bank row at ss_cold over trim codes 4 to 8, seeds 1 and 2: 0.063 and 0.042 LSB at code 4,
 0.223 and 0.202 at code 5, 0.349 and 0.337 at code 6, 0.472 and 0.460 at code 7, 0.618 and 0.602
@@ -121,7 +141,11 @@ signoff/camshare.toml bank --corner ss_cold` on the circuit of e4b7fc6 in scratc
 design/trim_codes.txt held that code).
 
 The planted faults both failed their rows as they must: precharge_to_vcm (line B's precharge
-to VCM instead of VREFP) fails line_reset, and tap_pmos_phase fails sample_settle.
+to VCM instead of VREFP) fails line_reset, and tap_pmos_phase fails sample_settle. A third,
+driver_ref_unscaled (the bottom driver's VREFP switches at one unit's width for every group),
+is aimed at the model's sndr_tt row, the SNDR at typical alone, because sndr already misses at
+ff_hot: the DAC settling bench reads 5.5 LSB at ss_cold with it, and the model's SNDR reads 31.0 dB at
+tt and 24.9 dB at ss_cold (`signoff sim` of model on a patched scratch copy).
 
 The controller's loads, from `signoff sim signoff/camshare.toml ctrl_edges` at each corner on
 commit 88b47df (schematic; ctrl_edges is not a row, so `signoff run` does not run it): a kit
@@ -184,6 +208,7 @@ switches change, and commit design/trim_codes.txt with them.
 
 - doc/design_review.rst: the review of the plan, with the test that covers each finding
 - doc/failures.md: design failures met so far, with their causes and fixes
+- doc/model.md: the model's equations and the block run behind each parameter
 - doc/mismatch_seeds.md: the check that a mismatch seed draws the same at every corner
 - doc/crossings.md: the blocks at the crossings of the specification's ranges
 - doc/cdac_array.png: the drawn capacitor array

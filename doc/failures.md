@@ -172,6 +172,12 @@ with the nodes' own loads in (2.1, 6.3, 13.7 and 29.8 fF): steps of 3.4 to 5.3 f
 at tt then read plus - minus of +0.57, +0.06, -0.18 and -0.42 LSB at codes 4, 6, 7 and 8 for
 seed 1 (+0.66, +0.14, -0.09, -0.33 for seed 2), about -0.24 LSB a code with no step backwards.
 
+**Interleaved bank lanes.** While the array was redrawn alike for both banks, one layout
+put bank A's and bank B's bottom lanes side by side in each bank row. The extraction gave
+72 fF between A's and B's groups of 8, so one bank's bottoms would be kicked by the other's
+code. Fix: each bank's lanes stay together, one bank's below the islands and the other's
+above, swapped between the array's halves (layout/cdac_array.py, row_lanes).
+
 **Step estimator mixed the banks.** The clean-clone run of commit 717bae9 read iir = 0.314,
 0.327 and 0.303 at tt, ss_cold and ff_hot, below the 0.313 limit at ff_hot, where the runs
 before line A's trim moved from code 8 to 4 had read 0.330, 0.340 and 0.321. The step bench
@@ -313,6 +319,45 @@ of e4b7fc6, with the dynamic bench reading seven nodes a conversion (the same fr
 4664 s: tones 31 to 45 minutes a corner, bank 20 to 30, step 17 to 25, and dynamic, which
 started after 58 minutes, 13 to 16. That is below the 90 minutes but closer to them, and the
 model's benches come next.
+
+## Model and its benches
+
+**The alias rows read about 4 dB high.** The alias benches held the transistors' held
+magnitude against the ideal filter's, but the held node carries only 16 (Cu + c_u) /
+(16 (Cu + c_u) + c) of the ideal value, about 0.62, because the line takes its share of every
+sample. The codes do not see it, since the DAC converts the charge, but the held voltage
+does. So alias1 read 39.47 dB at tt against the ideal 36.2 dB, and k = 15 read 40.40 dB against
+35.9 dB, which looked like a systematic notch shift that nothing explained. Fix: each alias
+bench runs a third deck at a DC level of the tone's amplitude, with the history preset near its
+steady state, and reads each bank's own gain at the held node from frames 1 and 2 (0.622 and
+0.624 at tt); the reference is the ideal passband times that gain. alias1 at tt now reads
+35.38 dB (`signoff sim` of alias1 at tt on the working tree).
+
+**The share of 16 units sampled at once was not the bank's share.** The first share deck let
+all 16 units sample the level in one slot. At ss_cold it showed a dead zone of about 3 mV
+near zero, and at tt it was flat within 0.02 %, while the transistors' own held values on
+the 312.5 kHz tone fall by 1.8 % from 0.26 V to 0.67 V at tt. With all 16 units on the line at
+once, the line drops by 60 % as the switches close and IN_X must recover it near VCM, where
+it is weakest at ss_cold; one unit a slot moves the line by a few percent. Fix: the taps bench
+runs on into the conversion frame (precharge, share, H_A open) and reads the line before F4,
+so the share follows each unit's own slot. It reads 0.4208, 0.4310, 0.4342 and 0.4222 of the
+level at -0.72, -0.3, 0.2 and 0.64 V at tt.
+
+**A quarter-width comparator pair would not fail a model row.** The planned model fault cut
+the StrongARM's input pair to a quarter of its width. The comparator's .noise estimate rose
+from 610 to 972 uV at tt (the integration time grows from 52 to 78 ps, which narrows the noise
+bandwidth), which costs the model's SNDR about 0.5 dB at tt, so no row would catch it. Taken
+instead: the bottom driver's VREFP switches left at one unit's width for every group. The
+DAC settling bench then reads 5.5 LSB at ss_cold (0.015 LSB drawn right), and the model's SNDR
+row fails.
+
+**SNDR at ff_hot, first reading.** The model bench's SNDR falls below the specification's
+36 dB at ff_hot. Analysis on the model's parameters at ff_hot, without mismatch: the LSB
+section steps 0.933 of its weight against the group of 8, which leaves 36.5 dB with no noise
+(39.0 dB with the weight set to 1), and the bank's level-dependent gain through the share
+costs 0.7 dB more (37.3 dB with a linear share). The comparator's noise costs about 0.6 dB.
+So the bridge, open as bridge_weight, sets this row. Not fixed yet; the row stays in
+signoff/pending with its figure.
 
 ## Comparator and clock buffer
 

@@ -1,0 +1,68 @@
+# The converter's model
+
+camshare/model.py holds the converter as charge equations, so that the rows that need many
+mismatch draws or long records (alias over 200 seeds, SNDR over 1024 outputs) can be judged
+without a transistor run for each. Every parameter comes from block decks that the bench runs
+itself at its own corner, through the corner header and leaf netlist that signoff hands it,
+and the bench prints each one with the run that gave it.
+
+## Equations
+
+Charges are differential, in fC. In its conversion frame n, bank X shares
+
+    y(n) = [sum_m C_m s_m + c_X r_X + C_H y(n - 1)] / T_X
+
+and then holds Q(n) = T'_X y(n) on its units and line once H_X opens. Banks alternate, A in
+odd frames, and share one history. The terms are:
+
+| Term | Meaning | Block run |
+|---|---|---|
+| C_m | sampling capacitance of unit m: its MIM, track and S_k junction | caps_tops (AC probe on each top, switches open) |
+| s_m | what unit m brings of its level x: the bank's net level F(x) plus the unit's own departure from the bank's mean, less the settling error | taps at four levels, with the share that follows |
+| c_X r_X | the line-side capacitance times what the precharge leaves of the line's level, a 17th tap | caps_share, line_reset at five levels |
+| T_X, T'_X | everything that shares with and without the history, by trim code for line B | caps_share |
+| W_j | DAC step of group j, 0.8 V on its bottoms: main-node coupling plus the LSB node's through the bridge, C_b / C_L | caps_convert |
+| noise | kT/C of every sample, of the precharge, of the share and of the node resets, and the comparator's input noise times the node's capacitance | temperature, caps, comparator_noise |
+| settling | the part of the last DAC step that has not arrived at the strobe | dac_settle |
+
+F(x) needs the share and not only the held unit. S_k gives part of its channel charge to its
+unit as it opens at the end of the sample (the unit holds 5 to 9 % more than its level at tt)
+and takes channel charge back from the shared node as it closes at F2. The taps bench
+therefore runs on into the conversion frame and reads the line before F4, and
+F(x) = y T_A / sum C_m for a history that starts at zero. Its cubic through the four levels
+keeps the compression that the transistors show: the share holds 0.4342 of the level at 0.2 V
+and 0.4208 at -0.72 V at tt, and the whole circuit's held values on the 312.5 kHz tone of the
+tones bench fall by 1.8 % from 0.26 to 0.67 V.
+
+The SAR compares Q, less the DAC steps already taken, with zero at each strobe, b6 first, with
+VCM-based switching. The comparator's noise is an estimate, because ngspice has no periodic
+noise analysis and its devices are silent in transient: benches/comparator_noise.sp takes the
+input pair's .noise density at the start of evaluation through the integrator's bandwidth
+1/(2 T_int), with T_int from a transient of the same comparator.
+
+## Mismatch and trim
+
+For each seed every MIM of the array's netlist (extracted, as signoff simulates it) is drawn
+once with the kit's 1 %/sqrt(area in um2), on each side, and moves the capacitances it belongs
+to: a unit its C_m, T_X, T'_X and its group's step, a line-side DAC capacitor its line and
+its group, an LSB unit, the bridge, the history or a trim capacitor. Switch junctions and
+wiring are not drawn. The model's trim is camshare/trim.py's search, the one that trims the
+transistors, fed with the model's A - B at plus and minus 90 % of full scale with the DAC
+forced, read as the bank bench reads it.
+
+## Figures
+
+The bench runs 200 fixed seeds at every corner. alias_p5_db is the 5th percentile over seeds
+of the worst rejection of k x 5 MHz + 78.125 kHz, k = 1 to 15, against the 78.125 kHz tone,
+at -1 dBFS. alias_edges_p5_db takes the worse of both edges. sndr_db is the worst SNDR of the
+codes of a 1.00098 MHz tone at -1 dBFS (205 cycles in 1024 outputs) after the model's trim.
+Without mismatch the bench prints the rejection at every k and the SNDR, with and without
+noise. The tones bench runs the same block decks beside its transistor runs and holds the
+model's rejection of 5.3125 MHz against 312.5 kHz against the transistors' (model_gap_db).
+
+## What it leaves out
+
+The model does not take the bank's settling through IN_X and S_k at high input frequencies
+beyond the settling error of the sampling bench, charge injection of H_X, SEL_X and the node
+resets beyond what the share run shows, the p and n lines' difference (line_pn_match in
+signoff/pending) or bank B's own tap pattern (bank B takes bank A's).
