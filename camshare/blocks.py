@@ -113,7 +113,9 @@ def measure_lines(drive, receivers, label):
     for node in receivers:
         lines += [f"let c_to = imag(i({probe_name(node)}))/(2*pi*{PROBE_FREQUENCY:g})*1e15",
                   f'echo "{label}_to_{node} = $&c_to"']
-    lines.append(f"alter @{probe_name(drive)}[acmag]=0")
+    # ngspice keeps every plot, and a plot of the whole analog top holds all its nodes: about
+    # 60 MB an analysis, which took a deck of 65 analyses to 3.7 GB and the OOM killer
+    lines += [f"alter @{probe_name(drive)}[acmag]=0", "destroy all"]
     return lines
 
 
@@ -139,7 +141,7 @@ def caps_decks(header, netlist, common):
     lines += ["xref ref 0 cap_cmim w=4u l=4u", "vp_ref ref 0 dc {vcm} ac 0", ".control"]
     lines += ["alter @vp_ref[acmag]=1", f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}",
               f"let c_ref = -imag(i(vp_ref))/(2*pi*{PROBE_FREQUENCY:g})*1e15", 'echo "unit_mim = $&c_ref"',
-              "alter @vp_ref[acmag]=0"]
+              "alter @vp_ref[acmag]=0", "destroy all"]
     for node in tops:
         lines += measure_lines(node, [], node)
     lines += [".endc", ".end"]

@@ -351,6 +351,13 @@ instead: the bottom driver's VREFP switches left at one unit's width for every g
 DAC settling bench then reads 5.5 LSB at ss_cold (0.015 LSB drawn right), and the model's SNDR
 row fails.
 
+**AC probes killed by the OOM killer.** In the clean-clone run of 43b65ef, the tones bench at
+ff_hot stopped because the kernel killed its caps_tops deck (ngspice at 3.7 GB, "approaching
+max data size"). ngspice keeps every plot, and each AC analysis of the whole analog top keeps
+all of its nodes, about 60 MB; the deck runs 65 analyses, and some 40 ngspice processes shared
+the 23 GB. Fix: `destroy all` after each probe's figures are printed. The three AC decks now
+peak at 156 MB and give the same capacitances to the last digit at tt.
+
 **SNDR at ff_hot, first reading.** The model bench's SNDR falls below the specification's
 36 dB at ff_hot. Analysis on the model's parameters at ff_hot, without mismatch: the LSB
 section steps 0.933 of its weight against the group of 8, which leaves 36.5 dB with no noise
