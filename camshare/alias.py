@@ -44,9 +44,9 @@ def ideal_held(frequency):
     return np.array([math.hypot(parts[0][frame], parts[1][frame]) for frame in READ])
 
 
-def held_values(record):
+def held_values(record, read=READ):
     """Held differential voltage of the converting bank before F4 of each read frame."""
-    return np.array([tones.held_value(record, frame) for frame in READ])
+    return np.array([tones.held_value(record, frame) for frame in read])
 
 
 def dc_sources():
@@ -116,8 +116,7 @@ def main():
                                       bank.HELD_RATIO * tones.AMPLITUDE), "dc.txt")
     deck.run_all(folder, decks)
     held = {name: held_values(wave.read_wrdata(folder / f"{name}.txt", SAVES)) for name in PHASES}
-    record = wave.read_wrdata(folder / "dc.txt", SAVES)
-    held["dc"] = np.array([tones.held_value(record, frame) for frame in DC_READ]) / tones.AMPLITUDE
+    held["dc"] = held_values(wave.read_wrdata(folder / "dc.txt", SAVES), DC_READ) / tones.AMPLITUDE
     for name in held:
         print(f"{name} held mV: {' '.join(f'{1e3 * value:.4f}' for value in held[name])}")
     for name, value in figures(held, k).items():

@@ -138,10 +138,8 @@ def caps_decks(header, netlist, common):
     others = [f"{node}_{side}" for node in ("line_a", "line_b", "hist", "cmp", "lsb") for side in sides]
     lines = ["camshare model: unit-top capacitances while sampling"] + head + macro_lines({})
     lines += probe_lines(tops + others, level)
-    lines += ["xref ref 0 cap_cmim w=4u l=4u", "vp_ref ref 0 dc {vcm} ac 0", ".control"]
-    lines += ["alter @vp_ref[acmag]=1", f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}",
-              f"let c_ref = -imag(i(vp_ref))/(2*pi*{PROBE_FREQUENCY:g})*1e15", 'echo "unit_mim = $&c_ref"',
-              "alter @vp_ref[acmag]=0", "destroy all"]
+    lines += ["xref ref 0 cap_cmim w=4u l=4u", f"{probe_name('ref')} ref 0 dc {{vcm}} ac 0", ".control"]
+    lines += measure_lines("ref", [], "unit_mim")
     for node in tops:
         lines += measure_lines(node, [], node)
     lines += [".endc", ".end"]
@@ -192,7 +190,7 @@ def caps_decks(header, netlist, common):
 def read_caps(logs):
     """Capacitances in fF, averaged over the p and n sides, from the three AC logs."""
     tops, share, convert = logs["caps_tops"], logs["caps_share"], logs["caps_convert"]
-    caps = {"unit_mim": one(tops, "unit_mim")}
+    caps = {"unit_mim": one(tops, "unit_mim_self")}
 
     def mean(log, name):
         return 0.5 * (one(log, name.format(side="p")) + one(log, name.format(side="n")))

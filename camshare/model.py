@@ -23,12 +23,12 @@ from camshare import bank, blocks, deck, frames, measure, trim
 BOLTZMANN = 1.380649e-23
 MIM_MATCH = 0.01                  # cap_cmim: sigma of C is 1 % / sqrt(area in um2)
 UNIT_AREA = 16.0                  # um2 of a 4 x 4 um unit
-SAMPLE_WINDOW = frames.HALF       # the CLK-high half that a unit tracks in
 DAC_STEP_LSB = 32                 # the DAC settling bench steps the 8-unit group
 SETTLE_STEP = 0.8                 # V, largest differential step of the sampling bench
 STEPS = ("8", "4", "2", "L4", "L2", "L1")   # DAC steps after b6 to b1
 LINE_A_CODE = 4                   # line A's trim capacitors, tied on
 SEEDS = range(1, 201)
+AMPLITUDE = measure.FULL_SCALE / 2 * 10 ** (-1 / 20)   # differential peak, -1 dBFS
 
 
 class Bank:
@@ -281,8 +281,7 @@ class Converter:
         """Residue in LSB at the comparator node with the DAC forced to fcode, as the bank bench reads it."""
         signs = np.array([1 if (fcode >> (6 - step)) & 1 else -1 for step in range(len(STEPS))])
         dac = float(np.sum(signs * self.banks[name].weights(self.parameters.vref)))
-        threshold = measure.force_threshold(fcode)
-        return (charge - dac) / (dac / (threshold - measure.MID_CODE))
+        return measure.residue_lsb(charge, charge - dac, measure.force_threshold(fcode))[0]
 
     def bank_differences(self):
         """A - B in LSB at +90 % and at -90 % of full scale, the trim's two readings."""
@@ -302,7 +301,7 @@ class Converter:
         """
         if self.noise and rng is None:
             raise ValueError("a noisy run needs its own random generator")
-        lsb_charge = self.banks["a"].weights(self.parameters.vref)[0] / (DAC_STEP_LSB // 1)
+        lsb_charge = self.banks["a"].weights(self.parameters.vref)[0] / DAC_STEP_LSB
         history = None
         outputs = []
         for frame in range(1, count + 1):
@@ -367,7 +366,7 @@ def tones(frequencies, amplitude):
 
 def held_amplitude(converter, frequencies, output, warm=12, measured=64):
     """Amplitude of the held charge (LSB) of each tone at the output frequency, bank image fitted apart."""
-    values = converter.run(tones(frequencies, measure.FULL_SCALE / 2 * 10 ** (-1 / 20)), warm + measured, quantize=False)
+    values = converter.run(tones(frequencies, AMPLITUDE), warm + measured, quantize=False)
     times = output_times(warm + measured)[warm:]
     values = values[..., warm:]
     omega = 2 * math.pi * output * times
@@ -398,10 +397,9 @@ SNDR_WARM = 16
 def sndr(converter, rng):
     """SNDR (dB) of the codes of a -1 dBFS tone near 1 MHz, and the fitted code gain against the ideal filter."""
     count = SNDR_WARM + SNDR_OUTPUTS
-    amplitude = measure.FULL_SCALE / 2 * 10 ** (-1 / 20)
-    codes = converter.run(tone(SNDR_TONE, amplitude), count, rng)[SNDR_WARM:]
+    codes = converter.run(tone(SNDR_TONE, AMPLITUDE), count, rng)[SNDR_WARM:]
     times = output_times(count)[SNDR_WARM:]
-    ideal = measure.ideal_filter(np.array([amplitude * np.cos(2 * math.pi * SNDR_TONE * np.array(frames.sample_times(frame)))
+    ideal = measure.ideal_filter(np.array([AMPLITUDE * np.cos(2 * math.pi * SNDR_TONE * np.array(frames.sample_times(frame)))
                                            for frame in range(count)]))[SNDR_WARM:]
     fitted = measure.sine_fit(times, codes.astype(float), SNDR_TONE)[0] * measure.LSB
     return measure.sndr_db(times, codes.astype(float), SNDR_TONE), fitted / measure.sine_fit(times, ideal, SNDR_TONE)[0]
@@ -412,9 +410,8 @@ def trimmed(parameters, banks):
     return trim.search(lambda code: Converter(parameters, banks, code, noise=False).bank_differences())
 
 
-def seed_figures(parameters, seed):
-    rng = np.random.default_rng(seed)
-    banks = draw(parameters, rng)
+def draw_figures(parameters, banks, rng):
+    """Trim, rejection and SNDR of one draw of the capacitances; rng also gives the noise."""
     code, measured = trimmed(parameters, banks)
     upper, lower = rejection(Converter(parameters, banks, code, noise=False))
     value, gain = sndr(Converter(parameters, banks, code), rng)
@@ -422,14 +419,16 @@ def seed_figures(parameters, seed):
             "sndr": value, "gain": gain}
 
 
+def seed_figures(parameters, seed):
+    rng = np.random.default_rng(seed)
+    return draw_figures(parameters, draw(parameters, rng), rng)
+
+
 def nominal_figures(parameters):
     banks = {name: one.copy() for name, one in parameters.banks.items()}
-    code, measured = trimmed(parameters, banks)
-    upper, lower = rejection(Converter(parameters, banks, code, noise=False))
-    value, gain = sndr(Converter(parameters, banks, code), np.random.default_rng(0))
-    quiet, _ = sndr(Converter(parameters, banks, code, noise=False), None)
-    return {"code": code, "bank_lsb": trim.worst(*measured[code]), "upper": upper, "lower": lower,
-            "sndr": value, "quiet_sndr": quiet, "gain": gain}
+    result = draw_figures(parameters, banks, np.random.default_rng(0))
+    result["quiet_sndr"], _ = sndr(Converter(parameters, banks, result["code"], noise=False), None)
+    return result
 
 
 def reject_db(parameters, passband, alias, output):
