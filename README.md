@@ -95,8 +95,8 @@ tt, ss_cold and ff_hot, and the IIR coefficients of the two banks' shares now ag
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | reject: 5.3125 MHz against 312.5 kHz (ideal 24.55 dB) | at least 22 dB | 24.34 dB | 24.52 dB | 24.39 dB | array extracted |
-| alias15: 75.078 MHz, k = 15 (ideal 35.9 dB; project row) | at least 30 dB | see below | | | array extracted |
-| alias1: 5.078 MHz, k = 1 (ideal 36.2 dB; project row) | at least 30 dB | 35.38 dB (see below) | | | array extracted |
+| alias15: 75.078 MHz, k = 15 (ideal 35.9 dB; project row; run of 43b65ef) | at least 30 dB | 36.31 dB | 35.99 dB | 36.37 dB | array extracted |
+| alias1: 5.078 MHz, k = 1 (ideal 36.2 dB; project row; run of 43b65ef) | at least 30 dB | 35.38 dB | 35.55 dB | 35.41 dB | array extracted |
 | iir: IIR coefficient from a step (A's and B's shares printed apart) | 0.313 to 0.353 | 0.332 (0.332, 0.332) | 0.339 (0.339, 0.339) | 0.323 (0.322, 0.323) | array extracted |
 | bank: bank difference at +-90 %, seeds 1 and 2, fused code 4 | at most 0.5 LSB | 0.043, 0.006 LSB | 0.063, 0.042 LSB | 0.017, 0.045 LSB | array extracted |
 | bank_untrimmed: the same at code 8 (printed) | | 0.573, 0.540 LSB | 0.618, 0.602 LSB | 0.523, 0.490 LSB | array extracted |
@@ -116,22 +116,23 @@ tt, ss_cold and ff_hot, and the IIR coefficients of the two banks' shares now ag
 | sndr: model, 1.00098 MHz at -1 dBFS after the model's trim, worst of 200 seeds (pending; sndr_tt holds tt alone) | at least 36 dB (38 stretch) | 37.22 dB | 38.47 dB | 35.80 dB | model |
 | model without mismatch: alias at k = 1 and k = 15, SNDR with noise (printed) | | 36.27, 35.87, 37.49 dB | 36.26, 35.88, 38.66 dB | 36.25, 35.88, 36.35 dB | model |
 | model without mismatch: gain error of the codes (printed; transistors in the gain row) | | +1.46 % | -0.06 % | +4.39 % | model |
-| model_gap: model's rejection of row 1 against the transistors' | at most 1 dB | 0.22 dB | 0.04 dB | 0.17 dB | model and array extracted |
+| model_gap: model's rejection of row 1 against the transistors' (run of 43b65ef; ff_hot see below) | at most 1 dB | 0.22 dB | 0.04 dB | no figure | model and array extracted |
 | logic_bench, logic_reset, flow_route, flow_setup, flow_hold | | not built | | | |
 
 The alias rows now hold the alias against the ideal passband times each bank's own gain at
-the held node, read from a third run at a DC level (0.622 and 0.624 at tt), because the held
-node carries only about 0.62 of the ideal value. Before, they read about 4 dB high: 39.47,
-39.39 and 39.78 dB for k = 1 and 40.40, 39.84 and 40.75 dB for k = 15 in the run above. alias1
-at tt reads 35.38 dB from `signoff sim signoff/camshare.toml alias1 --corner tt` on the
-working tree of the model's commit; the other alias figures come with its clean-clone run.
+the held node, read from a third run at a DC level (0.622 and 0.624 at tt, 0.640 and 0.642
+at ss_cold, 0.602 and 0.604 at ff_hot), because the held node carries only about 0.62 of the
+ideal value. Before, they read about 4 dB high: 39.47, 39.39 and 39.78 dB for k = 1 and 40.40,
+39.84 and 40.75 dB for k = 15 in the run above. The alias and model figures come from the
+clean-clone `.ci/run` of 43b65ef (5414 s), which ended SIGNOFF FAIL: tones at ff_hot gave no
+values, because the kernel's OOM killer stopped its capacitance deck (doc/failures.md; fixed
+in 7e6d6b1). The other transistor rows of the table are from the run of e4b7fc6; those that
+43b65ef also ran read the same.
 
-The model rows come from the model (camshare/model.py, doc/model.md) on its block runs:
-`signoff sim signoff/camshare.toml model --corner tt` in a scratch copy of the same working tree
-for tt, and the same block decks run at ss_cold and ff_hot in a scratch folder with the header
-that signoff writes, for the other two corners. model_gap uses the model's 24.56 dB at every
-corner against the transistors' reject of the run above; the tones bench prints its own. The
-model's SNDR misses 36 dB at ff_hot, where the LSB section's weight of 0.933 alone leaves
+The model rows come from the model (camshare/model.py, doc/model.md) on the block runs of the
+model bench in that run. At ff_hot the model reads 24.56 dB for row 1, as at the other
+corners, against the transistors' 24.39 dB of the run of e4b7fc6, about 0.17 dB apart; the
+tones bench's own model_gap at ff_hot comes with the next clean-clone run. The model's SNDR misses 36 dB at ff_hot, where the LSB section's weight of 0.933 alone leaves
 36.5 dB without noise (signoff/pending, doc/failures.md).
 
 The bank row at ss_cold over trim codes 4 to 8, seeds 1 and 2: 0.063 and 0.042 LSB at code 4,
