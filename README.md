@@ -69,10 +69,12 @@ leaves the history as it was. DVALID first rises in frame 1 after the release.
 ## Results
 
 The figures below come from `.ci/run` (`make test`, which runs `signoff run` on each
-configuration) on a clean clone of commit e4b7fc6 with an empty HOME (signoff 1.6c), which
+configuration) on a clean clone of commit 61653d4 with an empty HOME (signoff 1.6c), which
 ended SIGNOFF OPEN for signoff/camshare.toml (only the pending items open) and SIGNOFF PASS for
-signoff/cdac_array.toml, in 4664 s on 8 cores; its longest benches were tones at ss_cold
-(45 min), bank at ss_cold (30 min) and step at ss_cold (25 min). The capacitor
+signoff/cdac_array.toml, in 5267 s on 8 cores. The clone did not sit beside the shared lock,
+so that run compared no lock; the run of 43b65ef did, and its lock check passed. Every
+transistor row that both runs and the earlier run of e4b7fc6 hold reads the same in all
+three, except tap_spread (below). The capacitor
 array is simulated from its extraction (Magic, capacitance only) in every bench that holds it:
 tones, step, bank, alias15, alias1, dynamic, startup, line_reset, taps and model. The other blocks are
 schematics, with estimated wire loads for the wires that run outside the array (bank lines,
@@ -95,8 +97,8 @@ tt, ss_cold and ff_hot, and the IIR coefficients of the two banks' shares now ag
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | reject: 5.3125 MHz against 312.5 kHz (ideal 24.55 dB) | at least 22 dB | 24.34 dB | 24.52 dB | 24.39 dB | array extracted |
-| alias15: 75.078 MHz, k = 15 (ideal 35.9 dB; project row; run of 43b65ef) | at least 30 dB | 36.31 dB | 35.99 dB | 36.37 dB | array extracted |
-| alias1: 5.078 MHz, k = 1 (ideal 36.2 dB; project row; run of 43b65ef) | at least 30 dB | 35.38 dB | 35.55 dB | 35.41 dB | array extracted |
+| alias15: 75.078 MHz, k = 15 (ideal 35.9 dB; project row) | at least 30 dB | 36.31 dB | 35.99 dB | 36.37 dB | array extracted |
+| alias1: 5.078 MHz, k = 1 (ideal 36.2 dB; project row) | at least 30 dB | 35.38 dB | 35.55 dB | 35.41 dB | array extracted |
 | iir: IIR coefficient from a step (A's and B's shares printed apart) | 0.313 to 0.353 | 0.332 (0.332, 0.332) | 0.339 (0.339, 0.339) | 0.323 (0.322, 0.323) | array extracted |
 | bank: bank difference at +-90 %, seeds 1 and 2, fused code 4 | at most 0.5 LSB | 0.043, 0.006 LSB | 0.063, 0.042 LSB | 0.017, 0.045 LSB | array extracted |
 | bank_untrimmed: the same at code 8 (printed) | | 0.573, 0.540 LSB | 0.618, 0.602 LSB | 0.523, 0.490 LSB | array extracted |
@@ -110,29 +112,29 @@ tt, ss_cold and ff_hot, and the IIR coefficients of the two banks' shares now ag
 | startup: first two outputs after a 16-period reset, history at +0.7 V (project row) | at most 1 LSB | 0.013 LSB | 0.012 LSB | 0.014 LSB | array extracted |
 | sample_settle: sampling error before the edge (project row) | at most 0.1 LSB | 1.6e-05 LSB | 0.080 LSB | 0.00019 LSB | schematic |
 | dac_settle: DAC error at the strobe (project row) | at most 0.25 LSB | 0.00031 LSB | 0.015 LSB | 0.0026 LSB | schematic |
-| tap_spread: spread of the 16 tap weights (project row) | at most 1 % | 0.70 % | 0.61 % | 0.66 % | array extracted |
+| tap_spread: spread of the 16 tap weights (project row) | at most 1 % | 0.79 % | 0.62 % | 0.73 % | array extracted |
 | alias: model, worst k of k x 5 MHz + 78.125 kHz, 5th percentile of 200 seeds | at least 30 dB (33 stretch) | 35.73 dB | 35.74 dB | 35.74 dB | model |
 | alias_edges: the same over both edges, plus and minus 78.125 kHz (project row) | at least 30 dB | 35.73 dB | 35.73 dB | 35.74 dB | model |
 | sndr: model, 1.00098 MHz at -1 dBFS after the model's trim, worst of 200 seeds (pending; sndr_tt holds tt alone) | at least 36 dB (38 stretch) | 37.22 dB | 38.47 dB | 35.80 dB | model |
 | model without mismatch: alias at k = 1 and k = 15, SNDR with noise (printed) | | 36.27, 35.87, 37.49 dB | 36.26, 35.88, 38.66 dB | 36.25, 35.88, 36.35 dB | model |
 | model without mismatch: gain error of the codes (printed; transistors in the gain row) | | +1.46 % | -0.06 % | +4.39 % | model |
-| model_gap: model's rejection of row 1 against the transistors' (run of 43b65ef; ff_hot see below) | at most 1 dB | 0.22 dB | 0.04 dB | no figure | model and array extracted |
+| model_gap: model's rejection of row 1 against the transistors' | at most 1 dB | 0.22 dB | 0.04 dB | 0.17 dB | model and array extracted |
 | logic_bench, logic_reset, flow_route, flow_setup, flow_hold | | not built | | | |
 
 The alias rows now hold the alias against the ideal passband times each bank's own gain at
 the held node, read from a third run at a DC level (0.622 and 0.624 at tt, 0.640 and 0.642
 at ss_cold, 0.602 and 0.604 at ff_hot), because the held node carries only about 0.62 of the
 ideal value. Before, they read about 4 dB high: 39.47, 39.39 and 39.78 dB for k = 1 and 40.40,
-39.84 and 40.75 dB for k = 15 in the run above. The alias and model figures come from the
-clean-clone `.ci/run` of 43b65ef (5414 s), which ended SIGNOFF FAIL: tones at ff_hot gave no
-values, because the kernel's OOM killer stopped its capacitance deck (doc/failures.md; fixed
-in 7e6d6b1). The other transistor rows of the table are from the run of e4b7fc6; those that
-43b65ef also ran read the same.
+39.84 and 40.75 dB for k = 15 in the clean-clone run of e4b7fc6. The taps bench now runs on
+into the share, with the precharge switch on its line as in the macro and a 0.5 ns maximum
+step, and its spread moved from 0.70, 0.61 and 0.66 % to the figures above; the two changes
+were not run apart. An earlier clean-clone run, of 43b65ef (5414 s), ended SIGNOFF FAIL,
+because the kernel's OOM killer stopped the capacitance deck of tones at ff_hot
+(doc/failures.md, fixed in 7e6d6b1).
 
 The model rows come from the model (camshare/model.py, doc/model.md) on the block runs of the
-model bench in that run. At ff_hot the model reads 24.56 dB for row 1, as at the other
-corners, against the transistors' 24.39 dB of the run of e4b7fc6, about 0.17 dB apart; the
-tones bench's own model_gap at ff_hot comes with the next clean-clone run. The model's SNDR misses 36 dB at ff_hot, where the LSB section's weight of 0.933 alone leaves
+model bench, and model_gap from the tones bench's own block runs, in the run of 61653d4. The
+model reads 24.56 dB for row 1 at every corner. The model's SNDR misses 36 dB at ff_hot, where the LSB section's weight of 0.933 alone leaves
 36.5 dB without noise (signoff/pending, doc/failures.md).
 
 The bank row at ss_cold over trim codes 4 to 8, seeds 1 and 2: 0.063 and 0.042 LSB at code 4,
