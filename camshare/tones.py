@@ -152,7 +152,12 @@ def figures(records):
     result["gain_err_pct"] = 100 * (gain - 1)
     result["offset_lsb"] = offset
 
-    result["power_uw"] = 1e6 * max(frame_power(part, POWER_SOURCES) for parts in records.values() for part in parts)
+    parts = [part for parts in records.values() for part in parts]
+    heaviest = max(parts, key=lambda part: frame_power(part, POWER_SOURCES))
+    result["power_uw"] = 1e6 * frame_power(heaviest, POWER_SOURCES)
+    # each source's share of that record, for the datasheet
+    for name in POWER_SOURCES:
+        result[f"power_{name.removesuffix('_src')}_uw"] = 1e6 * frame_power(heaviest, [name])
     result["clock_source_uw"] = 1e6 * max(frame_power(part, ["vclk"]) for parts in records.values() for part in parts)
     return result, codes
 
