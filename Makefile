@@ -35,15 +35,13 @@ test: all unit logic smoke signoff
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
-# controller schedule and codes in Icarus
-logic: $(BUILD)/rtl/schedule_tb.vvp
-	vvp -n $< | tee $(BUILD)/rtl/schedule_tb.log
-	grep -q '^schedule_failures = 0$$' $(BUILD)/rtl/schedule_tb.log
-	grep -q '^code_failures = 0$$' $(BUILD)/rtl/schedule_tb.log
-
-$(BUILD)/rtl/schedule_tb.vvp: rtl/camshare_ctrl.sv tests/rtl/schedule_tb.sv
-	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ -s schedule_tb $^
+# controller schedule, codes and reset in Icarus, as the logic bench runs them; logs in build/logic
+logic:
+	mkdir -p $(BUILD)/logic
+	$(PYTHON) -m camshare.logic > $(BUILD)/logic/figures.txt; \
+	  status=$$?; cat $(BUILD)/logic/figures.txt; test $$status -eq 0
+	grep -q '^failures = 0$$' $(BUILD)/logic/figures.txt
+	grep -q '^reset_unknowns = 0$$' $(BUILD)/logic/figures.txt
 
 # the controller through d_cosim in ngspice
 smoke: $(VVP)

@@ -422,13 +422,12 @@ module schedule_tb;
                           seen_low, seen_high, seen_positive, seen_negative, seen_forced,
                           seen_bank_a, seen_bank_b));
 
-    $display("codes checked = %0d", seen_positive + seen_negative);
-    $display("schedule_failures = %0d", schedule_failures + line_a.failures + line_b.failures +
-             history.failures + comparator.failures);
+    // Summary, read by camshare.logic; make logic fails on a nonzero total
+    schedule_failures += line_a.failures + line_b.failures + history.failures + comparator.failures;
+    $display("codes_checked = %0d", seen_positive + seen_negative);
+    $display("schedule_failures = %0d", schedule_failures);
     $display("code_failures = %0d", code_failures);
-    if (schedule_failures + line_a.failures + line_b.failures + history.failures +
-        comparator.failures + code_failures > 0)
-      $fatal(1, "controller checks failed");
+    $display("total_failures = %0d", schedule_failures + code_failures);
     $finish;
   end
 
