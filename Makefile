@@ -5,7 +5,7 @@ BUILD := build
 VVP := $(BUILD)/rtl/camshare_ctrl.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl tables layout test unit logic smoke signoff sim trim trim-weights crossings clean cosim-path
+.PHONY: all rtl tables layout test unit logic flow smoke signoff sim trim trim-weights crossings clean cosim-path
 
 all: rtl
 
@@ -42,6 +42,13 @@ logic:
 	  status=$$?; cat $(BUILD)/logic/figures.txt; test $$status -eq 0
 	grep -q '^failures = 0$$' $(BUILD)/logic/figures.txt
 	grep -q '^reset_unknowns = 0$$' $(BUILD)/logic/figures.txt
+
+# the controller through the kit's stock ORFS flow and its timing at the slow and fast corners,
+# as the flow bench runs them; the flow's work in build/flow/orfs
+flow:
+	mkdir -p $(BUILD)/flow
+	$(PYTHON) -m camshare.flow > $(BUILD)/flow/figures.txt; \
+	  status=$$?; cat $(BUILD)/flow/figures.txt; test $$status -eq 0
 
 # the controller through d_cosim in ngspice
 smoke: $(VVP)

@@ -19,9 +19,10 @@ rcm vcm_s vcm 20
 vinit_p_src init_p 0 {vcm+vstart}
 vinit_n_src init_n 0 {vcm-vstart}
 
-* controls through kit buffers, up 0.75 ns after the clock edges at 20 ns and 60 ns
+* controls through kit buffers, up 1.5 ns after the clock edges at 20 ns and 60 ns, the late
+* bound of the controller's output window (benches/fixture.sp)
 vrst rst_s 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
-vup up_s 0 pwl(0 0 20.75n 0 20.85n {vdd} 60.75n {vdd} 60.85n 0)
+vup up_s 0 pwl(0 0 21.5n 0 21.6n {vdd} 61.5n {vdd} 61.6n 0)
 xbrst rst rst_s vdd 0 sg13g2_buf_1
 xbup up up_s vdd 0 sg13g2_buf_1
 vdn dn 0 0

@@ -14,11 +14,14 @@
 * under 20 uV in the 230 ns that the unit holds.
 
 * controller output delay after the buffered CLK
-* The controller's outputs must leave between 0.1 and 0.75 ns after the buffered CLK
-* edge: the late bound leaves the DAC 5 ns to settle before the strobe, and the early
+* The controller's outputs must leave between 0.1 and 1.5 ns after the buffered CLK
+* edge: the late bound leaves the DAC 4.25 ns to settle before the strobe, and the early
 * bound keeps a tap enable from moving before the tap gate's own CLK has fallen.
-* Each corner runs at its bound: slow at the late one, fast at the early one.
-.param ctrl_bound={vdd < 1.14 ? 0.75n : (vdd > 1.26 ? 0.1n : 0.4n)}
+* The late bound is what the routed controller meets at the flow's slow corner, where its
+* clock tree and an output flop take 1.0 ns and the XOR-joined line switches 1.3 ns
+* (flow/camshare_ctrl.sdc). Each corner runs at its bound: slow at the late one, fast at
+* the early one, typical between.
+.param ctrl_bound={vdd < 1.14 ? 1.5n : (vdd > 1.26 ? 0.1n : 0.8n)}
 
 * output edges of a kit sg13g2_buf_1 into one switch driver's input (ctrl_edges bench, 10 to 90 %
 * over 0.8), so that each output's 50 % point lands on the bound

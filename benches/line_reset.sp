@@ -4,12 +4,13 @@ camshare line reset: what the lines keep of their sampled level when the pre-sha
 * each line has on it what the macro hangs on it: the extracted array's line parts and
 * line-side MIMs, its trim capacitors and switches (line A tied to code 4, line B at the code
 * below), S_k of 16 taps, IN_X, H_X, SEL_X, the precharge and the reset switch. The controls
-* come from kit buffers, tc after their CLK edge, into the macro's own switch drivers.
+* come from kit buffers, tc after their CLK edge (the controller's output window, as in
+* benches/fixture.sp), into the macro's own switch drivers.
 .include $ROOT/design/camshare_analog.sp
 
 .options method=gear reltol=1e-4 rshunt=1e11
 .param trim=7
-.param tc={vdd < 1.14 ? 0.75n : (vdd > 1.26 ? 0.1n : 0.4n)}
+.param tc={vdd < 1.14 ? 1.5n : (vdd > 1.26 ? 0.1n : 0.8n)}
 
 * supplies, references and common mode, 20 ohm each
 vdd vdd 0 {vdd}

@@ -117,11 +117,13 @@ Second reading
        controller and driver delay the DAC has 3.75 ns to settle and the error reaches
        0.8 LSB. A tap enable that moves before the buffered CLK falls ends a sample by logic.
      - can block convert at ss_cold
-     - The controller's outputs must leave between 0.1 and 0.75 ns after the buffered CLK.
-       d_cosim applies 0.75 ns at the slow corner, 0.4 ns at typical and 0.1 ns at the fast
-       corner (benches/fixture.sp).
-     - Every whole-circuit bench at its corner. The flow's output constraints wait for the
-       flow (pending).
+     - The controller's outputs must leave between 0.1 and 1.5 ns after the buffered CLK
+       (first 0.75 ns, moved when the routed controller could not meet it; see the section
+       on the routed controller below). d_cosim applies 1.5 ns at the slow corner, 0.8 ns
+       at typical and 0.1 ns at the fast corner (benches/fixture.sp).
+     - Every whole-circuit bench at its corner, and dac_settle at the late bound. The flow
+       bench holds the window as output delays at the slow and fast corners (flow_setup,
+       flow_hold).
 
 Closing the slow and cold corner
 --------------------------------
@@ -447,3 +449,38 @@ reviewer.
      - misses sndr at ff_hot
      - Open with row 30: the bridge must be set again for the LSB node's wiring.
      - The model bench's sndr at ff_hot; signoff/pending lists sndr.
+
+The routed controller
+---------------------
+
+Taking the controller through the kit's stock ORFS flow (flow/run.sh, flow/config.mk and
+flow/camshare_ctrl.sdc) and timing it at the flow's slow and fast standard-cell corners with
+the 5 % derates gave one finding on the plan's timing. It came from the flow's own reports, not
+from a reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - The controller's outputs were to leave at most 0.75 ns after the buffered CLK (row 11).
+       Routed at the slow corner (1.08 V, 125 C), the clock tree alone takes 0.5 to 0.6 ns:
+       the kit's Liberty caps fanout at 8, so its 103 flops need three buffer levels. A
+       flop's clock to output into the 45 to 50 fF of a switch driver and its wire takes
+       another 0.4 ns, and the line switches that an XOR of two flops forms arrive 1.35 ns
+       after the edge. Setup slack at the slow corner read -0.60 ns at 40 % utilisation and
+       -0.56 ns with 50 um between clock buffers; no placement setting reaches 0.75 ns.
+     - blocks flow_setup
+     - The window's late bound moves to 1.5 ns. The co-simulation applies 1.5 ns at the slow
+       corner and 0.8 ns at typical (benches/fixture.sp), as do line_reset and dac_settle;
+       with 1.5 ns the DAC has 4.25 ns to settle before the strobe, and dac_settle at
+       ss_cold read 0.041 LSB against its 0.25 LSB budget (signoff sim of the dac_settle
+       bench at ss_cold, schematic). The flow's setup slack at the slow corner is then
+       +0.120 ns.
+     - flow_setup and flow_hold (the window as output delays at both flow corners), and
+       every whole-circuit bench and dac_settle and line_reset at the new bound.

@@ -380,3 +380,22 @@ output stage was widened to 11 um (NMOS) and 22 um (PMOS).
 
 **Measures on expressions.** `meas` on a `let` vector or on `v(a,b)` failed inside the control
 section. Fix: a voltage-controlled source forms the difference as a node.
+
+## Controller through the flow
+
+**Output window's late bound out of reach.** With the controller's outputs bounded to 0.75 ns
+after the buffered CLK, the routed controller's setup slack at the flow's slow corner read
+-0.60 ns (40 % utilisation, clock buffers every 100 um). Cause: the kit's Liberty caps every
+net at fanout 8, so 103 flops need three levels of clock buffers, 0.5 to 0.6 ns at 1.08 V and
+125 C; a flop's clock to output into a switch driver and 40 fF of wire adds 0.4 ns; the line
+switches, which an XOR of two flops forms, came 1.35 ns after the edge. Buffers every 50 um
+gained 0.04 ns (-0.56 ns). Fix: the late bound moved to 1.5 ns, with the co-simulation,
+dac_settle and line_reset at the new bound; setup slack at the slow corner is now +0.120 ns.
+
+**Clock root at fanout 16.** At the flow's default 100 um between clock buffers the tree had
+no middle level and its root drove all 16 leaf buffers, over the kit's fanout limit of 8. Fix:
+CTS_BUF_DISTANCE 50 and CTS_CLUSTER_SIZE 8 (flow/config.mk); no net now exceeds fanout 8.
+
+**Fanout count crashed OpenROAD.** `sta::max_fanout_violation_count` in flow/report.tcl stopped
+OpenROAD with a segmentation fault on the routed database. Fix: the report prints the worst
+fanout slack from `sta::max_fanout_check_slack` instead (flow/report.tcl).
