@@ -5,7 +5,7 @@ BUILD := build
 VVP := $(BUILD)/rtl/camshare_ctrl.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl tables layout test unit logic flow smoke signoff sim trim trim-weights crossings clean cosim-path
+.PHONY: all rtl tables layout test unit logic flow datasheet smoke signoff sim trim trim-weights crossings clean cosim-path
 
 all: rtl
 
@@ -49,6 +49,11 @@ flow:
 	mkdir -p $(BUILD)/flow
 	$(PYTHON) -m camshare.flow > $(BUILD)/flow/figures.txt; \
 	  status=$$?; cat $(BUILD)/flow/figures.txt; test $$status -eq 0
+
+# the datasheet's plots (doc/filter_response.png, doc/output_spectrum.png) from the figures and
+# block logs of the last `signoff run` of signoff/camshare.toml; needs matplotlib, outside test
+datasheet:
+	$(PYTHON) -m camshare.datasheet $(BUILD)/signoff/camshare "$(RUN_LABEL)" doc
 
 # the controller through d_cosim in ngspice
 smoke: $(VVP)

@@ -1,0 +1,162 @@
+# camshare datasheet
+
+camshare is a 7-bit differential SAR ADC hard macro on IHP SG13G2 for the baseband of a
+2.4 GHz IEEE 802.15.4 receiver. It samples its input at 80 MS/s and gives one code every
+200 ns (5 MS/s). Its capacitor DAC is also the receiver's anti-alias filter, so the radio needs
+no active filter ahead of it. It runs from one supply of 1.08 to 1.32 V, from -20 to 85 C,
+with references and a common mode from outside.
+
+## How the filter works
+
+Each side (p and n) has two banks of 16 unit capacitors. While bank A samples, one unit per
+CLK period, bank B shares its 16 samples with a history capacitor and is converted, and every
+frame of 16 periods the banks swap. The share adds the samples with weight 1/24 each and keeps
+a third of the previous output, so the codes follow
+
+    y(n) = [x(16n-1) + ... + x(16n-16)]/24 + y(n-1)/3
+
+    H(f) = (1/24) sum_{m=1..16} exp(-j 2 pi f m T) / (1 - (1/3) exp(-j 2 pi f 16 T)),  T = 12.5 ns
+
+The response is 1 at DC and has a notch at every multiple of 5 MHz up to 75 MHz. A tone
+within 78 kHz of one of these multiples folds to within 78 kHz of DC at the output, and the
+notch holds it at least 35.9 dB below the passband in the ideal equation. Tones near 80 MHz
+fold to DC without rejection, so the mixer's RC pole must take them. The passband droops
+(-0.5 dB at 312.5 kHz, -3.7 dB at 1 MHz, -9.9 dB at 2.5 MHz in the ideal equation), which the
+receiver's digital filter can correct.
+
+![Filter response](filter_response.png)
+
+The plot shows the ideal equation, the model without mismatch at tt on the block runs of the
+run named under Results, and the three transistor figures of that run (extracted array): the
+5.3125 MHz tone of the reject row against 312.5 kHz, and the k = 1 and k = 15 aliases against
+the passband. The model's points are the held charge of each input tone at its output
+frequency, over the 78.125 kHz tone's, set to the ideal's level at 78.125 kHz. The plot and
+doc/results.md are made by `make datasheet RUN_LABEL=...` (camshare/datasheet.py) from that
+run's folder.
+
+The conversion is a VCM-based SAR. After the share, the bank's line joins the comparator node,
+the first comparison is free (b6), the bank's groups of 8, 4 and 2 units give b5 to b3, and a
+shared LSB section behind a bridge capacitor gives b2 to b0. Full scale is 1.6 V peak to peak
+differential from VREFP - VREFN = 0.8 V, and DOUT is offset binary (code 64 at zero input).
+
+![Output spectrum](output_spectrum.png)
+
+The spectrum is the model's at tt without mismatch, with kT/C and comparator noise, on a
+1.00098 MHz tone at -1 dBFS at the input, over 1024 outputs. The tone sits 3.7 dB below the
+input's level because of the filter's droop. The largest spur, at 1.997 MHz, is the third
+harmonic folded about 2.5 MHz, about 46 dB below the tone; it comes from the compression of
+the share, where the sampling switches' charge depends on the level (doc/model.md).
+
+## Pins
+
+| Pin | Direction | Level | Load or drive |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V | switch drivers, clock buffer, tap gates, comparator and controller |
+| VINP, VINN | input | VCM +- 0.4 V | ⟨input load⟩ |
+| VREFP, VREFN | input | 1.0 V, 0.2 V | bottom-plate DAC and line precharge (VREFP); currents under Power |
+| VCM | input | 0.6 V | bottoms during sampling and sharing, line and node resets |
+| CLK | input | 80 MHz, 50 % duty | ⟨clk load⟩ |
+| RST_N | input | CMOS | one sg13g2_buf_1 input in the controller, 2.1 to 2.4 fF (slow to fast Liberty) and its wire |
+| TRIM[3:0] | input | static | bank B's trim code; each bit drives one trim switch on each side |
+| FORCE_MODE, FCODE[6:0] | input | static during a conversion | test mode; one sg13g2_buf_1 each, as RST_N. FCODE[0] is not used, because b0 is the comparator's own decision |
+| DOUT[6:0] | output | CMOS | code, offset binary; sg13g2_buf_1, timed into 30 fF |
+| DVALID | output | CMOS | high for one CLK period when DOUT changes; sg13g2_buf_1 |
+| DBANK | output | CMOS | 0 for a code of bank A, 1 for bank B; sg13g2_buf_1 |
+
+The benches drive each input through 500 ohm, the references and VCM through 20 ohm each, and
+CLK through 50 ohm with 100 ps edges. The sampling row (sample_settle) holds with that source,
+so a driver of VINP and VINN should not be weaker than 500 ohm per side. The output drivers are
+the cells that the OpenROAD flow placed at the controller's ports (flow/report.tcl writes them
+to pins.rpt in the flow bench's folder).
+
+## Timing
+
+All timing is to the macro's CLK pin. The clock buffer delays CLK by ⟨clock delay⟩ to the
+buffered clock that the tap gates, the comparator and the controller use.
+
+| Parameter | Value |
+|---|---|
+| CLK frequency | 80 MHz (12.5 ns); one frame is 16 periods, 200 ns |
+| CLK duty cycle | 50 %; the CLK-high half is the sampling window of each unit |
+| DOUT, DBANK, DVALID change after the buffered CLK falls | ⟨dout window⟩ |
+| DVALID high | from the falling edge F11 of a conversion frame to F12 |
+| Latency | the code of frame n appears at F11 of frame n, 137.5 ns after its last sample ends at F0 |
+| First code after RST_N rises | in frame 1; DVALID first rises 337.5 ns after the first falling edge |
+
+A user samples DOUT and DBANK on the rising CLK edge while DVALID is high (R11), which leaves
+more than 4 ns of setup after the outputs settle. They hold until F11 of the next frame.
+
+### Frame schedule
+
+A frame has 16 slots. Slot k begins at the falling CLK edge F_k, and R_k is the rising edge in
+its middle. In its sampling frame, bank X's input switch closes at R0 and unit k samples from
+R_k to F_(k+1). In its conversion frame:
+
+| Edge | Bank X in its conversion frame |
+|---|---|
+| R0 | input switch opens; unit 15 was sampled at F0 |
+| F1, R1 | line precharge to VREFP closes, then opens |
+| F2 | all 16 units and the history join the line (share) |
+| R3 | history opens; comparator and LSB node resets open |
+| F4 | line joins the comparator node |
+| R4 | b6 strobe |
+| F5 to R10 | b5 to b0: DAC step on F, strobe on R |
+| F11 | code registered, DVALID |
+| F12 | line leaves the comparator node; bottoms back to VCM |
+| R12 | line reset to VCM and node resets close |
+| F15, R15 | line reset opens, then the units leave the line |
+
+Bank A converts in odd frames and bank B in even frames. In test mode (FORCE_MODE high at F5)
+the DAC goes to FCODE[6:1] at F5 and holds, and every later decision compares the held charge
+with that code, so DOUT[0] gives the sign of the residue.
+
+## Start-up and reset
+
+RST_N is asynchronous for the logic. CLK must run during reset: a reset that holds at least
+one rising and one falling CLK edge also clears the history, both banks' lines and units and
+the comparator and LSB nodes to VCM, from the second of those edges until the first CLK edge
+after RST_N rises. A shorter reset, or one with CLK stopped, resets the logic and leaves the
+history as it was. After release, bank A samples in frame 0 and DVALID first rises in frame 1.
+The startup row holds the first two codes within 1 LSB after a 16-period reset from a history
+left at +0.7 V.
+
+camshare has no feedback amplifier and no self-biased block: the comparator is a clocked
+StrongARM latch, the references and common mode come from outside, and every other block is a
+switch, a driver or a capacitor. No loop-stability or bias start-up row applies.
+
+## Trim
+
+A difference between the two banks' line capacitances gives the two banks different gains, and
+the output then carries an image of the input at 5 MHz minus its frequency. Line B has a 4-bit
+binary trim capacitor (TRIM[3:0]); line A carries the same capacitors tied at code 4. One step
+moves bank B's level at 90 % of full scale by about 0.13 LSB.
+
+A die's code is found with a DC input near +90 % and near -90 % of full scale (+-0.72 V
+differential). With FORCE_MODE high and FCODE at 120 and at 6, DOUT[0] of each code tells on
+which side of that DAC level the bank's held charge lies, and DBANK tells which bank made it.
+Stepping the DC input finely and averaging DOUT[0] over many frames gives each bank's input
+level at its threshold. A binary search over TRIM from code 8 then keeps the code with the
+smallest difference between the banks at both levels. `make trim` (camshare/trim.py) runs the
+same search on transistors at tt, reading the residues at the comparator node directly, and
+writes the code of each simulated die (mismatch seed) to design/trim_codes.txt; every bench
+holds the code of its seed. On the drawn array every seed run so far gives code 4.
+
+## Results
+
+<!-- results table: generated by camshare/datasheet.py -->
+<!-- end of results table -->
+
+⟨results notes⟩
+
+## Power
+
+⟨power⟩
+
+## Area
+
+The capacitor array is drawn for both sides in 246.5 x 92.7 um (layout/cdac_array.py; DRC and
+LVS in `signoff run signoff/cdac_array.toml`). The controller, through the kit's stock ORFS
+flow, fits a die of ⟨controller die⟩. The switches, drivers, comparator and clock buffer are
+schematics with estimated wire loads, so the macro's total area is not known yet.
+
+![Drawn capacitor array](cdac_array.png)
