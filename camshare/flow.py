@@ -12,6 +12,7 @@ DESIGN = "ihp-sg13g2/camshare_ctrl/base"
 PLATFORM_LIB = "platforms/ihp-sg13g2/lib"
 CORNERS = ("slow", "fast")
 REPORT_LINES = ([f"{kind}_slack_ns_{corner}" for corner in CORNERS for kind in ("setup", "hold")]
+                + [f"power_uw_{corner}" for corner in CORNERS]
                 + ["cell_count", "cell_area_um2", "die_width_um", "die_height_um",
                    "max_slew_violations", "max_capacitance_violations", "max_fanout_slack"])
 FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?)$")

@@ -64,6 +64,16 @@ puts "cell_area_um2 = [format %.1f $logic_area]"
 puts "die_width_um = [format %.2f [ord::dbu_to_microns [$die dx]]]"
 puts "die_height_um = [format %.2f [ord::dbu_to_microns [$die dy]]]"
 
+# Power with OpenSTA's default activity: 0.1 toggles a cycle on the data inputs, propagated
+# through the logic, and the clock at 80 MHz; most of it is the flops' clock pins and the tree.
+foreach corner {slow fast} {
+  with_output_to_variable power_text "report_power -corner $corner"
+  if {![regexp -line {^Total +[^ ]+ +[^ ]+ +[^ ]+ +([^ ]+)} $power_text -> total]} {
+    error "report_power at $corner printed no total"
+  }
+  puts "power_uw_$corner = [format %.1f [expr {$total * 1e6}]]"
+}
+
 # electrical rules of the kit's Liberty, at every corner
 puts "max_slew_violations = [sta::max_slew_violation_count]"
 puts "max_capacitance_violations = [sta::max_capacitance_violation_count]"
