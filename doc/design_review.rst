@@ -478,9 +478,10 @@ from a reviewer.
      - blocks flow_setup
      - The window's late bound moves to 1.5 ns. The co-simulation applies 1.5 ns at the slow
        corner and 0.8 ns at typical (benches/fixture.sp), as do line_reset and dac_settle;
-       with 1.5 ns the DAC has 4.25 ns to settle before the strobe, and dac_settle at
-       ss_cold read 0.041 LSB against its 0.25 LSB budget (signoff sim of the dac_settle
-       bench at ss_cold, schematic). The flow's setup slack at the slow corner is then
-       +0.120 ns.
+       with 1.5 ns the DAC has 4.25 ns to settle before the strobe. In the clean-clone run
+       of 5d58b84, dac_settle at ss_cold reads 0.041 LSB against its 0.25 LSB budget (0.015
+       at 0.75 ns), the flow's setup slack at the slow corner is +0.120 ns, and every other
+       row reads within 0.05 dB, 0.02 LSB or 0.02 % of the run of 61653d4. The LSB section's weight in
+       the dynamic bench at ss_cold moved from 1.007 to 1.021, which bridge_weight carries.
      - flow_setup and flow_hold (the window as output delays at both flow corners), and
        every whole-circuit bench and dac_settle and line_reset at the new bound.

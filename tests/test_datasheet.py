@@ -96,3 +96,25 @@ class Values(unittest.TestCase):
     def test_every_row_has_a_limit_text(self):
         for row in datasheet.spec_rows():
             self.assertTrue(datasheet.limit_text(row))
+
+
+class Source(unittest.TestCase):
+    def row(self, name):
+        return next(row for row in datasheet.spec_rows() if row["name"] == name)
+
+    def test_each_kind(self):
+        self.assertEqual(datasheet.source(self.row("sndr")), "model")
+        self.assertEqual(datasheet.source(self.row("iir")), "array extracted")
+        self.assertEqual(datasheet.source(self.row("sample_settle")), "schematic")
+        self.assertEqual(datasheet.source(self.row("model_gap")), "model and array extracted")
+        self.assertEqual(datasheet.source(self.row("flow_setup")), "routed controller")
+
+    def test_instance_on_continuation_lines(self):
+        with tempfile.TemporaryDirectory() as folder:
+            deck = Path(folder) / "deck.sp"
+            deck.write_text("title\nxana a b\n+ c d camshare_analog trim=4\nxbuf p q sg13g2_buf_1\n.end\n")
+            self.assertEqual(datasheet.instances(deck), {"camshare_analog", "sg13g2_buf_1"})
+
+    def test_unknown_bench(self):
+        with self.assertRaises(ValueError):
+            datasheet.source({"name": "nokit_row", "figure": "nokit.value"})

@@ -37,7 +37,8 @@ run's folder.
 The conversion is a VCM-based SAR. After the share, the bank's line joins the comparator node,
 the first comparison is free (b6), the bank's groups of 8, 4 and 2 units give b5 to b3, and a
 shared LSB section behind a bridge capacitor gives b2 to b0. Full scale is 1.6 V peak to peak
-differential from VREFP - VREFN = 0.8 V, and DOUT is offset binary (code 64 at zero input).
+differential from VREFP - VREFN = 0.8 V, and DOUT is offset binary, floor(y / 12.5 mV) + 64
+clipped to 0 to 127, so a zero input sits at the step from code 63 to 64.
 
 ![Output spectrum](output_spectrum.png)
 
@@ -52,16 +53,26 @@ the share, where the sampling switches' charge depends on the level (doc/model.m
 | Pin | Direction | Level | Load or drive |
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V | switch drivers, clock buffer, tap gates, comparator and controller |
-| VINP, VINN | input | VCM +- 0.4 V | ⟨input load⟩ |
+| VINP, VINN | input | VCM +- 0.4 V | switched capacitance, below |
 | VREFP, VREFN | input | 1.0 V, 0.2 V | bottom-plate DAC and line precharge (VREFP); currents under Power |
 | VCM | input | 0.6 V | bottoms during sampling and sharing, line and node resets |
-| CLK | input | 80 MHz, 50 % duty | ⟨clk load⟩ |
+| CLK | input | 80 MHz, 50 % duty | the clock buffer's first inverter (3 um NMOS, 6 um PMOS), below |
 | RST_N | input | CMOS | one sg13g2_buf_1 input in the controller, 2.1 to 2.4 fF (slow to fast Liberty) and its wire |
 | TRIM[3:0] | input | static | bank B's trim code; each bit drives one trim switch on each side |
 | FORCE_MODE, FCODE[6:0] | input | static during a conversion | test mode; one sg13g2_buf_1 each, as RST_N. FCODE[0] is not used, because b0 is the comparator's own decision |
 | DOUT[6:0] | output | CMOS | code, offset binary; sg13g2_buf_1, timed into 30 fF |
 | DVALID | output | CMOS | high for one CLK period when DOUT changes; sg13g2_buf_1 |
 | DBANK | output | CMOS | 0 for a code of bank A, 1 for bank B; sg13g2_buf_1 |
+
+The analog inputs see switched capacitance. At R0 of each frame the sampling bank's line,
+which its reset left at VCM, joins the input, about 0.37 pF per side with the line's trim
+capacitors and switches. From R_k to F_(k+1) one unit of 34 fF, also reset to VCM, joins the
+line. On average each side therefore draws (80 MHz x 34 fF + 5 MHz x 0.37 pF)(V_IN - VCM),
+a conductance of about 4.6 uS (220 kohm to VCM), and each unit's step on the line must settle
+within the 6.25 ns CLK-high half. The capacitances are the model's at tt, from the caps_tops
+and caps_share runs of the model bench in the run under Results. CLK drives only the clock
+buffer's first inverter: the tones bench's CLK source delivers 0.59, 0.50 and 0.65 uW at tt,
+ss_cold and ff_hot, about 5 fF switched at 80 MHz.
 
 The benches drive each input through 500 ohm, the references and VCM through 20 ohm each, and
 CLK through 50 ohm with 100 ps edges. The sampling row (sample_settle) holds with that source,
@@ -71,14 +82,16 @@ to pins.rpt in the flow bench's folder).
 
 ## Timing
 
-All timing is to the macro's CLK pin. The clock buffer delays CLK by ⟨clock delay⟩ to the
-buffered clock that the tap gates, the comparator and the controller use.
+The clock buffer delays CLK by 103 and 111 ps (rising and falling edges) at tt, 145 and 159 ps
+at ss_cold and 81 and 84 ps at ff_hot to the buffered clock that the tap gates, the comparator
+and the controller use (`signoff sim signoff/camshare.toml clock` at the three corners on the
+circuit of commit aabacb4, schematic). The controller's timing below is to the buffered clock.
 
 | Parameter | Value |
 |---|---|
 | CLK frequency | 80 MHz (12.5 ns); one frame is 16 periods, 200 ns |
 | CLK duty cycle | 50 %; the CLK-high half is the sampling window of each unit |
-| DOUT, DBANK, DVALID change after the buffered CLK falls | ⟨dout window⟩ |
+| DOUT, DBANK, DVALID change after the buffered CLK falls | 0.40 ns at the earliest (fast corner) to 1.08 ns at the latest (slow corner) |
 | DVALID high | from the falling edge F11 of a conversion frame to F12 |
 | Latency | the code of frame n appears at F11 of frame n, 137.5 ns after its last sample ends at F0 |
 | First code after RST_N rises | in frame 1; DVALID first rises 337.5 ns after the first falling edge |
@@ -108,7 +121,7 @@ R_k to F_(k+1). In its conversion frame:
 
 Bank A converts in odd frames and bank B in even frames. In test mode (FORCE_MODE high at F5)
 the DAC goes to FCODE[6:1] at F5 and holds, and every later decision compares the held charge
-with that code, so DOUT[0] gives the sign of the residue.
+with that code, so DOUT[5:0] each give the sign of the same residue.
 
 ## Start-up and reset
 
@@ -126,8 +139,9 @@ switch, a driver or a capacitor. No loop-stability or bias start-up row applies.
 
 ## Trim
 
-A difference between the two banks' line capacitances gives the two banks different gains, and
-the output then carries an image of the input at 5 MHz minus its frequency. Line B has a 4-bit
+A difference between the two banks' line capacitances gives the two banks different gains.
+Since the banks take turns, the codes then carry an image of each input tone at 2.5 MHz minus
+its output frequency. Line B has a 4-bit
 binary trim capacitor (TRIM[3:0]); line A carries the same capacitors tied at code 4. One step
 moves bank B's level at 90 % of full scale by about 0.13 LSB.
 
@@ -143,20 +157,91 @@ holds the code of its seed. On the drawn array every seed run so far gives code 
 
 ## Results
 
+Every figure below comes from one run: `.ci/run` on a clean clone of commit 5d58b84, which
+runs `signoff run signoff/camshare.toml` at tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow
+devices and worst-case passives) and ff_hot (1.32 V, 85 C, fast devices and best-case
+passives). Array extracted means the transistors with the drawn capacitor array's extraction
+and the other blocks' schematics; model means the converter's model on the block runs that the
+same bench made at that corner. doc/results.md gives what each row measures and every figure
+that the command benches print.
+
 <!-- results table: generated by camshare/datasheet.py -->
+Generated by camshare/datasheet.py from the clean-clone .ci/run of commit 5d58b84 with an empty HOME (signoff 1.6c, 8 cores, 4052 s). Each figure is the worst of the
+corner's runs; where a corner has several runs (mismatch seeds), each is given. A dash is
+a corner that the row does not hold: power, convert_tt and sndr_tt are stated at tt, and
+the logic and flow benches run once (the flow at the kit's slow and fast cell corners).
+
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| reject | at least 22 dB | 24.34 | 24.53 | 24.39 | array extracted |
+| iir | 0.313 to 0.353 | 0.3316 | 0.339 | 0.3227 | array extracted |
+| bank | at most 0.5 LSB | 0.04354, 0.005544 | 0.06393, 0.04318 | 0.01712, 0.04511 | array extracted |
+| bank_untrimmed | printed | 0.5753, 0.5427 | 0.6184, 0.6053 | 0.5234, 0.4898 | array extracted |
+| alias | at least 30 dB | 35.73 | 35.73 | 35.74 | model |
+| alias_stretch | at least 33 dB (stretch) | 35.73 | 35.73 | 35.74 | model |
+| sndr | at least 36 dB | 37.22 | 38.45 | 35.8 | model |
+| sndr_stretch | at least 38 dB (stretch) | 37.22 | 38.45 | 35.8 | model |
+| power | at most 150 uW | 62.26 | - | - | array extracted |
+| model_gap | at most 1 dB | 0.2218 | 0.03471 | 0.1708 | model and array extracted |
+| convert_tt | at most 1 LSB | 1 | - | - | array extracted |
+| convert | at most 1 LSB | 1 | 1 | 1 | array extracted |
+| logic_bench | at most 0 | 0 | - | - | RTL in Icarus |
+| logic_reset | at most 0 | 0 | - | - | RTL in Icarus |
+| flow_route | at most 0 | 0 | - | - | routed controller |
+| flow_setup | at least 0 ns | 0.1201 | - | - | routed controller |
+| flow_hold | at least 0 ns | 0.1775 | - | - | routed controller |
+| gain | -1 to 3 % | 0.1996 | -0.2604 | 1.368 | array extracted |
+| alias15 | at least 30 dB | 36.26 | 36.04 | 36.37 | array extracted |
+| alias1 | at least 30 dB | 35.36 | 35.55 | 35.41 | array extracted |
+| line_reset | at most 0.1 LSB | 3.173e-05 | 0 | 0.0001586 | array extracted |
+| startup | at most 1 LSB | 0.01298 | 0.01225 | 0.01363 | array extracted |
+| sample_settle | at most 0.1 LSB | 1.6e-05 | 0.08033 | 0.000192 | schematic |
+| dac_settle | at most 0.25 LSB | 0.0002525 | 0.04057 | 0.002574 | schematic |
+| tap_spread | at most 1 % | 0.7855 | 0.6223 | 0.7272 | array extracted |
+| bank_dynamic | at most 0.2 % | 0.02238 | 0.06131 | 0.09098 | array extracted |
+| sndr_tt | at least 36 dB | 37.22 | - | - | model |
+| alias_edges | at least 30 dB | 35.73 | 35.73 | 35.74 | model |
 <!-- end of results table -->
 
-⟨results notes⟩
+The specification's rows are reject, iir, bank, alias, sndr and power, with model_gap, convert
+and convert_tt, and the logic and flow rows; the others are the project's own. One is missed:
+the model's SNDR at ff_hot is 35.80 dB worst of 200 mismatch seeds (median 36.20 dB) against
+36 dB. The LSB section steps 0.933 of its weight there, which alone leaves 36.5 dB without
+noise, and the bridge capacitor has not been set again for it yet. At tt and ss_cold the SNDR
+is 37.22 and 38.45 dB. The transistors' own codes on the dynamic bench's 16 outputs give 41.31,
+41.84 and 37.15 dB without noise (ideal quantizer 40.16 dB), which is too short a record to
+judge the row. Two items of the design are open as well: the LSB section's weight against the
+group of 8 (0.970, 1.021 and 0.937 at tt, ss_cold and ff_hot, where the plan allows 0.1 LSB at
+each b3 transition, that is 0.988 to 1.012), and no bench yet prints the p and n lines'
+capacitances apart.
 
 ## Power
 
-⟨power⟩
+The analog power is what the VDD, VREFP, VREFN and VCM sources deliver over the tones bench's
+heaviest frame, with the switch drivers, the clock buffer, the tap gates and the comparator on
+VDD (array extracted, the run under Results). A negative figure is power that the pin returns
+to its source: VREFN and VCM take up the charge that the precharge to VREFP and the DAC bring.
+
+| Supply | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VDD | 59.05 uW | 46.35 uW | 78.57 uW |
+| VREFP | 4.95 uW | 5.13 uW | 4.64 uW |
+| VREFN | -0.62 uW | -0.65 uW | -0.61 uW |
+| VCM | -1.12 uW | -1.18 uW | -1.01 uW |
+| Analog total (the power row) | 62.26 uW | 49.65 uW | 81.60 uW |
+
+The controller is apart from these. The flow bench's estimate from OpenSTA, with its default
+activity of 0.1 toggles a cycle on the data inputs and the clock at 80 MHz, is 576 uW at the
+slow corner (1.08 V, 125 C) and 874 uW at the fast corner (1.32 V, -40 C). About 60 % of it is
+the flops' internal power, which their clock pins set, and a third the clock tree, so the controller draws about ten
+times the analog power. It is an estimate from the Liberty views, not a simulation.
 
 ## Area
 
 The capacitor array is drawn for both sides in 246.5 x 92.7 um (layout/cdac_array.py; DRC and
 LVS in `signoff run signoff/cdac_array.toml`). The controller, through the kit's stock ORFS
-flow, fits a die of ⟨controller die⟩. The switches, drivers, comparator and clock buffer are
+flow, fits a die of 153.34 x 153.34 um at 55 % utilisation, with 600 cells and 9451 um2 of
+cell area apart from fill and tap cells. The switches, drivers, comparator and clock buffer are
 schematics with estimated wire loads, so the macro's total area is not known yet.
 
 ![Drawn capacitor array](cdac_array.png)

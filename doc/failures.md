@@ -391,6 +391,9 @@ net at fanout 8, so 103 flops need three levels of clock buffers, 0.5 to 0.6 ns 
 switches, which an XOR of two flops forms, came 1.35 ns after the edge. Buffers every 50 um
 gained 0.04 ns (-0.56 ns). Fix: the late bound moved to 1.5 ns, with the co-simulation,
 dac_settle and line_reset at the new bound; setup slack at the slow corner is now +0.120 ns.
+In the clean-clone run of 5d58b84 dac_settle at ss_cold reads 0.041 LSB (0.015 before), and
+the LSB section weighs 1.021 of its share in the dynamic bench at ss_cold (1.007 before), which
+is over the plan's 0.1 LSB at a b3 transition and stays open as bridge_weight.
 
 **Clock root at fanout 16.** At the flow's default 100 um between clock buffers the tree had
 no middle level and its root drove all 16 leaf buffers, over the kit's fanout limit of 8. Fix:
