@@ -41,8 +41,10 @@ rinp srcp vinp 500
 rinn srcn vinn 500
 
 * controls of each cycle: IN_X from R_-1 to R0, the precharge from F1 to R1
+* The precharge closes tc after F1 but opens 0.1 ns after R1: its two edges come from
+* different flops, so the window allows the shortest pulse, 4.75 ns at the slow corner.
 vin in_s 0 pulse(0 {vdd} {0.05n+tc} 100p 100p 12.4n 37.5n)
-vpre pre_s 0 pulse(0 {vdd} {18.8n+tc} 100p 100p 6.15n 37.5n)
+vpre pre_s 0 pulse(0 {vdd} {18.8n+tc} 100p 100p {6.25n-tc} 37.5n)
 xbin in_x in_s vdd 0 sg13g2_buf_1
 xbpre pre_x pre_s vdd 0 sg13g2_buf_1
 vcrst crst 0 {vdd}

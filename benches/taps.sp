@@ -8,7 +8,10 @@ camshare taps: the weight of each of bank A's 16 taps on one DC level, through t
 
 .options method=gear reltol=1e-4 rshunt=1e11
 * p side at 0.5 V, n side at 0.7 V: the p side samples near the switches' weakest point
-.param level=-0.2 tc=0.4n
+.param level=-0.2
+* controller output delay, the bound of the corner as in benches/fixture.sp: at the slow
+* corner IN_A closes 1.5 ns after R0, so unit 0 samples for the shortest time
+.param tc={vdd < 1.14 ? 1.5n : (vdd > 1.26 ? 0.1n : 0.8n)}
 * the history at zero differential, at the share's common mode (numbers only in .ic)
 .ic v(hist_p)=0.746 v(hist_n)=0.746
 

@@ -485,3 +485,59 @@ from a reviewer.
        the dynamic bench at ss_cold moved from 1.007 to 1.021, which bridge_weight carries.
      - flow_setup and flow_hold (the window as output delays at both flow corners), and
        every whole-circuit bench and dac_settle and line_reset at the new bound.
+
+Review of the output window
+---------------------------
+
+Moving the late bound of the controller's output window to 1.5 ns changes a timing budget of
+the plan, so the changed plan (the window and the DAC settling budget of 0.25 LSB in 4.25 ns)
+and the specification were given to one reviewer, after the change had been built. The
+reviewer found no switch that closes on a node before another opens, and reported four
+findings. Each was then run on the transistors or read against the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - The precharge closes on F1 through one flop and opens on R1 through another, so the
+       window allows it to close 1.5 ns late and open 0.1 ns late: a pulse of 4.75 ns where
+       the benches applied 6.25 ns. A residue sized for 6.25 ns would grow by e^(1.5/tau).
+     - costs margin
+     - None needed. With the shortest pulse the line keeps 0.0007 LSB at ss_cold, against
+       under 3e-5 LSB with the full pulse and a limit of 0.1 LSB (`signoff sim` of
+       line_reset at ss_cold on the circuit of 970ac3d with the short pulse, array
+       extracted).
+     - line_reset, which now applies the shortest pulse at every corner.
+   * - 36
+     - The switch driver takes about 0.25 ns at ss_cold and the bottom driver more, so less
+       than 4.25 ns is left for the DAC to settle, and the settling error appears in no
+       budget.
+     - costs margin
+     - None needed. The dac_settle bench holds the kit buffer, the switch driver and the
+       bottom driver with the control 1.5 ns late, and reads 0.041 LSB at ss_cold. The
+       model takes that settling from its own dac_settle run at each corner.
+     - dac_settle at every corner; the model's sndr rows.
+   * - 37
+     - S_A0 closes at R0 on the buffered CLK, but IN_A only 1.5 ns later at ss_cold, so unit 0
+       has about 4.5 ns to settle from VCM where the other units have 6.25 ns. The taps bench
+       applied 0.4 ns at every corner and could not see it.
+     - costs margin
+     - None needed. With IN_A 1.5 ns late at ss_cold, unit 0 lies inside the spread of the
+       16 units, and the spread reads 0.632 % against 0.622 % at 0.4 ns (`signoff sim` of
+       taps at ss_cold with tc = 1.5 ns, array extracted).
+     - tap_spread and the model's tap weights, with the taps bench now at the corner's bound
+       (1.5, 0.8 and 0.1 ns at ss_cold, tt and ff_hot).
+   * - 38
+     - The plan's schedule table has no row for the precharge, and the comparator's strobe
+       enable has no stated launch edge; an enable that fell at R10 would cut b0's
+       evaluation short at ff_hot.
+     - cosmetic
+     - The datasheet's frame schedule lists the precharge at F1 and R1. STB is launched on
+       falling edges only (F4 on, F11 off), so it never moves at a strobe.
+     - The logic bench's schedule check at every edge.
