@@ -124,7 +124,7 @@ class BenchText(unittest.TestCase):
     def test_parameters_are_set_and_leaf_cells_dropped(self):
         text = blocks.bench_text("benches/taps.sp", "header.spice", "cells.spice",
                                  {"level": "0.6", "v(hist_p)": "0.75", "v(hist_n)": "0.75"})
-        self.assertIn(".param level=0.6 tc=0.4n", text)
+        self.assertIn(".param level=0.6\n", text)
         self.assertIn("v(hist_p)=0.75 v(hist_n)=0.75", text)
         self.assertNotIn("design/cdac_array.sp", text)
         self.assertIn("design/camshare_analog.sp", text)
