@@ -1,6 +1,7 @@
 """Whole-circuit decks for the command benches, and their ngspice runs."""
 
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -26,6 +27,13 @@ def signoff_inputs():
     common = held_common_mode(float(environment("SIGNOFF_VCM")), float(environment("SIGNOFF_VREFP")))
     return (Path(environment("SIGNOFF_DIR")), environment("SIGNOFF_HEADER"),
             environment("SIGNOFF_NETLIST"), common)
+
+
+def tool(name):
+    path = shutil.which(name)
+    if not path:
+        raise RuntimeError(f"{name} is not on PATH")
+    return path
 
 
 def command(main, name):

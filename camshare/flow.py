@@ -2,7 +2,6 @@
 
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -63,11 +62,14 @@ def figures(route_log, drc_report, report):
     return result
 
 
-def tool(name):
-    path = shutil.which(name)
-    if not path:
-        raise RuntimeError(f"{name} is not on PATH")
-    return path
+def run_logged(command, log, failure, **options):
+    """Run a command, keep its output in log, and stop with its last lines if it fails."""
+    ran = subprocess.run(command, capture_output=True, text=True, **options)
+    log.write_text(ran.stdout + ran.stderr)
+    if ran.returncode != 0:
+        tail = (ran.stdout + ran.stderr).strip().splitlines()[-5:]
+        raise RuntimeError(f"{failure} with status {ran.returncode}: {' | '.join(tail) or 'no output'}")
+    return ran
 
 
 def main():
@@ -77,11 +79,7 @@ def main():
     flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 
     env = dict(os.environ, FLOW_HOME=str(flow_home), CAMSHARE_FLOW_WORK=str(work))
-    ran = subprocess.run(["bash", str(deck.ROOT / "flow/run.sh")], env=env, capture_output=True, text=True)
-    (folder / "run.log").write_text(ran.stdout + ran.stderr)
-    if ran.returncode != 0:
-        tail = (ran.stdout + ran.stderr).strip().splitlines()[-5:]
-        raise RuntimeError(f"the flow failed with status {ran.returncode}: {' | '.join(tail) or 'no output'}")
+    run_logged(["bash", str(deck.ROOT / "flow/run.sh")], folder / "run.log", "the flow failed", env=env)
 
     results = work / "results" / DESIGN
     route_log = work / "logs" / DESIGN / "5_2_route.log"
@@ -93,14 +91,8 @@ def main():
     env.update(CAMSHARE_RESULTS=str(results), CAMSHARE_REPORTS=str(folder),
                CAMSHARE_PLATFORM_LIB=str(flow_home / PLATFORM_LIB),
                CAMSHARE_SDC=str(deck.ROOT / "flow/camshare_ctrl.sdc"))
-    timed = subprocess.run([tool("openroad"), "-no_init", "-no_splash", "-exit",
-                            str(deck.ROOT / "flow/report.tcl")],
-                           env=env, capture_output=True, text=True, cwd=folder)
-    (folder / "report.log").write_text(timed.stdout + timed.stderr)
-    if timed.returncode != 0:
-        tail = (timed.stdout + timed.stderr).strip().splitlines()[-5:]
-        raise RuntimeError(f"openroad stopped on the timing report with status {timed.returncode}: "
-                           f"{' | '.join(tail) or 'no output'}")
+    timed = run_logged([deck.tool("openroad"), "-no_init", "-no_splash", "-exit", str(deck.ROOT / "flow/report.tcl")],
+                       folder / "report.log", "openroad stopped on the timing report", env=env, cwd=folder)
 
     found = figures(route_log.read_text(), drc_report.read_text(), timed.stdout)
     for name, value in found.items():

@@ -2,7 +2,6 @@
 
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -55,13 +54,6 @@ def reset_figures(text):
             "reset_checks": counts["reset_checks"]}
 
 
-def tool(name):
-    path = shutil.which(name)
-    if not path:
-        raise RuntimeError(f"{name} is not on PATH")
-    return path
-
-
 def first_lines(text):
     return " | ".join(line.strip() for line in text.splitlines() if line.strip())[:400] or "no output"
 
@@ -69,14 +61,14 @@ def first_lines(text):
 def run_bench(folder, bench):
     """Compile one bench with the controller, run it, and return its log."""
     build = folder / f"{bench}.vvp"
-    compiled = subprocess.run([tool("iverilog"), "-g2012", "-o", str(build), "-s", bench,
+    compiled = subprocess.run([deck.tool("iverilog"), "-g2012", "-o", str(build), "-s", bench,
                                str(deck.ROOT / RTL), str(deck.ROOT / f"tests/rtl/{bench}.sv")],
                               capture_output=True, text=True)
     (folder / f"{bench}.compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:
         raise RuntimeError(f"iverilog failed on {bench}: {first_lines(compiled.stderr + compiled.stdout)}")
 
-    ran = subprocess.run([tool("vvp"), "-n", str(build)], capture_output=True, text=True, cwd=folder)
+    ran = subprocess.run([deck.tool("vvp"), "-n", str(build)], capture_output=True, text=True, cwd=folder)
     log = ran.stdout + ran.stderr
     (folder / f"{bench}.log").write_text(log)
     if ran.returncode != 0:

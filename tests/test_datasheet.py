@@ -103,11 +103,11 @@ class Source(unittest.TestCase):
         return next(row for row in datasheet.spec_rows() if row["name"] == name)
 
     def test_each_kind(self):
-        self.assertEqual(datasheet.source(self.row("sndr")), "model")
-        self.assertEqual(datasheet.source(self.row("iir")), "array extracted")
-        self.assertEqual(datasheet.source(self.row("sample_settle")), "schematic")
-        self.assertEqual(datasheet.source(self.row("model_gap")), "model and array extracted")
-        self.assertEqual(datasheet.source(self.row("flow_setup")), "routed controller")
+        self.assertEqual(datasheet.source(self.row("sndr"), datasheet.benches()), "model")
+        self.assertEqual(datasheet.source(self.row("iir"), datasheet.benches()), "array extracted")
+        self.assertEqual(datasheet.source(self.row("sample_settle"), datasheet.benches()), "schematic")
+        self.assertEqual(datasheet.source(self.row("model_gap"), datasheet.benches()), "model and array extracted")
+        self.assertEqual(datasheet.source(self.row("flow_setup"), datasheet.benches()), "routed controller")
 
     def test_instance_on_continuation_lines(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -117,4 +117,4 @@ class Source(unittest.TestCase):
 
     def test_unknown_bench(self):
         with self.assertRaises(ValueError):
-            datasheet.source({"name": "nokit_row", "figure": "nokit.value"})
+            datasheet.source({"name": "nokit_row", "figure": "nokit.value"}, datasheet.benches())

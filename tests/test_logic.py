@@ -2,7 +2,7 @@ import unittest
 from pathlib import Path
 from unittest import mock
 
-from camshare import logic
+from camshare import deck, logic
 
 CASES = Path(__file__).resolve().parent / "cases"
 SCHEDULE_LOG = (CASES / "logic_schedule.log").read_text()
@@ -70,7 +70,7 @@ class Reset(unittest.TestCase):
 class Tools(unittest.TestCase):
     def test_missing_simulator_fails(self):
         with mock.patch("shutil.which", return_value=None), self.assertRaises(RuntimeError):
-            logic.tool("iverilog")
+            deck.tool("iverilog")
 
 
 if __name__ == "__main__":
