@@ -91,12 +91,14 @@ circuit of commit aabacb4, schematic). The controller's timing below is to the b
 |---|---|
 | CLK frequency | 80 MHz (12.5 ns); one frame is 16 periods, 200 ns |
 | CLK duty cycle | 50 %; the CLK-high half is the sampling window of each unit |
-| DOUT, DBANK, DVALID change after the buffered CLK falls | 0.40 ns at the earliest (fast corner) to 1.08 ns at the latest (slow corner) |
+| DOUT, DBANK, DVALID change after the buffered CLK falls | 0.40 ns at the earliest (fast corner) to 1.08 ns at the latest (slow corner), routed controller |
 | DVALID high | from the falling edge F11 of a conversion frame to F12 |
 | Latency | the code of frame n appears at F11 of frame n, 137.5 ns after its last sample ends at F0 |
 | First code after RST_N rises | in frame 1; DVALID first rises 337.5 ns after the first falling edge |
 
-A user samples DOUT and DBANK on the rising CLK edge while DVALID is high (R11), which leaves
+The output times are the flow bench's (converter_slow.rpt and converter_fast.rpt in its folder,
+run under Results, on the routed controller with its extracted wiring). A user samples DOUT and
+DBANK on the rising CLK edge while DVALID is high (R11), which leaves
 more than 4 ns of setup after the outputs settle. They hold until F11 of the next frame.
 
 ### Frame schedule
@@ -230,7 +232,8 @@ to its source: VREFN and VCM take up the charge that the precharge to VREFP and 
 | VCM | -1.12 uW | -1.18 uW | -1.01 uW |
 | Analog total (the power row) | 62.26 uW | 49.65 uW | 81.60 uW |
 
-The controller is apart from these. The flow bench's estimate from OpenSTA, with its default
+The controller is apart from these. The flow bench's estimate from OpenSTA in the run under
+Results, on the routed controller with its extracted wiring and its default
 activity of 0.1 toggles a cycle on the data inputs and the clock at 80 MHz, is 576 uW at the
 slow corner (1.08 V, 125 C) and 874 uW at the fast corner (1.32 V, -40 C). About 60 % of it is
 the flops' internal power, which their clock pins set, and a third the clock tree, so the controller draws about ten
@@ -241,7 +244,7 @@ times the analog power. It is an estimate from the Liberty views, not a simulati
 The capacitor array is drawn for both sides in 246.5 x 92.7 um (layout/cdac_array.py; DRC and
 LVS in `signoff run signoff/cdac_array.toml`). The controller, through the kit's stock ORFS
 flow, fits a die of 153.34 x 153.34 um at 55 % utilisation, with 600 cells and 9451 um2 of
-cell area apart from fill and tap cells. The switches, drivers, comparator and clock buffer are
+cell area apart from fill and tap cells (the flow bench in the run under Results). The switches, drivers, comparator and clock buffer are
 schematics with estimated wire loads, so the macro's total area is not known yet.
 
 ![Drawn capacitor array](cdac_array.png)
