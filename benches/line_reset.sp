@@ -71,6 +71,8 @@ tran 0.1n $&stop 0 0.5n
 * The residue r joins the next share as charge c r on 16 (Cu + c_u) + c + C_H, three halves
 * of 16 (Cu + c_u) + c, so it moves the held value by (1 - rho) r / 1.5. The held value's LSB
 * is rho LSB, with rho = 16 (Cu + c_u) / (16 (Cu + c_u) + c) = 0.627 (step bench at tt).
+* The alias benches' DC runs read rho from 0.614 (ff_hot) to 0.637 (ss_cold) in the clean-clone
+* run of c461b71, which moves this figure by 3 % either way; the deck keeps the typical value.
 let rho = 0.627
 let lsb = 12.5m
 let per_volt = (1 - rho)/(1.5*rho*lsb)

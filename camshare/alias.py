@@ -26,7 +26,7 @@ import sys
 
 import numpy as np
 
-from camshare import bank, deck, frames, measure, tones, wave
+from camshare import bank, blocks, deck, frames, measure, tones, wave
 
 PASSBAND = 78.125e3
 READ = (3, 4)                     # measured frames
@@ -54,7 +54,7 @@ def dc_sources():
     return [f"vsrcp srcp 0 {{vcm + {half:.6f}}}", f"vsrcn srcn 0 {{vcm - {half:.6f}}}"]
 
 
-def held_gain(held, preset=bank.HELD_RATIO):
+def held_gain(held, preset):
     """Steady-state gain at the held node of banks A and B from the DC run's frames 1 and 2.
 
     held holds the two frames' held values over the DC level. Frame 1 starts from the history
@@ -77,13 +77,14 @@ def alias_frequency(k):
     return k * 5e6 + PASSBAND
 
 
-def figures(held, k):
+def figures(held, k, ratio):
     """Figures of alias k from the held values {'cos': [...], 'sin': [...]} of the read frames
-    and the DC run's {'dc': [...]} of its frames, over its level."""
+    and the DC run's {'dc': [...]} of its frames, over its level, whose history was preset at
+    the held ratio."""
     magnitude = np.hypot(held["cos"], held["sin"])
     if not np.all(magnitude > 0):
         raise RuntimeError("the held alias is exactly zero, which no circuit gives: check the record")
-    gain = held_gain(held["dc"])
+    gain = held_gain(held["dc"], ratio)
     reference = ideal_held(PASSBAND)
     ideal = ideal_held(alias_frequency(k))
     return {f"alias{k}_db": float(np.min(20 * np.log10(gain * reference / magnitude))),
@@ -103,7 +104,7 @@ def index_argument(arguments):
 def main():
     k = index_argument(sys.argv[1:])
     frequency = alias_frequency(k)
-    folder, header, netlist, common = deck.signoff_inputs()
+    folder, header, netlist, ratio, common = blocks.signoff_circuit()
     decks = {}
     for name, phase in PHASES.items():
         text = deck.whole_circuit(f"camshare alias k = {k}, {name}", header, netlist,
@@ -113,13 +114,13 @@ def main():
     decks["dc"] = (deck.whole_circuit(f"camshare alias k = {k}, DC level", header, netlist,
                                       {"force": 0, "fcode": 64, "trim": bank.fused_code()},
                                       dc_sources(), DC_STOP, SAVES, "dc.txt", common,
-                                      bank.HELD_RATIO * tones.AMPLITUDE), "dc.txt")
+                                      ratio * tones.AMPLITUDE), "dc.txt")
     deck.run_all(folder, decks)
     held = {name: held_values(wave.read_wrdata(folder / f"{name}.txt", SAVES)) for name in PHASES}
     held["dc"] = held_values(wave.read_wrdata(folder / "dc.txt", SAVES), DC_READ) / tones.AMPLITUDE
     for name in held:
         print(f"{name} held mV: {' '.join(f'{1e3 * value:.4f}' for value in held[name])}")
-    for name, value in figures(held, k).items():
+    for name, value in figures(held, k, ratio).items():
         print(f"{name} = {value:.6g}")
 
 

@@ -11,14 +11,13 @@ shares after the history was preset.
 import os
 from pathlib import Path
 
-from camshare import deck, frames, measure, wave
+from camshare import blocks, deck, frames, measure, wave
 
 LEVEL = 0.9 * measure.FULL_SCALE / 2           # differential input, 90 % of full scale
 FCODES = {"plus": 120, "minus": 6}            # thresholds 121 and 7, near +-0.9 FS
 MID_TRIM = 8
 READS = {"a": 3, "b": 4}
 STOP = frames.falling(READS["b"], 11)          # B's residue is read just before R10
-HELD_RATIO = deck.HELD_RATIO
 SAVES = ["v(xana.cmp_p)", "v(xana.cmp_n)"]
 NODE_READ = 0.1e-9                             # before F5 and before R10
 TRIM_FILE = Path(__file__).resolve().parent.parent / "design/trim_codes.txt"
@@ -87,7 +86,7 @@ def bank_difference(readings):
     return worst(differences(readings).values())
 
 
-def decks(header, netlist, trim, common):
+def decks(header, netlist, trim, ratio, common):
     result = {}
     for level, fcode in FCODES.items():
         differential = LEVEL if level == "plus" else -LEVEL
@@ -95,7 +94,7 @@ def decks(header, netlist, trim, common):
             f"camshare bank, {level} 90 %, trim {trim}", header, netlist,
             {"force": 1, "fcode": fcode, "trim": trim},
             [f"vsrcp srcp 0 {{vcm + {differential / 2:.6f}}}", f"vsrcn srcn 0 {{vcm - {differential / 2:.6f}}}"],
-            STOP, SAVES, f"{level}_{trim}.txt", common, HELD_RATIO * differential)
+            STOP, SAVES, f"{level}_{trim}.txt", common, ratio * differential)
         result[f"{level}_{trim}"] = (text, f"{level}_{trim}.txt")
     return result
 
@@ -118,11 +117,11 @@ def describe(trim, readings):
 
 
 def main():
-    folder, header, netlist, common = deck.signoff_inputs()
+    folder, header, netlist, ratio, common = blocks.signoff_circuit()
     fused = fused_code()
     runs = {}
     for trim in sorted({MID_TRIM, fused}):
-        runs.update(decks(header, netlist, trim, common))
+        runs.update(decks(header, netlist, trim, ratio, common))
     readings = run(folder, runs)
     for trim in sorted(readings):
         print("\n".join(describe(trim, readings[trim])))

@@ -123,15 +123,21 @@ def trim_lines(code):
     return [f"alter @vtrim{bit}[dc]={'$&vdd_level' if (code >> bit) & 1 else '0'}" for bit in range(4)]
 
 
+def probe_head(header, netlist, common):
+    return [f".include {header}", f".include {netlist}", deck.inline("design/camshare_analog.sp"),
+            f".param common={common:.6f}", ".csparam vdd_level={vdd}", ".options rshunt=1e11"]
+
+
+def probe_level(node):
+    return "common" if node.startswith(("line", "hist")) else "vcm"
+
+
 def caps_decks(header, netlist, common):
     """Three AC decks {name: text}: unit tops while sampling, lines at their shares, and the
     comparator and LSB nodes with each DAC group while converting."""
-    head = [f".include {header}", f".include {netlist}", deck.inline("design/camshare_analog.sp"),
-            f".param common={common:.6f}", ".csparam vdd_level={vdd}", ".options rshunt=1e11"]
+    head = probe_head(header, netlist, common)
     sides = ("p", "n")
-
-    def level(node):
-        return "common" if node.startswith(("line", "hist")) else "vcm"
+    level = probe_level
 
     # unit tops with every switch open, and a lone unit MIM
     tops = [f"t{bank_}{slot}_{side}" for bank_ in "ab" for slot in range(UNITS) for side in sides]
@@ -185,6 +191,102 @@ def caps_decks(header, netlist, common):
     lines += [".endc", ".end"]
     decks["caps_convert"] = "\n".join(lines) + "\n"
     return decks
+
+
+# the held ratio of the corner
+
+RATIO_LEVELS = (TAP_LEVELS[0], TAP_LEVELS[-1])
+
+
+def ratio_decks(header, netlist, common):
+    """Two AC decks {name: text}: bank A's unit tops while sampling, and its line at the share
+    with and without the history, as caps_tops and caps_share probe them."""
+    sides = ("p", "n")
+    head = ["camshare held ratio: bank A's unit tops"] + probe_head(header, netlist, common) + macro_lines({})
+    tops = [f"ta{slot}_{side}" for slot in range(UNITS) for side in sides]
+    others = [f"{node}_{side}" for node in ("line_a", "line_b", "hist", "cmp", "lsb") for side in sides]
+    lines = head + probe_lines(tops + others, probe_level) + [".control"]
+    for node in tops:
+        lines += measure_lines(node, [], node)
+    decks = {"ratio_tops": "\n".join(lines + [".endc", ".end"]) + "\n"}
+
+    probed = [f"{node}_{side}" for node in ("line_a", "line_b", "cmp", "lsb") for side in sides]
+    lines = ["camshare held ratio: line A at its share"] + probe_head(header, netlist, common) + macro_lines({})
+    lines += probe_lines(probed, probe_level) + [".control", "alter @vc_share_a[dc]=$&vdd_level"]
+    for side in sides:
+        lines += measure_lines(f"line_a_{side}", [], f"held_a_{side}")
+    lines.append("alter @vc_hist_a[dc]=$&vdd_level")
+    for side in sides:
+        lines += measure_lines(f"line_a_{side}", [], f"share_a_{side}")
+    decks["ratio_share"] = "\n".join(lines + [".endc", ".end"]) + "\n"
+    return decks
+
+
+def line_caps(log):
+    """Line A at its share without and with the history (fF, both sides summed)."""
+    return (sum(one(log, f"held_a_{side}_self") for side in "pn"),
+            sum(one(log, f"share_a_{side}_self") for side in "pn"))
+
+
+def capacitive_ratio(logs):
+    """Bank A's unit tops over its line at the share, the ratio if the share gave back each
+    top's charge exactly."""
+    tops = sum(one(logs["ratio_tops"], f"ta{slot}_{side}_self") for slot in range(UNITS) for side in "pn")
+    held, _ = line_caps(logs["ratio_share"])
+    if not 0 < tops < held:
+        raise RuntimeError(f"unit tops of {tops / 2:g} fF on a line of {held / 2:g} fF at the share")
+    return tops / held
+
+
+def shared_ratio(logs):
+    """Steady-state held value over the input: the taps decks' share with the history at zero,
+    over the level, times the share over the line without the history. It takes in what S_k
+    leaves on the shared node, which the capacitances alone miss."""
+    held, share = line_caps(logs["ratio_share"])
+    if not 0 < held < share:
+        raise RuntimeError(f"line A reads {held / 2:g} fF at the share and {share / 2:g} fF with the history")
+    levels = [one(logs[f"ratio_taps{index}"], "share_level") for index in range(len(RATIO_LEVELS))]
+    values = [one(logs[f"ratio_taps{index}"], "share_held") for index in range(len(RATIO_LEVELS))]
+    slope = (values[1] - values[0]) / (levels[1] - levels[0])
+    ratio = slope * share / held
+    if not 0 < ratio < 1:
+        raise RuntimeError(f"the share reads a held ratio of {ratio:g}, which no circuit gives")
+    return ratio
+
+
+def run_logs(folder, texts):
+    deck.run_all(folder, {name: (text, f"{name}.log") for name, text in texts.items()})
+    return {name: (Path(folder) / f"{name}.log").read_text(errors="replace") for name in texts}
+
+
+def signoff_circuit():
+    """What signoff hands a command bench (run folder, corner header, leaf netlist), and the
+    corner's held ratio and history common mode, from the ratio decks run in the folder."""
+    folder, header, netlist, vcm, vrefp = deck.signoff_inputs()
+    ratio, common = held_state(folder, header, netlist, vcm, vrefp)
+    return folder, header, netlist, ratio, common
+
+
+def held_state(folder, header, netlist, vcm, vrefp):
+    """The corner's held ratio and the history's common mode at steady state.
+
+    The probes and the taps decks hold the lines and the history at the common mode, which
+    depends on the ratio. So the capacitive ratio is read first with the lines at VCM, and the
+    shared ratio then at the common mode that gives.
+    """
+    texts = ratio_decks(header, netlist, vcm)
+    first = capacitive_ratio(run_logs(Path(folder) / "ratio_first", texts))
+    start = deck.held_common_mode(vcm, vrefp, first)
+    texts = {"ratio_share": ratio_decks(header, netlist, start)["ratio_share"]}
+    for index, level in enumerate(RATIO_LEVELS):
+        texts[f"ratio_taps{index}"] = bench_text("benches/taps.sp", header, netlist,
+                                                 {"level": f"{level:g}", "v(hist_p)": f"{start:.6f}",
+                                                  "v(hist_n)": f"{start:.6f}"})
+    ratio = shared_ratio(run_logs(Path(folder) / "ratio", texts))
+    common = deck.held_common_mode(vcm, vrefp, ratio)
+    print(f"held ratio {ratio:.5f} (capacitive {first:.5f} with the lines at VCM), "
+          f"history common mode {common:.5f} V")
+    return ratio, common
 
 
 def read_caps(logs):

@@ -9,9 +9,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["design/camshare_analog.sp", "benches/controller.sp", "benches/fixture.sp"]
 KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-# Steady-state held value over the input, 16 (Cu + c_u) / (16 (Cu + c_u) + c). The step bench
-# gives 0.627 at typical on the extracted array, whose finger capacitors and line wiring are in c.
-HELD_RATIO = 0.627
 
 
 def environment(name):
@@ -23,10 +20,9 @@ def environment(name):
 
 def signoff_inputs():
     """Run folder, corner header and leaf netlist that signoff hands a command bench, and the
-    history's common mode at that corner."""
-    common = held_common_mode(float(environment("SIGNOFF_VCM")), float(environment("SIGNOFF_VREFP")))
-    return (Path(environment("SIGNOFF_DIR")), environment("SIGNOFF_HEADER"),
-            environment("SIGNOFF_NETLIST"), common)
+    corner's VCM and VREFP."""
+    return (Path(environment("SIGNOFF_DIR")), environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
+            float(environment("SIGNOFF_VCM")), float(environment("SIGNOFF_VREFP")))
 
 
 def tool(name):
@@ -57,9 +53,10 @@ def inline(path):
     return (ROOT / path).read_text().replace("$ROOT", str(ROOT))
 
 
-def held_common_mode(vcm, vrefp):
-    """Common mode of the history at steady state: the lines bring VREFP into every share."""
-    return vcm + (1 - HELD_RATIO) * (vrefp - vcm)
+def held_common_mode(vcm, vrefp, ratio):
+    """Common mode of the history at steady state, for a held ratio of 16 (Cu + c_u) over the
+    line at its share: the lines bring VREFP into every share."""
+    return vcm + (1 - ratio) * (vrefp - vcm)
 
 
 def whole_circuit(title, header, netlist, params, sources, stop, saves, output, common, held=0.0):

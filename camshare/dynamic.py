@@ -31,7 +31,7 @@ import math
 
 import numpy as np
 
-from camshare import bank, deck, frames, measure, tones, wave
+from camshare import bank, blocks, deck, frames, measure, tones, wave
 
 TONE = 15e6 / 16                  # 0.9375 MHz, 3 cycles in 16 outputs
 OUTPUTS = 16
@@ -251,6 +251,7 @@ def step_figures(steps):
         per_lsb = np.asarray(steps[name]) / np.array(DECISION_LSB)
         relative[name] = per_lsb / per_lsb[0]
         result[f"lsb_section_weight_{name}"] = float(np.mean(relative[name][3:]))
+    result["lsb_weight_err_pct"] = float(100 * max(abs(result[f"lsb_section_weight_{name}"] - 1) for name in "ab"))
     result["dac_pattern_diff_pct"] = float(100 * np.max(np.abs(relative["b"] / relative["a"] - 1)))
     return result
 
@@ -314,7 +315,7 @@ def code_figures(codes, ideal):
 
 
 def main():
-    folder, header, netlist, common = deck.signoff_inputs()
+    folder, header, netlist, ratio, common = blocks.signoff_circuit()
     decks = {}
     for index in range(DECKS):
         phase = start_phase(index)
@@ -323,7 +324,7 @@ def main():
         text = deck.whole_circuit(f"camshare dynamic, outputs {4 * index} to {4 * index + 3}",
                                   header, netlist, {"force": 0, "fcode": 64, "trim": bank.fused_code()},
                                   tones.sources(TONE, phase), STOP, SAVES, f"part{index}.txt", common,
-                                  bank.HELD_RATIO * steady_held(phase, 0))
+                                  ratio * steady_held(phase, 0))
         decks[f"part{index}"] = (text, f"part{index}.txt")
     deck.run_all(folder, decks)
     records = [wave.read_wrdata(folder / output, SAVES) for _, output in decks.values()]

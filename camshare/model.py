@@ -445,7 +445,7 @@ def corner_inputs():
 
 
 def main():
-    folder, header, netlist, common = deck.signoff_inputs()
+    folder, header, netlist, ratio, common = blocks.signoff_circuit()
     logs = blocks.run(folder, header, netlist, common)
     parameters = Parameters(blocks.parameters(logs, netlist), corner_inputs())
     for line in parameters.describe():

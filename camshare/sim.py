@@ -6,7 +6,7 @@ ideal filter and quantizer. Only `signoff run` signs anything off.
 
 from pathlib import Path
 
-from camshare import deck, measure, tones, wave
+from camshare import blocks, deck, measure, tones, wave
 
 CELLS = ["cdac_array", "tgate", "tap_gate", "clock_buffer", "bottom_driver", "strongarm", "switch_driver"]
 TYPICAL = {"vdd": 1.2, "vrefp": 1.0, "vrefn": 0.2, "vcm": 0.6}
@@ -31,10 +31,10 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     head, netlist = header(folder)
     phase = tones.start_phase(tones.PASSBAND)
+    _, common = blocks.held_state(folder, head, netlist, TYPICAL["vcm"], TYPICAL["vrefp"])
     text = deck.whole_circuit("camshare make sim, 312.5 kHz at -1 dBFS", head, netlist,
                               {"force": 0, "fcode": 64, "trim": 8},
-                              tones.sources(tones.PASSBAND, phase), tones.STOP, tones.SAVES, "sim.txt",
-                              deck.held_common_mode(TYPICAL["vcm"], TYPICAL["vrefp"]))
+                              tones.sources(tones.PASSBAND, phase), tones.STOP, tones.SAVES, "sim.txt", common)
     deck.run_all(folder, {"sim": (text, "sim.txt")})
     held, codes = tones.read_frames(wave.read_wrdata(folder / "sim.txt", tones.SAVES))
     ideal = measure.ideal_filter(tones.input_samples(tones.PASSBAND, phase, tones.LAST))[tones.FIRST - 1:]

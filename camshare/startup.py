@@ -12,7 +12,7 @@ edge times of frame n + 1 of camshare.frames.
 
 import numpy as np
 
-from camshare import bank, deck, frames, measure, tones, wave
+from camshare import bank, blocks, deck, frames, measure, tones, wave
 
 FIXTURE_RESET = "vrst rst_n 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 9.4n 0 9.5n {vdd})"
 RESET_PERIODS = 16
@@ -55,17 +55,17 @@ def readings(record):
     return held, codes
 
 
-def figures(held, codes):
+def figures(held, codes, ratio):
     """Error of the first outputs, in LSB of the held value, against a zero input."""
     if len(held) != len(READ) or len(codes) != len(READ):
         raise ValueError(f"expected {len(READ)} held values and codes")
-    held_lsb = deck.HELD_RATIO * measure.LSB
+    held_lsb = ratio * measure.LSB
     return {"startup_error_lsb": max(abs(value) for value in held) / held_lsb,
             "startup_code_error": max(abs(code - measure.MID_CODE + 0.5) - 0.5 for code in codes)}
 
 
 def main():
-    folder, header, netlist, common = deck.signoff_inputs()
+    folder, header, netlist, ratio, common = blocks.signoff_circuit()
     text = deck.whole_circuit("camshare start-up after a long reset", header, netlist,
                               {"force": 0, "fcode": 64, "trim": bank.fused_code()},
                               ["vsrcp srcp 0 {vcm}", "vsrcn srcn 0 {vcm}"], STOP, SAVES,
@@ -74,7 +74,7 @@ def main():
     held, codes = readings(wave.read_wrdata(folder / "startup.txt", SAVES))
     for frame, value, code in zip(READ, held, codes):
         print(f"frame {frame} ({bank_of(frame).upper()}): held {1e3 * value:.3f} mV, code {code}")
-    for name, value in figures(held, codes).items():
+    for name, value in figures(held, codes, ratio).items():
         print(f"{name} = {value:.6g}")
 
 

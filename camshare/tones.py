@@ -163,7 +163,7 @@ def figures(records):
 
 
 def main():
-    folder, header, netlist, common = deck.signoff_inputs()
+    folder, header, netlist, ratio, common = blocks.signoff_circuit()
     decks = {}
     for name, frequency in (("pass", PASSBAND), ("alias", ALIAS)):
         for part in range(PARTS):
@@ -171,7 +171,7 @@ def main():
             text = deck.whole_circuit(f"camshare tones, {frequency:g} Hz, part {part}", header, netlist,
                                       {"force": 0, "fcode": 64, "trim": bank.fused_code()},
                                       sources(frequency, phase), STOP, SAVES, f"{name}{part}.txt", common,
-                                      bank.HELD_RATIO * steady_held(frequency, phase))
+                                      ratio * steady_held(frequency, phase))
             decks[f"{name}{part}"] = (text, f"{name}{part}.txt")
     block_texts = blocks.decks(header, netlist, common)
     decks.update({name: (text, f"{name}.log") for name, text in block_texts.items()})

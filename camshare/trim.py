@@ -8,7 +8,7 @@ import subprocess
 import threading
 import tomllib
 
-from camshare import bank, deck
+from camshare import bank, blocks, deck
 
 CONFIG = "signoff/camshare.toml"
 CORNER = "tt"
@@ -222,7 +222,6 @@ def main():
     # the circuit without mismatch first, for the benches that draw none
     seed_list = [None] + seeds(specs)
     pdk_root = deck.environment("PDK_ROOT")
-    common = deck.held_common_mode(float(corner["params"]["vcm"]), float(corner["params"]["vrefp"]))
 
     # Build every deck now, so that the whole search runs on one circuit even if design/ is
     # edited meanwhile. The files are read again afterwards to catch an edit during the build.
@@ -235,7 +234,14 @@ def main():
         folder.mkdir(parents=True)
         (folder / "header.spice").write_text(header_text(corner, spice, seed, pdk_root))
         (folder / "cells.spice").write_text(cells)
-        decks[seed] = {code: bank.decks(folder / "header.spice", folder / "cells.spice", code, common) for code in CODES}
+        if seed is None:
+            # Every seed's presets take the ratio of the circuit without mismatch. A preset's
+            # error falls by the IIR coefficient of 1/3 at each share, and the bank bench reads
+            # three and four shares on.
+            ratio, common = blocks.held_state(folder, folder / "header.spice", folder / "cells.spice",
+                                              float(corner["params"]["vcm"]), float(corner["params"]["vrefp"]))
+        decks[seed] = {code: bank.decks(folder / "header.spice", folder / "cells.spice", code, ratio, common)
+                       for code in CODES}
     if circuit(library) != files:
         raise RuntimeError("the circuit changed while the decks were built; run make trim again")
     run = (f"Searched at {CORNER} ({corner['vdd']} V, {corner['temp']} C), seeds "

@@ -1,6 +1,11 @@
 * Bottom-plate driver for one group of units, both sides, vcm-based switching
 
 .subckt bottom_driver up dn bot_p bot_n vrefp vrefn vcm vdd vss units=1
+* The VCM switch's junctions load every group's bottoms alike, so the reference path of a group
+* smaller than 4 units is sized as for 4. At 0.8 um of pmos the group of 2 had settled to 88 %
+* of its step at the next strobe at ss_cold (dynamic bench, run of c461b71), which read as a
+* light b3 step and a heavy LSB section.
+.param drive={max(units, 4)}
 
 * break before make
 * A reference switch turns on only once vcm_off is high, and vcm turns back on
@@ -25,28 +30,28 @@ xvoff_n vcm_off vcm_on vss vss sg13_lv_nmos w=10u l=0.13u
 xvoff_p vcm_off vcm_on vdd vdd sg13_lv_pmos w=20u l=0.13u
 
 * reference enables, gu_b = nand(up, vcm_off), gu its inverse, same for dn
-xgub_n1 gu_b up gub_m vss sg13_lv_nmos w={max(0.3u, 0.2u*units)} l=0.13u
-xgub_n2 gub_m vcm_off vss vss sg13_lv_nmos w={max(0.3u, 0.2u*units)} l=0.13u
-xgub_p1 gu_b up vdd vdd sg13_lv_pmos w={max(0.3u, 0.1u*units)} l=0.13u
-xgub_p2 gu_b vcm_off vdd vdd sg13_lv_pmos w={max(0.3u, 0.1u*units)} l=0.13u
-xgu_n gu gu_b vss vss sg13_lv_nmos w={max(0.15u, 0.08u*units)} l=0.13u
-xgu_p gu gu_b vdd vdd sg13_lv_pmos w={max(0.3u, 0.16u*units)} l=0.13u
-xgdb_n1 gd_b dn gdb_m vss sg13_lv_nmos w={max(0.3u, 0.2u*units)} l=0.13u
-xgdb_n2 gdb_m vcm_off vss vss sg13_lv_nmos w={max(0.3u, 0.2u*units)} l=0.13u
-xgdb_p1 gd_b dn vdd vdd sg13_lv_pmos w={max(0.3u, 0.1u*units)} l=0.13u
-xgdb_p2 gd_b vcm_off vdd vdd sg13_lv_pmos w={max(0.3u, 0.1u*units)} l=0.13u
-xgd_n gd gd_b vss vss sg13_lv_nmos w={max(0.15u, 0.08u*units)} l=0.13u
-xgd_p gd gd_b vdd vdd sg13_lv_pmos w={max(0.3u, 0.16u*units)} l=0.13u
+xgub_n1 gu_b up gub_m vss sg13_lv_nmos w={max(0.3u, 0.2u*drive)} l=0.13u
+xgub_n2 gub_m vcm_off vss vss sg13_lv_nmos w={max(0.3u, 0.2u*drive)} l=0.13u
+xgub_p1 gu_b up vdd vdd sg13_lv_pmos w={max(0.3u, 0.1u*drive)} l=0.13u
+xgub_p2 gu_b vcm_off vdd vdd sg13_lv_pmos w={max(0.3u, 0.1u*drive)} l=0.13u
+xgu_n gu gu_b vss vss sg13_lv_nmos w={max(0.15u, 0.08u*drive)} l=0.13u
+xgu_p gu gu_b vdd vdd sg13_lv_pmos w={max(0.3u, 0.16u*drive)} l=0.13u
+xgdb_n1 gd_b dn gdb_m vss sg13_lv_nmos w={max(0.3u, 0.2u*drive)} l=0.13u
+xgdb_n2 gdb_m vcm_off vss vss sg13_lv_nmos w={max(0.3u, 0.2u*drive)} l=0.13u
+xgdb_p1 gd_b dn vdd vdd sg13_lv_pmos w={max(0.3u, 0.1u*drive)} l=0.13u
+xgdb_p2 gd_b vcm_off vdd vdd sg13_lv_pmos w={max(0.3u, 0.1u*drive)} l=0.13u
+xgd_n gd gd_b vss vss sg13_lv_nmos w={max(0.15u, 0.08u*drive)} l=0.13u
+xgd_p gd gd_b vdd vdd sg13_lv_pmos w={max(0.3u, 0.16u*drive)} l=0.13u
 
 * p side: vrefp on up, vrefn on dn
 * vrefp goes through a pmos alone (vsg = 1.0 V) and vrefn through an nmos alone (vgs >= 0.88 V).
 * 0.4 um pmos and 0.3 um nmos per unit keep the driver below 1/10 of the S_k resistance.
-xrp_p bot_p gu_b vrefp vdd sg13_lv_pmos w={0.4u*units} l=0.13u
-xrn_p bot_p gd vrefn vss sg13_lv_nmos w={0.3u*units} l=0.13u
+xrp_p bot_p gu_b vrefp vdd sg13_lv_pmos w={0.4u*drive} l=0.13u
+xrn_p bot_p gd vrefn vss sg13_lv_nmos w={0.3u*drive} l=0.13u
 
 * n side: vrefn on up, vrefp on dn
-xrp_n bot_n gd_b vrefp vdd sg13_lv_pmos w={0.4u*units} l=0.13u
-xrn_n bot_n gu vrefn vss sg13_lv_nmos w={0.3u*units} l=0.13u
+xrp_n bot_n gd_b vrefp vdd sg13_lv_pmos w={0.4u*drive} l=0.13u
+xrn_n bot_n gu vrefn vss sg13_lv_nmos w={0.3u*drive} l=0.13u
 
 xvcm bot_p bot_n vcm_on vcm_off vcm vdd vss vcm_switch
 .ends bottom_driver

@@ -92,7 +92,7 @@ xl7 lsb vcm_plate cap_cmim w=4u l=4u mm_ok=1
 * extracted array gives the LSB node C_L = 8 Cu + 62 fF of wiring and shield lanes, 3.1 fF of
 * it to the 4-unit group's bottoms (c4) and 1.6 fF to the comparator node, which adds to the
 * bridge. Cb = Cu (1 + e) C_L / (4 Cu + c4 - Cu (1 + e)) = 133.5 fF, so 131.9 fF of MIM.
-xbr lsb cmp cap_cmim w=9.324u l=9.324u mm_ok=1
+xbr lsb cmp cap_cmim w=7.09u l=7.09u mm_ok=1
 xhcb hist vss cap_cmim w=7.39u l=7.39u mm_ok=1
 
 * line-side DAC capacitors

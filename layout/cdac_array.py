@@ -79,6 +79,10 @@ FINGER_CLEARANCE = 1600    # comb top to the LSB row's MIM, clear of its taps an
 FINGER_FF_PER_UM = 0.67
 FINGER_BASE_FF = 0.47
 
+# The bridge's own finger capacitor, from the LSB node to the comparator node over the bridge MIM.
+# It gives the bridge the fixed share of the unit weight that it must match (design/cdac_array.sp).
+BRIDGE_FINGER_FF = 65.0
+
 
 @dataclass
 class Comb:
@@ -352,7 +356,7 @@ class Side:
         self.y_odd = self.y_history + size + 3400 + PITCH * (lanes - 1)
         reach = [part.l + 2000 for part in self.odd["A"] + self.centre]
         reach += [part.l + self.combs[part.name].height + FINGER_CLEARANCE
-                  for part in self.odd["A"] if part.name in self.combs]
+                  for part in self.odd["A"] + self.centre if part.name in self.combs]
         self.y_lsb = self.y_odd + max(reach)
         y = self.y_lsb + pitch
         for index in reversed(self.top_rows):
@@ -692,6 +696,10 @@ class Side:
                 if not units:
                     raise SystemExit(f"{part.name}: no bank unit sits on {part.bottom}")
                 self.combs[part.name] = plan_comb(part.w, units * UNIT_TRACK_FF)
+        bridges = [part for part in centre if {part.top, part.bottom} == {"lsb", "cmp"}]
+        if len(bridges) != 1:
+            raise SystemExit(f"the centre block holds {len(bridges)} bridge capacitors, not one")
+        self.combs[bridges[0].name] = plan_comb(bridges[0].w, BRIDGE_FINGER_FF)
 
         # each line's caps share a top plate, tapped at the cap nearest the axis
         self.tapped = {part.name for part in centre}

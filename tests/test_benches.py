@@ -153,7 +153,10 @@ class Bank(FileCase):
                          {"a": "a", "b": "b"})
 
 
-def dc_run(gain=1.0, preset=bank.HELD_RATIO):
+RATIO = 0.627    # a held ratio near the typical corner's
+
+
+def dc_run(gain=1.0, preset=RATIO):
     """Held values over the level of the DC run's frames 1 and 2, at steady gain gain, a = 1/3."""
     first = gain * 2 / 3 + preset / 3
     return np.array([first, gain * 2 / 3 + first / 3])
@@ -162,17 +165,17 @@ def dc_run(gain=1.0, preset=bank.HELD_RATIO):
 class HeldGain(unittest.TestCase):
     def test_steady_gain_is_read_from_the_preset_frames(self):
         for gain in (0.6, 0.627, 1.0):
-            self.assertTrue(np.allclose(alias.held_gain(dc_run(gain)), [gain, gain]))
+            self.assertTrue(np.allclose(alias.held_gain(dc_run(gain), RATIO), [gain, gain]))
 
     def test_line_share_does_not_move_the_figure(self):
         # the line takes the same share of the tone and of the DC level
         ideal = alias.ideal_held(alias.alias_frequency(15))
-        result = alias.figures({"cos": 0.627 * ideal, "sin": np.zeros(2), "dc": dc_run(0.627)}, 15)
+        result = alias.figures({"cos": 0.627 * ideal, "sin": np.zeros(2), "dc": dc_run(0.627)}, 15, RATIO)
         self.assertAlmostEqual(result["alias15_db"], result["ideal_alias15_db"], places=6)
 
     def test_a_dead_bank_is_refused(self):
         with self.assertRaises(RuntimeError):
-            alias.held_gain(np.array([0.0, 0.6]))
+            alias.held_gain(np.array([0.0, 0.6]), RATIO)
 
 
 class Alias15(unittest.TestCase):
@@ -181,19 +184,19 @@ class Alias15(unittest.TestCase):
         ideal = alias.ideal_held(alias.alias_frequency(15))
         cos = measure.ideal_filter(tones.input_samples(alias.alias_frequency(15), 0.0, 5))[list(alias.READ)]
         sin = measure.ideal_filter(tones.input_samples(alias.alias_frequency(15), -np.pi / 2, 5))[list(alias.READ)]
-        result = alias.figures({"cos": cos, "sin": sin, "dc": dc_run()}, 15)
+        result = alias.figures({"cos": cos, "sin": sin, "dc": dc_run()}, 15, RATIO)
         self.assertAlmostEqual(result["ideal_alias15_db"], 35.93, places=1)
         self.assertAlmostEqual(result["alias15_db"], result["ideal_alias15_db"], places=6)
         self.assertTrue(np.allclose(np.hypot(cos, sin), ideal))
 
     def test_leak_lowers_the_figure(self):
         ideal = alias.ideal_held(alias.alias_frequency(15))
-        worse = alias.figures({"cos": 2 * ideal, "sin": np.zeros(2), "dc": dc_run()}, 15)
+        worse = alias.figures({"cos": 2 * ideal, "sin": np.zeros(2), "dc": dc_run()}, 15, RATIO)
         self.assertAlmostEqual(worse["alias15_db"], worse["ideal_alias15_db"] - 20 * np.log10(2), places=6)
 
     def test_zero_is_refused(self):
         with self.assertRaises(RuntimeError):
-            alias.figures({"cos": np.zeros(2), "sin": np.zeros(2), "dc": dc_run()}, 15)
+            alias.figures({"cos": np.zeros(2), "sin": np.zeros(2), "dc": dc_run()}, 15, RATIO)
 
     def test_reads_end_inside_the_run(self):
         self.assertLess(frames.falling(alias.READ[-1], 4), alias.STOP)
@@ -207,7 +210,7 @@ class AliasOne(unittest.TestCase):
         self.assertEqual(frequency, 5.078125e6)
         cos = measure.ideal_filter(tones.input_samples(frequency, 0.0, 5))[list(alias.READ)]
         sin = measure.ideal_filter(tones.input_samples(frequency, -np.pi / 2, 5))[list(alias.READ)]
-        result = alias.figures({"cos": cos, "sin": sin, "dc": dc_run()}, 1)
+        result = alias.figures({"cos": cos, "sin": sin, "dc": dc_run()}, 1, RATIO)
         self.assertAlmostEqual(result["ideal_alias1_db"], 36.2, places=1)
         self.assertAlmostEqual(result["alias1_db"], result["ideal_alias1_db"], places=6)
 
@@ -223,13 +226,13 @@ class AliasOne(unittest.TestCase):
             samples[:, -1] += 0.3 * np.array(extra)
             held[name] = measure.ideal_filter(samples)[list(alias.READ)]
         held["dc"] = dc_run()
-        result = alias.figures(held, 1)
+        result = alias.figures(held, 1, RATIO)
         self.assertLess(result["alias1_db"], result["ideal_alias1_db"] - 2)
 
     def test_worst_of_both_frames(self):
         ideal = alias.ideal_held(alias.alias_frequency(1))
         for scale in ([1, 3], [3, 1]):
-            result = alias.figures({"cos": ideal * np.array(scale), "sin": np.zeros(2), "dc": dc_run()}, 1)
+            result = alias.figures({"cos": ideal * np.array(scale), "sin": np.zeros(2), "dc": dc_run()}, 1, RATIO)
             self.assertAlmostEqual(result["alias1_db"], result["ideal_alias1_db"] - 20 * np.log10(3), places=6)
 
     def test_index_is_checked(self):

@@ -4,7 +4,7 @@ import unittest
 from pathlib import Path
 from unittest import mock
 
-from camshare import deck
+from camshare import blocks, deck
 
 DECKS = 8
 
@@ -65,6 +65,47 @@ class ProjectPath(unittest.TestCase):
     def test_lowercase_path_reads(self):
         self.assertIn(str(deck.ROOT), deck.inline("benches/controller.sp"))
 
+
+class HeldRatio(unittest.TestCase):
+    def logs(self, top, held, share=1500.0, slope=0.66):
+        tops = "\n".join(f"ta{slot}_{side}_self = {top}" for slot in range(16) for side in "pn")
+        lines = "".join(f"held_a_{side}_self = {held}\nshare_a_{side}_self = {share}\n" for side in "pn")
+        taps = {f"ratio_taps{index}": f"share_level = {level}\nshare_held = {slope * level}\n"
+                for index, level in enumerate(blocks.RATIO_LEVELS)}
+        return {"ratio_tops": tops, "ratio_share": lines, **taps}
+
+    def test_capacitive_ratio_is_the_tops_over_the_line(self):
+        self.assertAlmostEqual(blocks.capacitive_ratio(self.logs(34.5, 880.0)), 16 * 34.5 / 880.0)
+
+    def test_shared_ratio_is_the_share_slope_over_the_history_part(self):
+        # the history at zero holds share / held of the steady-state value
+        self.assertAlmostEqual(blocks.shared_ratio(self.logs(34.5, 880.0, 1500.0, 0.4)), 0.4 * 1500.0 / 880.0)
+
+    def test_common_mode_follows_the_ratio(self):
+        self.assertAlmostEqual(deck.held_common_mode(0.6, 1.0, 0.6), 0.76)
+        self.assertAlmostEqual(deck.held_common_mode(0.6, 1.0, 1.0), 0.6)
+
+    def test_a_line_smaller_than_its_tops_fails(self):
+        with self.assertRaises(RuntimeError):
+            blocks.capacitive_ratio(self.logs(60.0, 880.0))
+
+    def test_a_ratio_above_one_fails(self):
+        with self.assertRaises(RuntimeError):
+            blocks.shared_ratio(self.logs(34.5, 880.0, 1500.0, 0.7))
+
+    def test_a_missing_reading_fails(self):
+        logs = self.logs(34.5, 880.0)
+        logs["ratio_share"] = "held_a_p_self = 880\nheld_a_n_self = 880\nshare_a_p_self = 1500\n"
+        with self.assertRaises(RuntimeError):
+            blocks.shared_ratio(logs)
+
+    def test_both_decks_probe_the_corner_common_mode(self):
+        texts = blocks.ratio_decks("header.spice", "cells.spice", 0.7512)
+        self.assertEqual(set(texts), {"ratio_tops", "ratio_share"})
+        for text in texts.values():
+            self.assertIn(".param common=0.751200", text)
+        self.assertIn("alter @vc_share_a[dc]=$&vdd_level", texts["ratio_share"])
+        self.assertIn("alter @vc_hist_a[dc]=$&vdd_level", texts["ratio_share"])
 
 if __name__ == "__main__":
     unittest.main()

@@ -281,6 +281,7 @@ class TransferGain(unittest.TestCase):
         light = binary(4.0e-3) * np.array([1, 1, 1, 0.96, 0.96, 0.96])
         result = dynamic.step_figures({"a": light, "b": light * np.array([1, 1, 1.02, 1, 1, 1])})
         self.assertAlmostEqual(result["lsb_section_weight_a"], 0.96, places=9)
+        self.assertAlmostEqual(result["lsb_weight_err_pct"], 4.0, places=6)
         self.assertAlmostEqual(result["dac_pattern_diff_pct"], 2.0, places=6)
 
     def test_garbled_readings_fail(self):

@@ -5,6 +5,7 @@ import numpy as np
 from camshare import deck, frames, measure, startup, tones
 
 ROOT_FIXTURE = (deck.ROOT / "benches/fixture.sp").read_text()
+RATIO = 0.627    # a held ratio near the typical corner's
 
 
 def record(held, codes, dvalid_early=False):
@@ -49,7 +50,7 @@ class Startup(unittest.TestCase):
 
     def test_clean_start(self):
         held, codes = startup.readings(record([0.0, 0.0], [64, 63]))
-        result = startup.figures(held, codes)
+        result = startup.figures(held, codes, RATIO)
         self.assertAlmostEqual(result["startup_error_lsb"], 0.0, places=9)
         self.assertEqual(result["startup_code_error"], 0)
 
@@ -57,8 +58,8 @@ class Startup(unittest.TestCase):
         # a history left at 0.7 V enters the first share with a third of its value
         for values in ([0.7 / 3, 0.7 / 9], [0.7 / 9, 0.7 / 3], [-0.7 / 3, 0.0]):
             held, codes = startup.readings(record(values, [93, 73]))
-            result = startup.figures(held, codes)
-            self.assertAlmostEqual(result["startup_error_lsb"], 0.7 / 3 / (deck.HELD_RATIO * measure.LSB), places=3)
+            result = startup.figures(held, codes, RATIO)
+            self.assertAlmostEqual(result["startup_error_lsb"], 0.7 / 3 / (RATIO * measure.LSB), places=3)
             self.assertEqual(result["startup_code_error"], 29)
 
     def test_early_dvalid_fails(self):
@@ -67,7 +68,7 @@ class Startup(unittest.TestCase):
 
     def test_wrong_count_fails(self):
         with self.assertRaises(ValueError):
-            startup.figures([0.0], [64])
+            startup.figures([0.0], [64], RATIO)
 
 
 if __name__ == "__main__":

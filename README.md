@@ -30,7 +30,10 @@ has its own array. The clock buffer, tap gates, drivers, comparator and controll
 Before a bank shares, its lines are precharged to VREFP through a PMOS alone (F1 to R1), which
 is fully on at that level where a transmission gate near VCM is not at the slow and cold
 corner. The history therefore sits at a common mode of about vcm + (1 - r)(VREFP - vcm),
-where r = 0.63 is the held ratio that the step bench reads: 0.75 V, which the comparator takes.
+where r is the held ratio, the steady-state held value over the input (about 0.63 at tt, 0.75 V).
+Every whole-circuit bench reads r at its own corner before it starts, from two AC probes of
+line A at its share and two taps decks (camshare/blocks.py, held_state), and presets the
+history from it.
 
 | Block | Source |
 |---|---|
