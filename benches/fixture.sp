@@ -45,11 +45,12 @@ rvcm vcm_s vcm 20
 vclk clk_s 0 pulse(0 {vdd} 0 100p 100p 6.15n 12.5n)
 rclk clk_s clk 50
 
-* reset pulse, released in the low half before F0 of frame 0 (18.8 ns)
+* reset pulse, released in the first CLK-high half, so that the second falling edge after it
+* is F0 of frame 0 (18.8 ns)
 * RST_N starts high and falls at 1 ns, because the co-simulated flops see a reset only on its
-* falling edge, and a level held low from time zero left them unknown. The pulse holds no rising
-* CLK edge, so the start-up clear stays off and the history preset by .ic survives.
-vrst rst_n 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 9.4n 0 9.5n {vdd})
+* falling edge, and a level held low from time zero left them unknown. The start-up clear is on
+* from the fall of RST_N to F0, so it takes the history to VCM whatever the .ic preset was.
+vrst rst_n 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 3.4n 0 3.5n {vdd})
 
 * input, 500 ohm a side
 rinp srcp vinp 500

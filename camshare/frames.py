@@ -1,9 +1,9 @@
 """Edge times of the whole-circuit benches.
 
 The fixture's CLK source rises at 0.05 ns and falls at 6.3 ns (50 % points)
-of every 12.5 ns period, and RST_N rises in the low half before the falling
-edge at 18.8 ns, which is F0 of frame 0. Bank A samples in frame 0 and
-converts in frame 1, B converts in frame 2, and so on.
+of every 12.5 ns period, and RST_N rises in the first CLK-high half. The
+second falling edge after that, at 18.8 ns, is F0 of frame 0. Bank A samples
+in frame 0 and converts in frame 1, B converts in frame 2, and so on.
 """
 
 SLOT = 12.5e-9

@@ -8,19 +8,27 @@ from pathlib import Path
 from camshare import deck
 
 RTL = "rtl/camshare_ctrl.sv"
-SCHEDULE_LINES = ["codes_checked", "schedule_failures", "code_failures", "total_failures"]
+SCHEDULE_LINES = ["codes_checked", "startup_cases", "schedule_failures", "code_failures",
+                  "startup_failures", "total_failures"]
+STARTUP_CASES = 3   # CLK running through reset, CLK starting after release, a reset under a period
 RESET_LINES = ["reset_releases", "reset_checks", "reset_unknowns"]
 SUMMARY = re.compile(r"^(\w+) = (.*)$")
 
 
 def summary(text, names):
-    """Counts of a bench's summary lines, each of names exactly once as 'name = N'."""
+    """Counts of a bench's summary lines, each of names exactly once as 'name = N'.
+
+    A summary line of any other name fails too, so that a count the bench prints is never
+    left unread.
+    """
     counts = {}
     for line in text.splitlines():
         match = SUMMARY.match(line.strip())
-        if not match or match.group(1) not in names:
+        if not match:
             continue
         name, value = match.groups()
+        if name not in names:
+            raise ValueError(f"unparsed summary line: {line.strip()!r}")
         if name in counts:
             raise ValueError(f"{name} is printed twice")
         if not re.fullmatch(r"\d+", value):
@@ -34,15 +42,21 @@ def summary(text, names):
 
 def schedule_figures(text):
     counts = summary(text, SCHEDULE_LINES)
-    if counts["total_failures"] != counts["schedule_failures"] + counts["code_failures"]:
+    parts = counts["schedule_failures"] + counts["code_failures"] + counts["startup_failures"]
+    if counts["total_failures"] != parts:
         raise ValueError(f"total_failures {counts['total_failures']} is not the sum of "
-                         f"schedule_failures and code_failures")
+                         f"schedule_failures, code_failures and startup_failures")
     if counts["codes_checked"] == 0:
         raise ValueError("the schedule bench checked no code")
+    if counts["startup_cases"] != STARTUP_CASES:
+        raise ValueError(f"the schedule bench finished {counts['startup_cases']} start-up cases "
+                         f"of {STARTUP_CASES}")
     return {"failures": counts["total_failures"],
             "schedule_failures": counts["schedule_failures"],
             "code_failures": counts["code_failures"],
-            "codes_checked": counts["codes_checked"]}
+            "startup_failures": counts["startup_failures"],
+            "codes_checked": counts["codes_checked"],
+            "startup_cases": counts["startup_cases"]}
 
 
 def reset_figures(text):

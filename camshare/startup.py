@@ -5,19 +5,19 @@ the input is held at zero, and RST_N is held low for 16 CLK periods. The control
 must bring the history, the lines and the units to VCM, so the first two codes with DVALID
 high (frames 1 and 2 after the reset, banks A and B) must read zero input.
 
-The fixture's own reset is shorter than one period and keeps the history; this bench puts the
-long reset in its place. The long reset ends exactly one frame later, so frame n here has the
-edge times of frame n + 1 of camshare.frames.
+The fixture's own reset is shorter than one period, and this bench puts the long reset in its
+place. The long reset ends exactly one frame later, so frame n here has the edge times of frame
+n + 1 of camshare.frames.
 """
 
 import numpy as np
 
 from camshare import bank, deck, frames, measure, tones, wave
 
-FIXTURE_RESET = "vrst rst_n 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 9.4n 0 9.5n {vdd})"
+FIXTURE_RESET = "vrst rst_n 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 3.4n 0 3.5n {vdd})"
 RESET_PERIODS = 16
-LONG_RESET = (f"vrst rst_n 0 pwl(0 {{vdd}} 1n {{vdd}} 1.1n 0 {9.4 + 12.5 * RESET_PERIODS:.1f}n 0 "
-              f"{9.5 + 12.5 * RESET_PERIODS:.1f}n {{vdd}})")
+LONG_RESET = (f"vrst rst_n 0 pwl(0 {{vdd}} 1n {{vdd}} 1.1n 0 {3.4 + 12.5 * RESET_PERIODS:.1f}n 0 "
+              f"{3.5 + 12.5 * RESET_PERIODS:.1f}n {{vdd}})")
 SHIFT = 1                         # frames of camshare.frames that the long reset adds
 PRESET = 0.7                      # V differential on the history
 READ = (1, 2)                     # frames after the reset, banks A and B

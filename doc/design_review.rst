@@ -268,10 +268,11 @@ isolated. Its seven findings follow, each with the case that it worked.
      - gives wrong first outputs
      - A reset that holds both CLK edges clears the history, the lines and the units (the
        line reset, SHARE, H_X and the node resets held on) until the first CLK edge after
-       RST_N rises. A reset shorter than one period resets the logic only.
+       RST_N rises. A reset shorter than one period resets the logic only. Row 39 replaced
+       this with a clear that every reset sets.
      - camshare/startup.py, project row startup (1 LSB on the first two outputs with DVALID
        high, history preset to +0.7 V) at every corner; tests/rtl/schedule_tb.sv checks the
-       clear, a release in the CLK-high half and a short reset that must not clear.
+       clear after every reset, a release in the CLK-high half and a short reset among them.
    * - 21
      - The trim switches were sized for 20 kohm um near VCM, where the kit gives 55 to 120,
        so the trim nodes settled in 1.3 to 2.9 ns at ss_cold and line B carried more than
@@ -334,7 +335,8 @@ who worked cases through it at the worst corner and reported four findings.
      - gives a wrong first output
      - The clear is the AND of a rising-edge and a falling-edge flop that sample RST_N, so
        it starts only once a reset holds both edges and ends at the first edge after the
-       release, R15 or F0, before tap 0 samples.
+       release, R15 or F0, before tap 0 samples. Row 39 replaced the two flops, and the
+       clear now always ends at F0.
      - tests/rtl/schedule_tb.sv releases a reset in a CLK-high half and checks the clear's
        end; a rising-edge-only clear fails that bench (run as a scratch check, not kept).
        Project row startup.
@@ -541,3 +543,35 @@ findings. Each was then run on the transistors or read against the design.
      - The datasheet's frame schedule lists the precharge at F1 and R1. STB is launched on
        falling edges only (F4 on, F11 off), so it never moves at a strobe.
      - The logic bench's schedule check at every edge.
+
+The start-up clear without a clock
+----------------------------------
+
+A later reading of the whole design with its model worked the start-up with CLK stopped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - The clear's two flops had no reset, so the line resets, SHARE_X, H_X and CRST were
+       unknown from power-up until a rising and a falling CLK edge came under reset. If CLK
+       started only after RST_N rose, nothing was cleared, DVALID still rose in frame 1, and
+       a history left near 0 V common mode would put the comparator near 0.45 V.
+     - gives wrong first outputs, fails the reset row
+     - RST_N sets the clear asynchronously, and two falling-edge flops release it. The first
+       falling edge after release leaves it on and the second ends it and is F0 of frame 0,
+       so every reset ends with at least a whole period of clear on a running clock, and
+       DVALID first rises at the 29th falling edge after release, one period later than
+       before. The frame schedule is unchanged. The whole-circuit fixture now releases RST_N
+       in the first CLK-high half so that F0 stays at 18.8 ns.
+     - tests/rtl/schedule_tb.sv, project row logic_startup: from power-up with CLK running
+       through reset, with CLK starting 29 ns after release and with a 4 ns reset that holds
+       no edge, no output may be unknown and DVALID may not rise before the clear has held a
+       whole period after release. The old clear fails all three cases (run as a scratch
+       check, not kept). Project row startup.

@@ -76,9 +76,9 @@ set_input_delay -clock clk -max 1.25 [get_ports comp]
 set_input_delay -clock clk -min 0.0 [get_ports comp]
 
 # reset
-# RST_N is asynchronous. Its path to every reset pin and to the two start-up clear flops is
-# bounded to 3 ns, under half a period, so that the reset net cannot spread a release over
-# several edges. Hold is not checked because a release has no timing against clk.
+# RST_N is asynchronous and reaches reset pins only, the start-up clear's two flops among them.
+# Its paths are bounded to 3 ns, under half a period, so that the reset net cannot spread a
+# release over several edges. Hold is not checked because a release has no timing against clk.
 set_input_delay -clock clk 0.0 [get_ports rst_n]
 set_max_delay 3.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]

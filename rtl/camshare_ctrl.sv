@@ -4,8 +4,9 @@
 // every frame, so one bank samples one unit a slot while the other shares its charge with the
 // history capacitor and is converted by a VCM-based SAR. Every output comes from a flop on the
 // edge that the schedule names, and the line precharge, reset, share and history switches, which
-// move on both edges, come from a pair of flops joined by an XOR. A reset with the clock running
-// clears the history, the lines and the units to VCM.
+// move on both edges, come from a pair of flops joined by an XOR. Every reset clears the history,
+// the lines and the units to VCM, with or without a clock, and frame 0 starts one period after
+// the release so that the clear also runs for a whole period of running clock.
 
 module camshare_ctrl (
   input  logic        clk,
@@ -54,15 +55,35 @@ module camshare_ctrl (
   assign next_bank    = (slot == 4'd15) ? ~bank : bank;
   assign next_convert = (slot == 4'd15) ? running : convert;
 
-  // Reset leaves slot 15 of frame -1 with bank B sampling, so the first falling edge is F0 of
-  // frame 0 with bank A sampling and nothing to convert.
+  // Start-up clear
+  // RST_N sets the clear at once, so it holds with CLK stopped. The first falling edge after
+  // release only sets release_seen, and the second ends the clear and is F0 of frame 0, so the
+  // clear stays on through a whole period of running clock and opens half a slot before IN_A
+  // closes at R0. The frame state and the tap enables wait for release_seen. The other
+  // falling-edge flops keep their reset levels at the first edge anyway, because nothing
+  // converts in frame -1.
+  logic release_seen, clear_done, clearing;
+
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) begin
+      release_seen <= 1'b0;
+      clear_done   <= 1'b0;
+    end else begin
+      release_seen <= 1'b1;
+      clear_done   <= release_seen;
+    end
+
+  assign clearing = !clear_done;
+
+  // Reset leaves slot 15 of frame -1 with bank B sampling, so F0 of frame 0 starts with bank A
+  // sampling and nothing to convert.
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
       slot    <= 4'd15;
       bank    <= 1'b1;
       convert <= 1'b0;
       running <= 1'b0;
-    end else begin
+    end else if (release_seen) begin
       slot    <= next_slot;
       bank    <= next_bank;
       convert <= next_convert;
@@ -114,27 +135,12 @@ module camshare_ctrl (
     else
       dual_rise_q <= {rise_a, rise_b} ^ dual_fall_q;
 
-  // Start-up clear
-  // Two flops without reset sample RST_N, one on each edge, and the clear is their AND, so it
-  // is asserted once a reset has held a rising and a falling edge and ends at the first edge
-  // after release: R15 for a release in a CLK-low half, F0 for one in a CLK-high half, either
-  // way at least half a slot before IN_A closes at R0. A reset pulse shorter than that resets
-  // the logic only. The flops are unknown from power-up to their first edges, which is accepted
-  // because the first edge of either, sampling RST_N high, already holds the clear low.
-  logic clear_rise, clear_fall, clearing;
-
-  always_ff @(posedge clk)
-    clear_rise <= !rst_n;
-
-  always_ff @(negedge clk)
-    clear_fall <= !rst_n;
-
-  assign clearing = clear_rise & clear_fall;
-
   logic reset_a_q, share_a_q, hist_a_q, reset_b_q, share_b_q, hist_b_q;
 
   assign {pre_a, reset_a_q, share_a_q, hist_a_q, pre_b, reset_b_q, share_b_q, hist_b_q} = dual_out;
 
+  // A reset clears the pairs and sets the clear at once, so these outputs can dip for a gate
+  // delay as RST_N falls. The clear then holds every node at VCM.
   assign rst_a   = reset_a_q | clearing;
   assign rst_b   = reset_b_q | clearing;
   assign share_a = share_a_q | clearing;
@@ -168,7 +174,7 @@ module camshare_ctrl (
       sel_a <= 1'b0;
       sel_b <= 1'b0;
       stb   <= 1'b0;
-    end else begin
+    end else if (release_seen) begin
       en_a  <= next_bank ? 16'b0 : (16'b1 << next_slot);
       en_b  <= next_bank ? (16'b1 << next_slot) : 16'b0;
       sel_a <= next_convert &&  next_bank && next_slot >= 4'd4 && next_slot <= 4'd11;

@@ -254,10 +254,11 @@ class Fixture(unittest.TestCase):
         self.assertAlmostEqual(cycles, round(cycles), places=9)
         fall, release = [float(value) * 1e-9 for value in re.search(
             r"^vrst rst_n 0 pwl\(0 \{vdd\} \S+ \{vdd\} (\S+)n 0 (\S+)n 0 ", text, re.M).groups()]
+        # F0 is the second falling edge after release, and the release is in a CLK-high half
         self.assertLess(0, fall)
         self.assertLess(fall, release)
-        self.assertLess(frames.FIRST_F0 - frames.SLOT, release)
-        self.assertLess(release, frames.FIRST_F0 - frames.HALF)
+        self.assertLess(frames.FIRST_F0 - 2 * frames.SLOT + frames.HALF, release)
+        self.assertLess(release, frames.FIRST_F0 - frames.SLOT)
 
 
 if __name__ == "__main__":

@@ -12,8 +12,9 @@ RESET_LOG = (CASES / "logic_reset.log").read_text()
 class Schedule(unittest.TestCase):
     def test_known_log(self):
         figures = logic.schedule_figures(SCHEDULE_LOG)
-        self.assertEqual(figures, {"failures": 8, "schedule_failures": 3, "code_failures": 5,
-                                   "codes_checked": 1165})
+        self.assertEqual(figures, {"failures": 10, "schedule_failures": 3, "code_failures": 5,
+                                   "startup_failures": 2, "codes_checked": 1165,
+                                   "startup_cases": 3})
 
     def test_missing_line_fails(self):
         for name in logic.SCHEDULE_LINES:
@@ -32,10 +33,20 @@ class Schedule(unittest.TestCase):
             logic.schedule_figures(SCHEDULE_LOG + "schedule_failures = 0\n")
 
     def test_total_must_be_the_sum(self):
-        for total in (3, 5, 0):
+        for total in (2, 3, 5, 8, 0):
             with self.subTest(total=total), self.assertRaises(ValueError):
-                logic.schedule_figures(SCHEDULE_LOG.replace("total_failures = 8",
+                logic.schedule_figures(SCHEDULE_LOG.replace("total_failures = 10",
                                                             f"total_failures = {total}"))
+
+    def test_every_startup_case_must_finish(self):
+        for cases in (0, 2, 4):
+            with self.subTest(cases=cases), self.assertRaises(ValueError):
+                logic.schedule_figures(SCHEDULE_LOG.replace("startup_cases = 3",
+                                                            f"startup_cases = {cases}"))
+
+    def test_unknown_summary_line_fails(self):
+        with self.assertRaises(ValueError):
+            logic.schedule_figures(SCHEDULE_LOG + "startup_unknowns = 0\n")
 
     def test_no_code_checked_fails(self):
         with self.assertRaises(ValueError):
@@ -61,6 +72,10 @@ class Reset(unittest.TestCase):
         for garbled in ("reset_unknowns = x", "reset_unknowns = 7e0", "reset_unknowns: 7"):
             with self.subTest(line=garbled), self.assertRaises(ValueError):
                 logic.reset_figures(RESET_LOG.replace("reset_unknowns = 7", garbled))
+
+    def test_schedule_line_in_the_reset_log_fails(self):
+        with self.assertRaises(ValueError):
+            logic.reset_figures(RESET_LOG + "total_failures = 0\n")
 
     def test_nothing_checked_fails(self):
         with self.assertRaises(ValueError):

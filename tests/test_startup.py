@@ -39,9 +39,9 @@ class Startup(unittest.TestCase):
     def test_long_reset_replaces_the_fixture_reset(self):
         text = startup.long_reset(ROOT_FIXTURE)
         self.assertNotIn(startup.FIXTURE_RESET, text)
-        self.assertIn("209.4n 0 209.5n", text)
-        # released in a CLK-low half, one frame after the fixture's release
-        self.assertAlmostEqual(209.4e-9 - 9.4e-9, frames.FRAME * startup.SHIFT, places=15)
+        self.assertIn("203.4n 0 203.5n", text)
+        # released in a CLK-high half, one frame after the fixture's release
+        self.assertAlmostEqual(203.4e-9 - 3.4e-9, frames.FRAME * startup.SHIFT, places=15)
 
     def test_changed_fixture_fails(self):
         with self.assertRaises(RuntimeError):

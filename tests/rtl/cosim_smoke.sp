@@ -11,9 +11,9 @@ vclock clock_source 0 pulse(0 {vdd} 6.25n 100p 100p 6.15n 12.5n)
 rclock clock_source clk 50
 cclock clk 0 20f
 * reset pulse: the co-simulated flops reset on the falling edge of rst_n
-* The pulse holds the rising CLK edge at 6.3 ns and the falling one at 12.5 ns, so the start-up
-* clear lasts from 12.5 to 18.8 ns.
-vreset reset_source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 15n 0 15.1n {vdd})
+* The pulse is released in the first CLK-high half, so the start-up clear lasts from 2.1 ns to
+* the second falling edge after release, F0 at 25 ns.
+vreset reset_source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 9n 0 9.1n {vdd})
 rreset reset_source rst_n 50
 
 * Comparator pattern for code 85 in frame 1 (high at F5, F7, F9 and F11)
@@ -67,8 +67,8 @@ meas tran pre_delay trig v(clk) val=0.6 fall=1 td=235n targ v(pre_a) val=0.6 ris
 meas tran pre_width trig v(pre_a) val=0.6 rise=1 targ v(pre_a) val=0.6 fall=1
 meas tran clear_reset find v(rst_a) at=15n
 meas tran clear_history find v(hist_b) at=15n
-meas tran after_reset find v(rst_a) at=22n
-meas tran after_history find v(hist_b) at=22n
+meas tran after_reset find v(rst_a) at=28n
+meas tran after_history find v(hist_b) at=28n
 meas tran valid_rise when v(dvalid)=0.6 rise=1
 meas tran valid_fall when v(dvalid)=0.6 fall=1
 meas tran bank_level find v(dbank) at=370n

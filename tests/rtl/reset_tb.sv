@@ -120,8 +120,8 @@ module reset_case #(
     repeat (HOLD_PERIODS) @(posedge clk);
   endtask
 
-  // The reset must have held a rising and a falling edge, or the clear flops may still be
-  // unknown and the case would test nothing the design promises.
+  // Every reset here holds a rising and a falling edge. A stopped clock and a reset shorter than
+  // a period are the start-up cases of schedule_tb.
   task automatic release_reset(input logic in_high, input string phase);
     if (in_high) @(posedge clk);
     else         @(negedge clk);

@@ -8,7 +8,7 @@ module schedule_tb;
   localparam real HALF_SLOT  = PERIOD / 2.0;
   localparam int  FRAMES     = 400;
   localparam int  RESET_AT   = 211;   // frame of the mid-run reset
-  localparam int  SHORT_AT   = 307;   // frame of the reset that holds no rising edge
+  localparam int  SHORT_AT   = 307;   // frame of the reset that holds no CLK edge
   localparam int  MAX_REPORT = 20;
 
   logic clk = 1'b1;
@@ -32,6 +32,7 @@ module schedule_tb;
 
   int schedule_failures = 0;
   int code_failures = 0;
+  int startup_failures = 0;
   int reports = 0;
 
   task automatic fail_schedule(input string message);
@@ -99,6 +100,7 @@ module schedule_tb;
 
   // Frame tracking
   logic started = 1'b0;
+  int   falls_since_release = 0;
   int   frame = 0;
   int   slot = 0;
   int   half = 0;
@@ -139,16 +141,22 @@ module schedule_tb;
 
   always @(negedge rst_n) begin
     started <= 1'b0;
+    falls_since_release = 0;
   end
 
+  // The first falling edge after release leaves the clear on, and the second is F0 of frame 0
   always @(negedge clk) begin
     last_fall = $realtime;
-    if (rst_n) begin
-      if (!started) begin
+    if (rst_n && !started) begin
+      falls_since_release++;
+      if (falls_since_release == 2) begin
         started = 1'b1;
-        frame   = 0;
-        slot    = 0;
-      end else if (slot == 15) begin
+        frame   = -1;
+        slot    = 15;
+      end
+    end
+    if (rst_n && started) begin
+      if (slot == 15) begin
         frame++;
         slot = 0;
       end else begin
@@ -244,32 +252,10 @@ module schedule_tb;
   localparam logic [72:0] RESET_OUTPUTS = {12'b0000_0000_0000, 1'b1, 60'b0};
   localparam logic [72:0] CLEAR_OUTPUTS = {12'b0000_1111_0011, 1'b1, 60'b0};
 
-  // The clear flops have no reset, so the clear is unknown until both edges have passed once.
-  // From then on it is expected exactly when the last rising and the last falling edge both
-  // found RST_N low.
-  logic clear_known = 1'b0;
-  logic clearing = 1'b0;
-  logic rise_found_low = 1'b0, fall_found_low = 1'b0;
-  logic rise_seen = 1'b0, fall_seen = 1'b0;
+  // The clear is expected from RST_N falling to F0 of frame 0, whatever the reset held
+  logic clearing;
 
-  always @(posedge clk) begin
-    rise_seen      = 1'b1;
-    rise_found_low = !rst_n;
-    clear_known    = rise_seen && fall_seen;
-    clearing       = rise_found_low && fall_found_low;
-  end
-
-  always @(negedge clk) begin
-    fall_seen      = 1'b1;
-    fall_found_low = !rst_n;
-    clear_known    = rise_seen && fall_seen;
-    clearing       = rise_found_low && fall_found_low;
-  end
-
-  always @(rst_a, rst_b, share_a, share_b, hist_a, hist_b)
-    if ((!rst_n || !started) && !clearing &&
-        (rst_a || rst_b || share_a || share_b || hist_a || hist_b))
-      fail_schedule("clear asserted without a rising and a falling edge in reset");
+  assign clearing = !rst_n || !started;
 
   logic       reset_seen = 1'b0;
   logic [6:0] code_held = 7'd0;
@@ -287,21 +273,17 @@ module schedule_tb;
     if (!rst_n)
       reset_seen = 1'b1;
     if (reset_seen) begin
-      logic [72:0] wanted, unknown_allowed, must_be_known;
+      logic [72:0] wanted;
 
-      // Icarus 13 finds a masked expression over 64 bits unknown even where the mask removes
-      // every X, so the mask goes through a variable first.
-      unknown_allowed = clear_known ? '0 : CLEAR_OUTPUTS;
-      must_be_known   = all_outputs & ~unknown_allowed;
-      if ($isunknown(must_be_known))
+      if ($isunknown(all_outputs))
         fail_schedule($sformatf("unknown output %b", all_outputs));
 
-      if (!rst_n || !started)
-        wanted = RESET_OUTPUTS | (clearing ? CLEAR_OUTPUTS : '0);
+      if (clearing)
+        wanted = RESET_OUTPUTS | CLEAR_OUTPUTS;
       else
         wanted = expected_outputs(frame, half, frame_expect, frame_force ? frame_fcode : frame_expect,
                                   frame_force, code_held, bank_held);
-      if ((all_outputs | unknown_allowed) !== (wanted | unknown_allowed))
+      if (all_outputs !== wanted)
         fail_schedule($sformatf("frame %0d half %0d outputs %b, expected %b",
                                 frame, half, all_outputs, wanted));
 
@@ -381,9 +363,23 @@ module schedule_tb;
         fail_schedule($sformatf("DVALID first rose in frame %0d after a reset", frame));
     end
 
+  // Start-up from power-up: CLK running through reset, CLK starting after release, and a reset
+  // shorter than one period
+  int   startup_failures_running, startup_failures_late, startup_failures_short;
+  logic startup_done_running, startup_done_late, startup_done_short;
+
+  startup_case #(.NAME("clock in reset"), .RESET_AT(1.0), .RESET_LENGTH(57.0), .FIRST_EDGE(0.5))
+    startup_running (.failures(startup_failures_running), .done(startup_done_running));
+
+  startup_case #(.NAME("clock after release"), .RESET_AT(1.0), .RESET_LENGTH(30.0), .FIRST_EDGE(60.0))
+    startup_late (.failures(startup_failures_late), .done(startup_done_late));
+
+  startup_case #(.NAME("short reset"), .RESET_AT(7.5), .RESET_LENGTH(4.0), .FIRST_EDGE(0.5))
+    startup_short (.failures(startup_failures_short), .done(startup_done_short));
+
   // Run
-  // The first three resets hold both CLK edges and so clear the lines; the third is released
-  // while CLK is high. The last one is 3 ns inside a low half.
+  // The first three resets hold both CLK edges, and the third is released while CLK is high.
+  // The last one is 3 ns inside a low half and holds no edge. Every one must clear.
   initial begin
     #1;
     rst_n = 1'b0;
@@ -396,7 +392,7 @@ module schedule_tb;
     #(2.0 * PERIOD + 1.0);
     rst_n = 1'b1;
 
-    // released in a CLK-high half, so the clear must end at F0
+    // released in a CLK-high half
     wait (frame == RESET_AT + 40 && slot == 9);
     #8;
     rst_n = 1'b0;
@@ -424,10 +420,14 @@ module schedule_tb;
 
     // Summary, read by camshare.logic; make logic fails on a nonzero total
     schedule_failures += line_a.failures + line_b.failures + history.failures + comparator.failures;
+    startup_failures = startup_failures_running + startup_failures_late + startup_failures_short;
     $display("codes_checked = %0d", seen_positive + seen_negative);
+    $display("startup_cases = %0d", int'(startup_done_running) + int'(startup_done_late) +
+                                    int'(startup_done_short));
     $display("schedule_failures = %0d", schedule_failures);
     $display("code_failures = %0d", code_failures);
-    $display("total_failures = %0d", schedule_failures + code_failures);
+    $display("startup_failures = %0d", startup_failures);
+    $display("total_failures = %0d", schedule_failures + code_failures + startup_failures);
     $finish;
   end
 
@@ -471,6 +471,144 @@ module node_monitor #(
       if (opened != 0) last_open  = $realtime;
     end
     previous = $isunknown(switches) ? '0 : switches;
+  end
+
+endmodule
+
+// One controller from power-up with its own CLK, which makes its first edge (rising) at
+// FIRST_EDGE, and RST_N low from RESET_AT for RESET_LENGTH. From the fall of RST_N on, every
+// output must be known, 1 ns after each CLK edge and in the middle of each half, and every
+// nanosecond while CLK has not started. DVALID must stay low until the seven clear outputs have
+// held through a whole CLK period after the release, and it must first rise at the 29th falling
+// edge after the release.
+module startup_case #(
+  parameter string NAME         = "case",
+  parameter real   RESET_AT     = 1.0,
+  parameter real   RESET_LENGTH = 50.0,
+  parameter real   FIRST_EDGE   = 0.5
+) (
+  output int   failures,
+  output logic done
+);
+
+  localparam real HALF_SLOT    = 6.25;
+  localparam int  CHECK_FRAMES = 4;
+  localparam int  FIRST_VALID  = 29;   // falling edges from release to the first DVALID
+  localparam int  MAX_REPORT   = 5;
+
+  logic clk = 1'b0;
+  logic rst_n;
+  logic comp = 1'b0;
+  logic force_mode = 1'b0;
+  logic [6:0] fcode = 7'd0;
+
+  logic in_a, in_b, pre_a, pre_b, rst_a, rst_b, hist_a, hist_b;
+  logic sel_a, sel_b, share_a, share_b, crst, stb;
+  logic [15:0] en_a, en_b;
+  logic a8u, a8d, a4u, a4d, a2u, a2d;
+  logic b8u, b8d, b4u, b4d, b2u, b2d;
+  logic l4u, l4d, l2u, l2d, l1u, l1d;
+  logic [6:0] dout;
+  logic dvalid, dbank;
+
+  camshare_ctrl dut (.*);
+
+  logic [72:0] all_outputs;
+  logic        clear_on;
+
+  assign all_outputs = {in_a, in_b, pre_a, pre_b, rst_a, rst_b, hist_a, hist_b, sel_a, sel_b,
+                        share_a, share_b, crst, stb, en_a, en_b, a8u, a8d, a4u, a4d, a2u, a2d,
+                        b8u, b8d, b4u, b4d, b2u, b2d, l4u, l4d, l2u, l2d, l1u, l1d,
+                        dout, dvalid, dbank};
+  assign clear_on = rst_a & rst_b & share_a & share_b & hist_a & hist_b & crst;
+
+  // Stimulus
+  logic clock_started = 1'b0;
+
+  initial begin
+    #(FIRST_EDGE);
+    clock_started = 1'b1;
+    forever begin
+      clk = ~clk;
+      #(HALF_SLOT);
+    end
+  end
+
+  always @(posedge clk)
+    comp <= #1.5 1'($urandom_range(0, 1));
+
+  initial begin
+    #(RESET_AT);
+    rst_n = 1'b0;
+    #(RESET_LENGTH);
+    rst_n = 1'b1;
+  end
+
+  int reports = 0;
+
+  task automatic fail(input string message);
+    failures++;
+    if (reports++ < MAX_REPORT)
+      $display("%0.2f ns startup: %s, %s", $realtime, NAME, message);
+  endtask
+
+  // Clear held since release, counted in CLK edges of each direction
+  logic reset_seen = 1'b0, released = 1'b0, clear_complete = 1'b0;
+  int   clear_rises = 0, clear_falls = 0, falls_after_release = 0, first_valid_fall = 0;
+
+  always @(negedge rst_n) reset_seen = 1'b1;
+  always @(posedge rst_n) released = reset_seen;
+
+  always @(clear_on)
+    if (clear_on !== 1'b1) begin
+      clear_rises = 0;
+      clear_falls = 0;
+    end
+
+  always @(posedge clk)
+    if (released && clear_on === 1'b1 && ++clear_rises >= 2)
+      clear_complete = 1'b1;
+
+  always @(negedge clk)
+    if (released) begin
+      falls_after_release++;
+      if (clear_on === 1'b1 && ++clear_falls >= 2)
+        clear_complete = 1'b1;
+    end
+
+  always @(dvalid)
+    if (reset_seen && dvalid !== 1'b0) begin
+      if (!clear_complete)
+        fail($sformatf("DVALID %b before a clear held a whole period after release", dvalid));
+      if (first_valid_fall == 0)
+        first_valid_fall = falls_after_release;
+    end
+
+  // Output checks
+  task automatic check_outputs;
+    if ($isunknown(all_outputs))
+      fail($sformatf("unknown output %b", all_outputs));
+    if (released && (in_a || in_b) && clear_on)
+      fail("an input switch is closed under the clear");
+  endtask
+
+  initial begin
+    failures = 0;
+    done     = 1'b0;
+    wait (reset_seen);
+    #0.5 check_outputs();
+    while (!clock_started) #1 check_outputs();
+    repeat (CHECK_FRAMES * 32) begin
+      @(clk);
+      #1 check_outputs();
+      #(HALF_SLOT / 2.0 - 1.0) check_outputs();
+    end
+    if (!released)
+      fail("RST_N was never released");
+    if (first_valid_fall != FIRST_VALID)
+      fail($sformatf("DVALID first rose at falling edge %0d after release, expected %0d",
+                     first_valid_fall, FIRST_VALID));
+    done = 1'b1;
   end
 
 endmodule

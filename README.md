@@ -61,11 +61,24 @@ runs in the results below.
 | a4u to l1d (the 4-, 2- and 1-unit groups) | a smaller bottom driver's inputs | below the 8-unit figure; not measured apart |
 | clk | the clock buffer's first inverter, 3 um NMOS and 6 um PMOS | not measured by a bench |
 
-RST_N is asynchronous for the logic. A reset that holds at least one rising and one falling
-CLK edge, with CLK running, also clears the history, both banks' lines and units and the
-comparator and LSB nodes, from the second of those edges until the first CLK edge after RST_N
-rises; the start-up row holds 16 CLK periods. A reset shorter than that resets the logic and
-leaves the history as it was. DVALID first rises in frame 1 after the release.
+RST_N is an asynchronous, active-low reset, and its release is synchronized to CLK. While
+RST_N is low the logic is held in reset and the start-up clear is on, whether CLK runs or not.
+The clear holds RST_A, RST_B, SHARE_A, SHARE_B, HIST_A, HIST_B and CRST high, so the history,
+both banks' lines and units and the comparator and LSB nodes are all tied to VCM. After RST_N
+rises, the first falling CLK edge leaves the clear on and the second ends it. That second edge
+is F0 of frame 0, half a slot before IN_A closes. Every reset therefore ends with at least one
+whole CLK period of clear on a running clock, however short the reset was and whether or not
+CLK ran during it.
+
+Bank A samples in frame 0, and DVALID first rises at F11 of frame 1, which is the 29th falling
+CLK edge after release. With CLK running that is 28 to 29 periods (350 to 362.5 ns) after
+RST_N rises, depending on where in the period the release falls. If CLK starts only after the
+release, DVALID first rises 28 periods after its first falling edge.
+
+| Row | What it holds |
+|---|---|
+| startup | RST_N held low for 16 CLK periods with the history preset to +0.7 V differential and a zero input. The first two outputs with DVALID high (frames 1 and 2, banks A and B) must be within 1 LSB of zero at the held node, on transistors at every corner. |
+| logic_startup | The controller in Icarus from power-up with CLK running through reset, with CLK starting 29 ns after release, and with a 4 ns reset that holds no CLK edge. No output may be unknown once RST_N has fallen, DVALID must not rise before the clear has held a whole period after release, and it must first rise at the 29th falling edge. |
 
 ## Results
 

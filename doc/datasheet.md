@@ -94,7 +94,7 @@ circuit of commit aabacb4, schematic). The controller's timing below is to the b
 | DOUT, DBANK, DVALID change after the buffered CLK falls | 0.40 ns at the earliest (fast corner) to 1.08 ns at the latest (slow corner), routed controller |
 | DVALID high | from the falling edge F11 of a conversion frame to F12 |
 | Latency | the code of frame n appears at F11 of frame n, 137.5 ns after its last sample ends at F0 |
-| First code after RST_N rises | in frame 1; DVALID first rises 337.5 ns after the first falling edge |
+| First code after RST_N rises | in frame 1; DVALID first rises at the 29th falling CLK edge after release, 350 ns after the first |
 
 The output times are the flow bench's (converter_slow.rpt and converter_fast.rpt in its folder,
 run under Results, on the routed controller with its extracted wiring). A user samples DOUT and
@@ -127,11 +127,12 @@ with that code, so DOUT[5:0] each give the sign of the same residue.
 
 ## Start-up and reset
 
-RST_N is asynchronous for the logic. CLK must run during reset: a reset that holds at least
-one rising and one falling CLK edge also clears the history, both banks' lines and units and
-the comparator and LSB nodes to VCM, from the second of those edges until the first CLK edge
-after RST_N rises. A shorter reset, or one with CLK stopped, resets the logic and leaves the
-history as it was. After release, bank A samples in frame 0 and DVALID first rises in frame 1.
+RST_N is asynchronous and its release is synchronized to CLK. While RST_N is low, with CLK
+running or stopped, the logic is held in reset and the start-up clear ties the history, both
+banks' lines and units and the comparator and LSB nodes to VCM. The clear ends at the second
+falling CLK edge after RST_N rises, which is F0 of frame 0, so every reset, however short,
+ends with at least one whole period of clear on a running clock. Bank A samples in frame 0 and
+DVALID first rises in frame 1, 28 to 29 CLK periods after the release.
 The startup row holds the first two codes within 1 LSB after a 16-period reset from a history
 left at +0.7 V.
 
