@@ -1,8 +1,9 @@
 * camshare whole-circuit fixture: the macro, its controller and the bench sources
 * Benches include design/camshare_analog.sp and benches/controller.sp ahead of this,
-* set the parameters force, fcode and trim, preset the history nodes xana.hist_p and
-* xana.hist_n with .ic (numbers only, ngspice evaluates no expression there), and
-* drive the nodes srcp and srcn.
+* set the parameters force, fcode and trim, the history preset history_p and history_n
+* with preset_hold (1 holds it through the start-up clear, 0 leaves it to the clear),
+* give the same preset to xana.hist_p and xana.hist_n with .ic (numbers only, ngspice
+* evaluates no expression there), and drive the nodes srcp and srcn.
 
 * reltol=1e-3 halves the time of a frame against 1e-4. At typical it moved the held voltage of
 * the first conversion by 0.12 mV (0.01 LSB) and left its code unchanged.
@@ -51,6 +52,17 @@ rclk clk_s clk 50
 * falling edge, and a level held low from time zero left them unknown. The start-up clear is on
 * from the fall of RST_N to F0, so it takes the history to VCM whatever the .ic preset was.
 vrst rst_n 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 3.4n 0 3.5n {vdd})
+
+* history preset
+* The clear takes the history to VCM, so a 1 ohm switch holds the preset through it and opens
+* 3 ns after F0, once the controller's outputs have left the clear (1.5 ns at the late bound)
+* and before IN_A closes at R0. Frame 0 does not touch the history.
+vhist_p0 hist_p0 0 {history_p}
+vhist_n0 hist_n0 0 {history_n}
+vhold hold 0 pwl(0 {vdd*preset_hold} 21.8n {vdd*preset_hold} 21.9n 0)
+shist_p xana.hist_p hist_p0 hold 0 preset_switch
+shist_n xana.hist_n hist_n0 hold 0 preset_switch
+.model preset_switch sw(vt=0.5 vh=0.05 ron=1 roff=1e15)
 
 * input, 500 ohm a side
 rinp srcp vinp 500

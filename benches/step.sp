@@ -15,6 +15,7 @@ camshare step: IIR coefficient from the held voltages after an input step
 .include benches/fixture.sp
 
 .param force=0 fcode=64 trim=4
+.param history_p=0.746 history_n=0.746 preset_hold=1
 .ic v(xana.hist_p)=0.746 v(xana.hist_n)=0.746
 vsrcp srcp 0 {vcm + 0.2}
 vsrcn srcn 0 {vcm - 0.2}

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from camshare import bank, deck
+from camshare import bank, deck, measure
 
 LEAF_CELLS = ["cdac_array", "tgate", "tap_gate", "clock_buffer", "bottom_driver", "strongarm", "switch_driver"]
 TAP_LEVELS = (-0.72, -0.3, 0.2, 0.64)   # differential DC levels of the taps decks
@@ -320,6 +320,25 @@ def read_caps(logs):
     return caps
 
 
+# each unit's sampling response at high frequency
+
+RESPONSE_FREQUENCY = 40.078125e6     # the alias of k = 8, where a slot-by-slot pattern lands
+RESPONSE_SWING = measure.FULL_SCALE / 2 * 10 ** (-1 / 20)   # differential peak, -1 dBFS
+RESPONSE_PHASES = {"cos": 90, "sin": 0}  # of the deck's sine source, degrees
+# Slot k of the taps deck samples at the falling CLK edge 43.8 ns + k 12.5 ns.
+RESPONSE_FIRST_SAMPLE = 43.8e-9
+
+
+def read_held(log):
+    """Each bank-A unit's held voltage in a taps deck, top less bottom, differential."""
+    return np.array([(one(log, f"top{slot}_p") - one(log, f"bot{slot}_p")) - (one(log, f"top{slot}_n") - one(log, f"bot{slot}_n"))
+                     for slot in range(UNITS)])
+
+
+def sample_times():
+    return RESPONSE_FIRST_SAMPLE + 12.5e-9 * np.arange(UNITS)
+
+
 # MIM instances of the array netlist, for the mismatch draws
 
 def array_mims(netlist):
@@ -360,6 +379,11 @@ def decks(header, netlist, common):
     runs["sampling"] = bench_text("benches/sampling.sp", header, netlist)
     runs["dac_settle"] = bench_text("benches/dac_settle.sp", header, netlist)
     runs["comparator_noise"] = bench_text("benches/comparator_noise.sp", header, netlist)
+    for name, phase in RESPONSE_PHASES.items():
+        runs[f"taps_{name}"] = bench_text("benches/taps.sp", header, netlist,
+                                          {"level": "0", "swing": f"{RESPONSE_SWING:.6f}",
+                                           "frequency": f"{RESPONSE_FREQUENCY:.6f}", "phase": f"{phase:g}",
+                                           "v(hist_p)": history, "v(hist_n)": history})
     return runs
 
 
@@ -372,10 +396,7 @@ def run(folder, header, netlist, common):
 
 def read_taps(log):
     """Each bank-A unit's held voltage, top less bottom, differential, and the input level."""
-    level = one(log, "in_p") - one(log, "in_n")
-    held = [(one(log, f"top{slot}_p") - one(log, f"bot{slot}_p")) - (one(log, f"top{slot}_n") - one(log, f"bot{slot}_n"))
-            for slot in range(UNITS)]
-    return level, np.array(held)
+    return one(log, "in_p") - one(log, "in_n"), read_held(log)
 
 
 def read_residue(log):
@@ -401,4 +422,5 @@ def parameters(logs, netlist):
     found["sample_settle_lsb"] = one(logs["sampling"], "sample_settle_lsb")
     found["dac_settle_lsb"] = one(logs["dac_settle"], "dac_settle_lsb")
     found["comparator_noise_uv"] = one(logs["comparator_noise"], "comparator_noise_uv")
+    found["response_held"] = {name: read_held(logs[f"taps_{name}"]) for name in RESPONSE_PHASES}
     return found

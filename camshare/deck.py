@@ -59,18 +59,21 @@ def held_common_mode(vcm, vrefp, ratio):
     return vcm + (1 - ratio) * (vrefp - vcm)
 
 
-def whole_circuit(title, header, netlist, params, sources, stop, saves, output, common, held=0.0):
+def whole_circuit(title, header, netlist, params, sources, stop, saves, output, common, held=0.0, hold=True):
     """Deck text: kit header, leaf cells, the levels above them, the bench's own lines.
 
     The history starts from the held differential voltage held, around the common mode common
-    (held_common_mode of the corner).
+    (held_common_mode of the corner). With hold, the fixture keeps it there through the
+    start-up clear; without, the clear takes it to VCM.
     """
     lines = [title, f".include {header}", f".include {netlist}"]
     for level in LEVELS:
         lines += [f"* {level}", inline(level)]
-    lines.append(".param " + " ".join(f"{key}={value}" for key, value in params.items()))
+    positive, negative = f"{common + held / 2:.6f}", f"{common - held / 2:.6f}"
+    preset = {"history_p": positive, "history_n": negative, "preset_hold": int(hold)}
+    lines.append(".param " + " ".join(f"{key}={value}" for key, value in {**params, **preset}.items()))
     lines += list(sources)
-    lines.append(f".ic v(xana.hist_p)={common + held / 2:.6f} v(xana.hist_n)={common - held / 2:.6f}")
+    lines.append(f".ic v(xana.hist_p)={positive} v(xana.hist_n)={negative}")
     lines += [".control",
               "set wr_singlescale",
               "set wr_vecnames",

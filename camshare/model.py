@@ -92,6 +92,16 @@ class Parameters:
         self.settle = found["sample_settle_lsb"] * measure.LSB / SETTLE_STEP
         self.dac_settle = found["dac_settle_lsb"] / DAC_STEP_LSB
         self.comparator_noise = found["comparator_noise_uv"] * 1e-6
+        # Each slot's response at the tone decks' frequency: the level that the slot's own DC
+        # weights would turn into what it held, as a phasor against the tone at its sampling
+        # instant. Bank A's stand for bank B's, whose slots sit on the same kind of bottoms.
+        held = found["response_held"]
+        levels = {name: self.unit_levels(held[name]) for name in blocks.RESPONSE_PHASES}
+        omega = 2 * math.pi * blocks.RESPONSE_FREQUENCY
+        self.response = ((levels["cos"] + 1j * levels["sin"]) / blocks.RESPONSE_SWING
+                         * np.exp(-1j * omega * blocks.sample_times()))
+        if not np.all((np.abs(self.response) > 0.5) & (np.abs(self.response) < 1.1)):
+            raise RuntimeError(f"the tone decks give slot responses {np.abs(self.response)}, which no sampling path gives")
         self.temp = float(corner["temp"])
         self.vref = float(corner["vrefp"]) - float(corner["vrefn"])
 
@@ -126,9 +136,31 @@ class Parameters:
                      "from .noise through the integration bandwidth (ngspice has no periodic noise analysis), "
                      f"{1e6 * self.comparator_noise * self.banks['a'].node_charge() / self.banks['a'].top.sum():.1f} uV "
                      "referred to the input of bank A")
+        for frequency in (5e6, 40e6, 75e6):
+            response = self.slot_response(frequency)
+            lines.append(f"response: at {frequency / 1e6:g} MHz each slot samples " + " ".join(
+                f"{abs(value):.5f}/{math.degrees(np.angle(value)):.3f}" for value in response) + " (amplitude/degrees)")
         lines.append(f"kT/C at {self.temp:g} C; MIM mismatch {100 * MIM_MATCH:g} %/sqrt(um2) on "
                      f"{sum(1 for mim in self.mims if classify(mim) is not None)} of the array's {len(self.mims)} MIMs")
         return lines
+
+    def unit_levels(self, held):
+        """The level that each slot's DC weight turns into its held voltage."""
+        levels = np.array(held, dtype=float) / np.array([self.tap_gain(slot, 0.2) for slot in range(blocks.UNITS)])
+        for _ in range(8):
+            value = np.array([np.polyval(self.tap_poly[slot], levels[slot]) for slot in range(blocks.UNITS)])
+            slope = np.array([np.polyval(np.polyder(self.tap_poly[slot]), levels[slot]) for slot in range(blocks.UNITS)])
+            levels = levels - (value - held) / slope
+        return levels
+
+    def slot_response(self, frequency):
+        """Each slot's sampling response at a frequency, over its DC weight. A path of a few
+        poles well above the tone loses amplitude with the square of the frequency and phase in
+        proportion to it, which carries the tone decks' reading to other frequencies."""
+        if not 0 <= frequency <= 80e6:
+            raise ValueError(f"{frequency:g} Hz is beyond the 80 MHz that the sampling response is carried to")
+        scale = frequency / blocks.RESPONSE_FREQUENCY
+        return np.exp(scale**2 * np.log(np.abs(self.response)) + 1j * scale * np.angle(self.response))
 
     def lsb_weight(self, name):
         """The LSB section's steps over the group of 8's, against 7/32."""
@@ -307,7 +339,8 @@ class Converter:
         for frame in range(1, count + 1):
             name = frames.converting_bank(frame)
             one = self.banks[name]
-            levels = source(np.array(frames.sample_times(frame - 1)))
+            times = np.array(frames.sample_times(frame - 1))
+            levels = source.through(times, self.parameters.slot_response) if isinstance(source, Tones) else source(times)
             charge = self.sampled(name, levels)
             if self.noise:
                 charge = charge + rng.normal(size=charge.shape) * np.sqrt(2 * self.kt() * one.top.sum())
@@ -350,18 +383,43 @@ class Converter:
 
 # figures
 
+class Tones:
+    """Cosines of one amplitude, one input each, or a lone cosine with single.
+
+    Called on times it gives the input itself. through() gives what units sampling at those
+    times hold, each through its own complex response at each tone's frequency.
+    """
+
+    def __init__(self, frequencies, amplitude, phase=0.0, single=False):
+        self.frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
+        self.amplitude = amplitude
+        self.phase = phase
+        self.single = single
+
+    def phasors(self, times):
+        omega = 2 * math.pi * self.frequencies
+        return self.amplitude * np.exp(1j * (np.multiply.outer(omega, np.asarray(times, dtype=float)) + self.phase))
+
+    def __call__(self, times):
+        values = self.phasors(times).real
+        return values[0] if self.single else values
+
+    def through(self, times, response):
+        weights = np.array([response(frequency) for frequency in self.frequencies])
+        values = (weights * self.phasors(times)).real
+        return values[0] if self.single else values
+
+
 def tone(frequency, amplitude, phase=0.0):
-    omega = 2 * math.pi * frequency
-    return lambda times: amplitude * np.cos(omega * times + phase)
+    return Tones(frequency, amplitude, phase, single=True)
+
+
+def tones(frequencies, amplitude):
+    return Tones(frequencies, amplitude)
 
 
 def output_times(count):
     return np.array([frames.falling(frame, 4) for frame in range(1, count + 1)])
-
-
-def tones(frequencies, amplitude):
-    omega = 2 * math.pi * np.asarray(frequencies, dtype=float)
-    return lambda times: amplitude * np.cos(np.multiply.outer(omega, times))
 
 
 def held_amplitude(converter, frequencies, output, warm=12, measured=64):

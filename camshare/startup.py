@@ -69,7 +69,7 @@ def main():
     text = deck.whole_circuit("camshare start-up after a long reset", header, netlist,
                               {"force": 0, "fcode": 64, "trim": bank.fused_code()},
                               ["vsrcp srcp 0 {vcm}", "vsrcn srcn 0 {vcm}"], STOP, SAVES,
-                              "startup.txt", common, PRESET)
+                              "startup.txt", common, PRESET, hold=False)
     deck.run_all(folder, {"startup": (long_reset(text), "startup.txt")})
     held, codes = readings(wave.read_wrdata(folder / "startup.txt", SAVES))
     for frame, value, code in zip(READ, held, codes):

@@ -87,11 +87,19 @@ xl6 lsb bl1 cap_cmim w=4u l=4u mm_ok=1
 xl7 lsb vcm_plate cap_cmim w=4u l=4u mm_ok=1
 
 * bridge, top plate on the LSB node
-* The 4-unit LSB group must weigh one switched bank unit, Cu plus its line-side DAC part
-* (1 + e with e = 0.411 for the 4.8 fF of MIM and the 5.3 fF finger capacitor a unit). The
-* extracted array gives the LSB node C_L = 8 Cu + 62 fF of wiring and shield lanes, 3.1 fF of
-* it to the 4-unit group's bottoms (c4) and 1.6 fF to the comparator node, which adds to the
-* bridge. Cb = Cu (1 + e) C_L / (4 Cu + c4 - Cu (1 + e)) = 133.5 fF, so 131.9 fF of MIM.
+* The 4-unit LSB group must weigh one switched bank unit, Cu (1 + e), where e carries the
+* line-side DAC part of a unit (4.8 fF of MIM, a 5.3 fF finger) and its top's coupling to its
+* own bottom. Through the bridge Cb the group weighs
+*   W = Cb (4 Cu + c4) / ((Cb + C_L) Cu (1 + e))
+* with c4 = 3.0 fF of wiring from the group's bottoms to the LSB node and C_L = 266.8 fF the
+* rest of the LSB node: 8 Cu, its wiring and shield lanes, the port wire and the reset switch's
+* junctions. Only the MIMs' area terms follow the cap corner, so W holds over corners when Cb
+* has the fixed share that the other terms have. That is 75.2 fF of MIM (7.09 um square) beside
+* a 65 fF finger capacitor drawn beside it (layout/cdac_array.py, BRIDGE_FINGER_FF), which with
+* the MIM's edge and the wiring give 67.5 fF that the cap corner does not move. On the extracted
+* array the model bench's caps_convert at tt reads Cb = 142.7 fF, C_L + Cb = 409.5 fF and
+* W = 1.0004; the composition gives W a slope of +0.12 % for every MIM area 10 % up and -0.12 %
+* for the metal 10 % up.
 xbr lsb cmp cap_cmim w=7.09u l=7.09u mm_ok=1
 xhcb hist vss cap_cmim w=7.39u l=7.39u mm_ok=1
 

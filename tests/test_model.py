@@ -32,7 +32,16 @@ def ideal_caps(line=0.0):
     return caps
 
 
-def ideal_parameters(residue=0.0, noise_uv=0.0, tap_error=None):
+def flat_response(odd_delay=0.0):
+    """Held values of the tone decks where every slot samples the tone as it is, odd slots
+    optionally odd_delay (s) late, through the ideal taps' unit weight."""
+    omega = 2 * np.pi * blocks.RESPONSE_FREQUENCY
+    times = blocks.sample_times() + np.where(np.arange(16) % 2 == 1, odd_delay, 0.0)
+    return {"cos": blocks.RESPONSE_SWING * np.cos(omega * times),
+            "sin": blocks.RESPONSE_SWING * np.sin(omega * times)}
+
+
+def ideal_parameters(residue=0.0, noise_uv=0.0, tap_error=None, response=None):
     held = np.tile(LEVELS[:, None], (1, 16))
     if tap_error is not None:
         held = held * (1 + np.asarray(tap_error))
@@ -40,7 +49,8 @@ def ideal_parameters(residue=0.0, noise_uv=0.0, tap_error=None):
              "tap_levels": LEVELS, "tap_held": held,
              "share_levels": LEVELS, "share_held": LEVELS * 16 * UNIT / (1.5 * 16 * UNIT),
              "residue": (np.array([-0.8, 0.0, 0.8]), residue * np.array([-0.8, 0.0, 0.8]), residue * np.array([-0.8, 0.0, 0.8])),
-             "sample_settle_lsb": 0.0, "dac_settle_lsb": 0.0, "comparator_noise_uv": noise_uv}
+             "sample_settle_lsb": 0.0, "dac_settle_lsb": 0.0, "comparator_noise_uv": noise_uv,
+             "response_held": flat_response() if response is None else response}
     return model.Parameters(found, {"temp": 27, "vrefp": 1.0, "vrefn": 0.2})
 
 
@@ -55,6 +65,25 @@ class IdealModel(unittest.TestCase):
         self.assertAlmostEqual(upper[0], 36.2, delta=0.05)
         self.assertAlmostEqual(upper[14], 35.93, delta=0.05)
         self.assertTrue(np.all(upper >= 35.8) and np.all(lower >= 35.8))
+
+    def test_odd_slots_sampling_late_open_the_deepest_notch(self):
+        # a slot-by-slot alternation lands at k = 8: 200 ps on odd slots turns 50 mrad at
+        # 40 MHz into half of that on the whole tone, about 32 dB below it
+        upper, _ = model.rejection(nominal(ideal_parameters(response=flat_response(200e-12))))
+        ideal, _ = model.rejection(nominal(ideal_parameters()))
+        self.assertLess(upper[7], 34)
+        self.assertGreater(ideal[7], 45)
+        self.assertAlmostEqual(upper[0], ideal[0], delta=0.1)
+
+    def test_a_flat_response_samples_the_input(self):
+        source = model.tone(3e6, 0.4, 0.3)
+        parameters = ideal_parameters()
+        times = np.linspace(0, 1e-7, 16)
+        self.assertTrue(np.allclose(source.through(times, parameters.slot_response), source(times)))
+
+    def test_a_frequency_beyond_the_response_runs_fails(self):
+        with self.assertRaises(ValueError):
+            ideal_parameters().slot_response(81e6)
 
     def test_row_one_is_the_ideal_figure(self):
         self.assertAlmostEqual(model.reject_db(ideal_parameters(), 312.5e3, 5.3125e6, 312.5e3), 24.55, delta=0.02)

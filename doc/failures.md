@@ -265,19 +265,40 @@ dynamic` then read -0.011 % at tt, +0.079 % at ss_cold and -0.091 % at ff_hot (s
 -0.012, +0.081 and -0.091 %; the banks' DAC patterns within 0.04 % of each other), and bank at
 ss_cold 0.042 and 0.063 LSB for seeds 1 and 2; the clean-clone run of e4b7fc6 read the same.
 
-**LSB section off its weight (open).** The same readings give the LSB section's step per LSB
+**LSB section off its weight.** The same readings give the LSB section's step per LSB
 against the bank's group of 8: 0.970 at tt, 1.007 at ss_cold and 0.937 at ff_hot for both banks
 (0.964 at tt before the layout change above). Each b3 transition is then about 0.24, 0.06 and
 0.50 LSB wide of its 8 LSB, against the plan's 0.1 LSB for the bridge weight error, and the
 dynamic bench's 16 outputs at ff_hot read an SNDR of 37.2 dB against 40.2 dB from the ideal
-quantizer (41.3 and 41.8 dB at tt and ss_cold). The corners move the weight by 7 % because
-the bridge and the LSB section are MIM and the LSB node's 60 fF of its own is wiring, which the
-cap corners move apart, so no bridge size centres it at every corner. The bridge's formula (design/cdac_array.sp) counts the bank unit's
-line-side DAC part but not its tops' coupling to its own bottoms (about 0.8 fF a unit). Not
-changed here: a larger bridge also lowers the converter's gain (ss_cold reads -0.26 % against
-the gain row's -1 % in the clean-clone run of e4b7fc6), so it wants the line-side DAC
-capacitors set again with it. No row holds
-it; signoff/pending lists it as bridge_weight, and the model takes the measured weights.
+quantizer (41.3 and 41.8 dB at tt and ss_cold). Three attempts:
+
+1. The bridge of the first cut (131.9 fF of MIM) came from a formula that counted the bank
+   unit's line-side DAC part but not its tops' coupling to their own bottoms (about 0.8 fF a
+   unit), which is most of the 0.970 at tt.
+2. The spread over corners is the cap corner moving the MIMs' area terms alone. A fit of the
+   model's caps_convert readings at the three corners of c461b71 gave the bridge 3.6 fF that
+   does not move and 130.1 fF that does, and the rest of the LSB node 72.3 and 192.9 fF. An
+   all-MIM bridge centred at tt would read about 0.969, 1.000 and 1.027 (analysis on those
+   readings, not built), so no MIM size alone can hold the weight.
+3. A bridge of MIM and finger capacitor in the mixture of the terms it must match: 74.2 fF of
+   MIM (7.04 um) and a 64 fF finger read 0.9905, 0.9907 and 0.9894 at tt, ss_cold and ff_hot in
+   the model bench (caps_convert, array extracted), flat over corners but 1 % light, because
+   the drawn finger and its wiring gave 66.4 fF against the 67.3 fF solved for. 7.09 um and a
+   65 fF finger read 1.0004 at tt (design/cdac_array.sp gives the formula and the slopes).
+
+On the transistors the weight at ss_cold then read 1.0014 and 1.0018 for banks A and B in the
+dynamic bench, with the small groups' drivers sized as the next note gives.
+
+**The group of 2 settled short at ss_cold.** The dynamic bench at ss_cold read the steps of
+the groups of 2 (b3), and of 4, 2 and 1 in the LSB section, as 0.943, 1.043, 1.004 and 1.016 of
+their weight in the clean-clone run of c461b71: b3 settled to about 88 % by its strobe and its
+remainder landed in the next step. Cause: the bottom driver's reference switches scaled with
+the group (0.8 um of PMOS for the group of 2), while the VCM switch on every group's bottoms
+is the same size, so its junctions load a small group as much as a large one and the group of
+2 settled with about 1.5 ns against 0.6 ns for the group of 8. Fix: groups under four units
+take the reference switches and enables of a group of 4 (design/bottom_driver.sp). The steps
+per LSB over the group of 8 then read 1.0005, 1.0027, 0.995, 1.000 and 1.009 for b4 to b0 at
+ss_cold (`signoff sim` of dynamic on the working tree, array extracted).
 
 **Controller not loaded under a path with capitals.** A dynamic run in a scratch copy under
 /tmp/expA stopped with "frame 2: DVALID is low where a code is due": ngspice lowercases the
