@@ -1,6 +1,8 @@
 camshare comparator testbench
 
 .include $ROOT/design/strongarm.sp
+.include $ROOT/design/camshare_analog.sp
+.include $ROOT/benches/conversion_cm.sp
 
 .options method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5
 .param ramp=80m step=0 offset=0 stb_off=2u
@@ -20,9 +22,11 @@ xstb stb stb_src vdd 0 sg13g2_buf_1
 
 * inputs: offset ramp plus alternating 1 mV steps, each behind 2 kOhm into 300 fF
 * The steps change 0.5 ns after each falling clock edge and settle in about ten time constants.
-vrp ramp_p 0 pwl(0 {vcm+offset/2-ramp/4} 1.6u {vcm+offset/2+ramp/4})
+* They sit at common, the node's common mode while converting at this corner, which
+* benches/conversion_cm.sp reads from the macro's capacitances.
+vrp ramp_p 0 pwl(0 {common+offset/2-ramp/4} 1.6u {common+offset/2+ramp/4})
 vsp src_p ramp_p pulse({-step/2} {step/2} 6.75n 100p 100p {period-100p} {2*period})
-vrn ramp_n 0 pwl(0 {vcm-offset/2+ramp/4} 1.6u {vcm-offset/2-ramp/4})
+vrn ramp_n 0 pwl(0 {common-offset/2+ramp/4} 1.6u {common-offset/2-ramp/4})
 vsn src_n ramp_n pulse({step/2} {-step/2} 6.75n 100p 100p {period-100p} {2*period})
 rsp src_p inp 2k
 rsn src_n inn 2k
@@ -35,8 +39,8 @@ xqbuf q_out q vdd 0 sg13g2_buf_1
 xqload q_load q_out vdd 0 sg13g2_inv_1
 
 * kickback copy, inputs 5 mV apart behind 100 kOhm
-vkp kick_src_p 0 {vcm+2.5m}
-vkn kick_src_n 0 {vcm-2.5m}
+vkp kick_src_p 0 {common+2.5m}
+vkn kick_src_n 0 {common-2.5m}
 rkp kick_src_p kick_p 100k
 rkn kick_src_n kick_n 100k
 xckp kick_p 0 cap_cmim w=14u l=14u mm_ok=1

@@ -1,6 +1,8 @@
 camshare comparator noise estimate
 
 .include $ROOT/design/strongarm.sp
+.include $ROOT/design/camshare_analog.sp
+.include $ROOT/benches/conversion_cm.sp
 
 .options method=gear reltol=1e-4
 .csparam vhalf={vdd/2}
@@ -10,9 +12,10 @@ camshare comparator noise estimate
 * clocked noise is an estimate. The input pair's .noise density at the start of evaluation
 * is taken through the integrator's noise bandwidth 1/(2 T_int).
 
-* supplies and differential input around vcm
+* supplies and differential input around common, the node's common mode while converting at
+* this corner (benches/conversion_cm.sp)
 vsup vdd 0 {vdd}
-vcommon cm 0 {vcm}
+vcommon cm 0 {common}
 vin diff 0 dc 0 ac 1
 ep inp cm diff 0 0.5
 en inn cm diff 0 -0.5

@@ -12,10 +12,11 @@ xg5 strobe strobe_b vss vss sg13_lv_nmos w=1u l=0.13u           $ drives about 8
 xg6 strobe strobe_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * tail and input pair
-* We use an NMOS pair because the inputs sit at 0.6 V. At 1.08 V a PMOS pair would get
-* only 0.48 V of source-gate voltage, below its threshold at ss_cold.
+* We use an NMOS pair because the inputs sit at 0.72 to 0.74 V while converting. That is above
+* VCM, because the lines are precharged to VREFP (benches/conversion_cm.sp). At 1.08 V a PMOS
+* pair would get only about 0.35 V of source-gate voltage, below its threshold at ss_cold.
 xm0 tail strobe vss vss sg13_lv_nmos w=4u l=0.13u ng=2          $ switch, keeps the tail node near vss
-xm1 int_p inp tail vss sg13_lv_nmos w=4u l=0.13u ng=2           $ gm/ID 11 at tt and 18 at ss_cold, noise below 1 mV
+xm1 int_p inp tail vss sg13_lv_nmos w=4u l=0.13u ng=2           $ gm/ID 7 at tt and 9.5 at ss_cold at 0.72 V, noise below 1 mV
 xm2 int_n inn tail vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * regeneration

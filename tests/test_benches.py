@@ -260,5 +260,34 @@ class Fixture(unittest.TestCase):
         self.assertLess(release, frames.FIRST_F0 - frames.HALF)
 
 
+class ComparatorInputs(unittest.TestCase):
+    """Both comparator benches take their inputs at the conversion common mode, not at VCM."""
+
+    def test_inputs_sit_at_common(self):
+        for name in ("comparator.sp", "comparator_noise.sp"):
+            text = (ROOT / "benches" / name).read_text()
+            self.assertIn(".include $ROOT/benches/conversion_cm.sp\n", text, name)
+            sources = [line for line in text.splitlines() if re.match(r"^v(rp|rn|kp|kn|common)\b", line)]
+            self.assertTrue(sources, name)
+            for line in sources:
+                self.assertIn("{common", line, name)
+                self.assertNotIn("vcm", line, name)
+
+    def test_probe_sets_common_and_leaves(self):
+        text = (ROOT / "benches/conversion_cm.sp").read_text()
+        self.assertRegex(text, r"(?m)^\.param probe=1 common=")
+        self.assertRegex(text, r"(?m)^\.if \(probe == 1\)$")
+        control = text[text.index(".control"):].splitlines()
+        order = [control.index(line) for line in ("alterparam probe=0", "alterparam common=$&input_cm_v", "reset")]
+        self.assertEqual(order, sorted(order))
+        self.assertEqual(control[order[-1] + 1:], [".endc"])
+
+    def test_noise_deck_keeps_the_probe(self):
+        from camshare import blocks
+        text = blocks.bench_text("benches/comparator_noise.sp", "header.spice", "cells.spice")
+        self.assertIn(f".include {ROOT}/benches/conversion_cm.sp\n", text)
+        self.assertNotIn("design/strongarm.sp", text)
+
+
 if __name__ == "__main__":
     unittest.main()

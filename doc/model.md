@@ -38,7 +38,9 @@ The SAR compares Q, less the DAC steps already taken, with zero at each strobe, 
 VCM-based switching. The comparator's noise is an estimate, because ngspice has no periodic
 noise analysis and its devices are silent in transient: benches/comparator_noise.sp takes the
 input pair's .noise density at the start of evaluation through the integrator's bandwidth
-1/(2 T_int), with T_int from a transient of the same comparator.
+1/(2 T_int), with T_int from a transient of the same comparator. Both inputs sit at the
+node's common mode while converting, about 0.72 V, which benches/conversion_cm.sp reads
+from the macro's capacitances at the bench's corner.
 
 ## Mismatch and trim
 
