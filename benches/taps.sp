@@ -24,11 +24,9 @@ rrefn vrefn_s vrefn 20
 vcm_src vcm_s 0 {vcm}
 rcm vcm_s cm 20
 
-* DC level through 500 ohm a side, or with swing a tone of that differential peak around it
-* (phase in degrees), whose held values give the model each unit's response at high frequency
-.param swing=0 frequency=40.078125meg phase=0
-vinp_src inp_s 0 dc {vcm+level/2} sin({vcm+level/2} {swing/2} {frequency} 0 0 {phase})
-vinn_src inn_s 0 dc {vcm-level/2} sin({vcm-level/2} {-swing/2} {frequency} 0 0 {phase})
+* DC level through 500 ohm a side
+vinp_src inp_s 0 {vcm+level/2}
+vinn_src inn_s 0 {vcm-level/2}
 rinp inp_s vinp 500
 rinn inn_s vinn 500
 

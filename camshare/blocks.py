@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from camshare import bank, deck, measure
+from camshare import bank, deck
 
 LEAF_CELLS = ["cdac_array", "tgate", "tap_gate", "clock_buffer", "bottom_driver", "strongarm", "switch_driver"]
 TAP_LEVELS = (-0.72, -0.3, 0.2, 0.64)   # differential DC levels of the taps decks
@@ -320,23 +320,60 @@ def read_caps(logs):
     return caps
 
 
-# each unit's sampling response at high frequency
+# each unit's sampling response, amplitude and phase
 
-RESPONSE_FREQUENCY = 40.078125e6     # the alias of k = 8, where a slot-by-slot pattern lands
-RESPONSE_SWING = measure.FULL_SCALE / 2 * 10 ** (-1 / 20)   # differential peak, -1 dBFS
-RESPONSE_PHASES = {"cos": 90, "sin": 0}  # of the deck's sine source, degrees
-# Slot k of the taps deck samples at the falling CLK edge 43.8 ns + k 12.5 ns.
-RESPONSE_FIRST_SAMPLE = 43.8e-9
+RESPONSE_STEP = 0.5e6
+RESPONSE_POINTS = 160             # 0.5 to 80 MHz
 
 
-def read_held(log):
-    """Each bank-A unit's held voltage in a taps deck, top less bottom, differential."""
-    return np.array([(one(log, f"top{slot}_p") - one(log, f"bot{slot}_p")) - (one(log, f"top{slot}_n") - one(log, f"bot{slot}_n"))
-                     for slot in range(UNITS)])
+def slot_bottoms():
+    """The bottom node of each of bank A's slots, as the taps bench reads them."""
+    text = (deck.ROOT / "benches/taps.sp").read_text()
+    found = dict(re.findall(r"^meas tran bot(\d+)_p find v\((\w+)_p\)", text, re.MULTILINE))
+    if sorted(int(slot) for slot in found) != list(range(UNITS)):
+        raise RuntimeError("benches/taps.sp does not read the bottom of every slot")
+    return [found[str(slot)] for slot in range(UNITS)]
 
 
-def sample_times():
-    return RESPONSE_FIRST_SAMPLE + 12.5e-9 * np.arange(UNITS)
+def response_deck(header, netlist, common):
+    """AC deck of each bank-A unit tracking the input through IN_A and S_k, CLK high, one slot
+    at a time; it prints 'response SLOT INDEX REAL IMAG' at each frequency of the sweep."""
+    lines = ["camshare model: each unit's sampling response"] + probe_head(header, netlist, common)
+    lines += [line.replace("vclk clk 0 0", "vclk clk 0 {vdd}") for line in macro_lines({"in_a": 1})]
+    lines += [".control", "alter @vinp[acmag]=0.5", "alter @vinn[acmag]=0.5", "alter @vinn[acphase]=180"]
+    bottoms = slot_bottoms()
+    for slot, bottom in enumerate(bottoms):
+        nodes = [f"xana.ta{slot}_p", f"xana.{bottom}_p", f"xana.ta{slot}_n", f"xana.{bottom}_n"]
+        lines += [f"alter @vc_en_a{slot}[dc]=$&vdd_level", "save vinp vinn " + " ".join(nodes),
+                  f"ac lin {RESPONSE_POINTS} {RESPONSE_STEP:g} {RESPONSE_STEP * RESPONSE_POINTS:g}",
+                  f"alter @vc_en_a{slot}[dc]=0"]
+
+    # The operating points print notes to stderr, which split lines of the buffered output,
+    # so every figure is printed once the last analysis is done.
+    for slot, bottom in enumerate(bottoms):
+        lines += [f"setplot ac{slot + 1}",
+                  f"let h = (v(xana.ta{slot}_p) - v(xana.{bottom}_p) - v(xana.ta{slot}_n) + v(xana.{bottom}_n))"
+                  " / (v(vinp) - v(vinn))",
+                  "let h_real = real(h)", "let h_imag = imag(h)", "let k = 0",
+                  "while k < length(h)", "let a = h_real[k]", "let b = h_imag[k]",
+                  f'echo "response {slot} $&k $&a $&b"', "let k = k + 1", "end"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_response(log):
+    """Each slot's response over the sweep: (frequencies, complex [slot, frequency])."""
+    found = re.findall(rf"^response (\d+) (\d+) ({NUMBER}) ({NUMBER})\s*$", log, re.MULTILINE)
+    if len(found) != UNITS * RESPONSE_POINTS:
+        raise RuntimeError(f"the response deck printed {len(found)} points, not {UNITS * RESPONSE_POINTS}")
+    response = np.full((UNITS, RESPONSE_POINTS), np.nan, dtype=complex)
+    for slot, index, real, imag in found:
+        response[int(slot), int(index)] = float(real) + 1j * float(imag)
+    if not np.all(np.isfinite(response)):
+        raise RuntimeError("the response deck left a slot's frequency out")
+    if not np.all((np.abs(response) > 0.3) & (np.abs(response) < 1.01)):
+        raise RuntimeError("a unit's sampling response leaves 0.3 to 1, which no RC path gives")
+    return RESPONSE_STEP * np.arange(1, RESPONSE_POINTS + 1), response
 
 
 # MIM instances of the array netlist, for the mismatch draws
@@ -379,11 +416,7 @@ def decks(header, netlist, common):
     runs["sampling"] = bench_text("benches/sampling.sp", header, netlist)
     runs["dac_settle"] = bench_text("benches/dac_settle.sp", header, netlist)
     runs["comparator_noise"] = bench_text("benches/comparator_noise.sp", header, netlist)
-    for name, phase in RESPONSE_PHASES.items():
-        runs[f"taps_{name}"] = bench_text("benches/taps.sp", header, netlist,
-                                          {"level": "0", "swing": f"{RESPONSE_SWING:.6f}",
-                                           "frequency": f"{RESPONSE_FREQUENCY:.6f}", "phase": f"{phase:g}",
-                                           "v(hist_p)": history, "v(hist_n)": history})
+    runs["response"] = response_deck(header, netlist, common)
     return runs
 
 
@@ -396,7 +429,10 @@ def run(folder, header, netlist, common):
 
 def read_taps(log):
     """Each bank-A unit's held voltage, top less bottom, differential, and the input level."""
-    return one(log, "in_p") - one(log, "in_n"), read_held(log)
+    level = one(log, "in_p") - one(log, "in_n")
+    held = [(one(log, f"top{slot}_p") - one(log, f"bot{slot}_p")) - (one(log, f"top{slot}_n") - one(log, f"bot{slot}_n"))
+            for slot in range(UNITS)]
+    return level, np.array(held)
 
 
 def read_residue(log):
@@ -422,5 +458,5 @@ def parameters(logs, netlist):
     found["sample_settle_lsb"] = one(logs["sampling"], "sample_settle_lsb")
     found["dac_settle_lsb"] = one(logs["dac_settle"], "dac_settle_lsb")
     found["comparator_noise_uv"] = one(logs["comparator_noise"], "comparator_noise_uv")
-    found["response_held"] = {name: read_held(logs[f"taps_{name}"]) for name in RESPONSE_PHASES}
+    found["response"] = read_response(logs["response"])
     return found

@@ -92,16 +92,13 @@ class Parameters:
         self.settle = found["sample_settle_lsb"] * measure.LSB / SETTLE_STEP
         self.dac_settle = found["dac_settle_lsb"] / DAC_STEP_LSB
         self.comparator_noise = found["comparator_noise_uv"] * 1e-6
-        # Each slot's response at the tone decks' frequency: the level that the slot's own DC
-        # weights would turn into what it held, as a phasor against the tone at its sampling
-        # instant. Bank A's stand for bank B's, whose slots sit on the same kind of bottoms.
-        held = found["response_held"]
-        levels = {name: self.unit_levels(held[name]) for name in blocks.RESPONSE_PHASES}
-        omega = 2 * math.pi * blocks.RESPONSE_FREQUENCY
-        self.response = ((levels["cos"] + 1j * levels["sin"]) / blocks.RESPONSE_SWING
-                         * np.exp(-1j * omega * blocks.sample_times()))
-        if not np.all((np.abs(self.response) > 0.5) & (np.abs(self.response) < 1.1)):
-            raise RuntimeError(f"the tone decks give slot responses {np.abs(self.response)}, which no sampling path gives")
+        # Each slot's response against the mean of the 16 at each frequency. The AC run is
+        # small-signal at VCM, where the switches are weakest, so its response common to every
+        # slot is left to the taps and alias decks; what differs slot by slot is the path
+        # through each unit's bottom group. Bank A's stand for bank B's.
+        frequencies, response = found["response"]
+        self.response_frequencies = np.concatenate([[0.0], frequencies])
+        self.response = np.concatenate([np.ones((blocks.UNITS, 1)), response / response.mean(axis=0)], axis=1)
         self.temp = float(corner["temp"])
         self.vref = float(corner["vrefp"]) - float(corner["vrefn"])
 
@@ -144,23 +141,12 @@ class Parameters:
                      f"{sum(1 for mim in self.mims if classify(mim) is not None)} of the array's {len(self.mims)} MIMs")
         return lines
 
-    def unit_levels(self, held):
-        """The level that each slot's DC weight turns into its held voltage."""
-        levels = np.array(held, dtype=float) / np.array([self.tap_gain(slot, 0.2) for slot in range(blocks.UNITS)])
-        for _ in range(8):
-            value = np.array([np.polyval(self.tap_poly[slot], levels[slot]) for slot in range(blocks.UNITS)])
-            slope = np.array([np.polyval(np.polyder(self.tap_poly[slot]), levels[slot]) for slot in range(blocks.UNITS)])
-            levels = levels - (value - held) / slope
-        return levels
-
     def slot_response(self, frequency):
-        """Each slot's sampling response at a frequency, over its DC weight. A path of a few
-        poles well above the tone loses amplitude with the square of the frequency and phase in
-        proportion to it, which carries the tone decks' reading to other frequencies."""
-        if not 0 <= frequency <= 80e6:
-            raise ValueError(f"{frequency:g} Hz is beyond the 80 MHz that the sampling response is carried to")
-        scale = frequency / blocks.RESPONSE_FREQUENCY
-        return np.exp(scale**2 * np.log(np.abs(self.response)) + 1j * scale * np.angle(self.response))
+        """Each slot's sampling response at a frequency, against the mean of the 16."""
+        if not 0 <= frequency <= self.response_frequencies[-1]:
+            raise ValueError(f"{frequency:g} Hz is outside the response runs (0 to {self.response_frequencies[-1]:g} Hz)")
+        return np.array([np.interp(frequency, self.response_frequencies, row.real)
+                         + 1j * np.interp(frequency, self.response_frequencies, row.imag) for row in self.response])
 
     def lsb_weight(self, name):
         """The LSB section's steps over the group of 8's, against 7/32."""

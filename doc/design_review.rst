@@ -268,7 +268,7 @@ isolated. Its seven findings follow, each with the case that it worked.
      - gives wrong first outputs
      - A reset that holds both CLK edges clears the history, the lines and the units (the
        line reset, SHARE, H_X and the node resets held on) until the first CLK edge after
-       RST_N rises. A reset shorter than one period resets the logic only. Row 39 replaced
+       RST_N rises. A reset shorter than one period resets the logic only. Row 42 replaced
        this with a clear that every reset sets.
      - camshare/startup.py, project row startup (1 LSB on the first two outputs with DVALID
        high, history preset to +0.7 V) at every corner; tests/rtl/schedule_tb.sv checks the
@@ -335,7 +335,7 @@ who worked cases through it at the worst corner and reported four findings.
      - gives a wrong first output
      - The clear is the AND of a rising-edge and a falling-edge flop that sample RST_N, so
        it starts only once a reset holds both edges and ends at the first edge after the
-       release, R15 or F0, before tap 0 samples. Row 39 replaced the two flops, and the
+       release, R15 or F0, before tap 0 samples. Row 42 replaced the two flops, and the
        clear now always ends at F0.
      - tests/rtl/schedule_tb.sv releases a reset in a CLK-high half and checks the clear's
        end; a rising-edge-only clear fails that bench (run as a scratch check, not kept).
@@ -544,10 +544,12 @@ findings. Each was then run on the transistors or read against the design.
        falling edges only (F4 on, F11 off), so it never moves at a strobe.
      - The logic bench's schedule check at every edge.
 
-The start-up clear without a clock
-----------------------------------
+Review of the model and the drawn array
+---------------------------------------
 
-A later reading of the whole design with its model worked the start-up with CLK stopped.
+A design review of the model set beside the transistors, and of the drawn array, worked six
+cases through them. The review's runs were made outside the project; each fix below names the
+project's own run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -559,6 +561,45 @@ A later reading of the whole design with its model worked the start-up with CLK 
      - Fix
      - Covered by
    * - 39
+     - The LSB section weighs 0.970, 1.007 and 0.937 of its value against the group of 8 at
+       tt, ss_cold and ff_hot. Only the MIMs' area terms follow the cap corner, and the fixed
+       share of the LSB node (wiring and shields) and of the bank unit's weight (its finger
+       and its top's coupling to its own bottom) is 0.18 and 0.19, against 0.02 of an all-MIM
+       bridge, so the weight moves by 0.29 of the MIM's change. An all-MIM bridge centred at
+       tt still reads about 0.969, 1.000 and 1.027.
+     - costs DNL, misses sndr at ff_hot
+     - The bridge is 75.2 fF of MIM beside a 65 fF finger capacitor drawn like the line-side
+       fingers, solved from the model's caps_convert readings of the whole LSB node for a
+       weight of 1 at tt with no slope in the MIM's scale (design/cdac_array.sp gives the
+       formula). The dynamic bench at ss_cold also showed the group of 2 settling short,
+       which read as a heavy LSB section, so groups under four units are driven as four.
+     - Project row lsb_weight: the dynamic bench's steps, both banks, within 1.25 % of 1 at
+       every corner. The model bench prints lsb_section_weight from caps_convert.
+   * - 40
+     - The comparator decks held both inputs at VCM, where the comparator node sits near
+       0.72 to 0.74 V while converting with the lines precharged to VREFP, so the noise that
+       the model takes (610, 501 and 745 uV at tt, ss_cold and ff_hot) was read at the wrong
+       operating point.
+     - misstates the noise budget
+     - benches/conversion_cm.sp reads the node's common mode at the deck's own corner from
+       the line and node capacitances (0.7230, 0.7215 and 0.7229 V, 7 to 13 mV under a
+       whole-circuit reading before F5), and both comparator decks run there. The noise
+       fell to 541, 432 and 698 uV, because the integration time falls more than gm does; the
+       input pair was not resized.
+     - The comparator bench and the model's comparator_noise deck at every corner;
+       tests/test_benches.py checks that no input source of either deck sits at VCM.
+   * - 41
+     - One held ratio, 0.627 read at tt, set the history's common mode and every preset at
+       every corner, where ss_cold reads 0.640 and ff_hot 0.602. At ff_hot the preset was
+       17 mV high, about 0.05 LSB of bias in the bank bench and 0.075 LSB on the first
+       output of tones.
+     - biases the bank and tones rows
+     - Every whole-circuit bench first reads the ratio at its own corner (camshare/blocks.py,
+       held_state): the taps decks' share over the level, times the taps deck's share
+       capacitance over line A's capacitance at the share on the analog top, with the
+       probes at the common mode that a first, capacitive reading gives.
+     - Each whole-circuit bench prints its ratio and common mode; tests/test_deck.py.
+   * - 42
      - The clear's two flops had no reset, so the line resets, SHARE_X, H_X and CRST were
        unknown from power-up until a rising and a falling CLK edge came under reset. If CLK
        started only after RST_N rose, nothing was cleared, DVALID still rose in frame 1, and
@@ -569,9 +610,92 @@ A later reading of the whole design with its model worked the start-up with CLK 
        so every reset ends with at least a whole period of clear on a running clock, and
        DVALID first rises at the 29th falling edge after release, one period later than
        before. The frame schedule is unchanged. The whole-circuit fixture now releases RST_N
-       in the first CLK-high half so that F0 stays at 18.8 ns.
+       in the first CLK-high half so that F0 stays at 18.8 ns, and holds the benches' history
+       preset through the clear (row 46).
      - tests/rtl/schedule_tb.sv, project row logic_startup: from power-up with CLK running
        through reset, with CLK starting 29 ns after release and with a 4 ns reset that holds
        no edge, no output may be unknown and DVALID may not rise before the clear has held a
        whole period after release. The old clear fails all three cases (run as a scratch
        check, not kept). Project row startup.
+   * - 43
+     - Every even slot of a bank is on the group of 8's bottom node and every odd slot on the
+       other groups, so a difference between those sampling paths at high frequency
+       alternates slot by slot and lands at k = 8 (40.078 MHz). A whole-circuit run read the
+       alias there about 2 dB below the model at tt and about 10 dB below it at ss_cold, where
+       the model read 50.3 dB at both; the model's tap weights came from DC levels alone.
+     - misreports the model's rejection away from k = 1 and 15
+     - The model takes each unit's sampling response from an AC run of its own path (IN_A,
+       S_k, its bottom group), 0.5 to 80 MHz, at the bench's corner, as a complex weight
+       against the mean of the 16 slots. The common part of the response is left to the taps
+       and alias decks, because the AC run is small-signal at VCM, where the switches are
+       weakest.
+     - The model bench prints the responses at 5, 40 and 75 MHz and the rejection without
+       mismatch at every k; tests/test_model.py plants 200 ps on the odd slots and reads the
+       k = 8 alias open by 17 dB.
+   * - 44
+     - Nothing held the model's SNDR to the transistors'. On the same 64 outputs of a tone
+       near 1 MHz, without noise or mismatch, the transistors read 1.2 dB above the model at
+       tt and 1.6 dB below it at ff_hot. The model held 0.9 to 1.3 % more amplitude than the
+       transistors.
+     - model_gap holds row 1 only
+     - The model's share takes the taps deck's own share capacitance, whose history node lacks
+       the analog top's wiring and bank B's H_X. The dynamic bench runs the model's block
+       decks and the model on its own tone and outputs.
+     - Project row model_held_gap: the rms difference of the held charge at the comparator
+       node, each in LSB of its own bank's steps, at most 0.1 LSB at every corner; the
+       dynamic bench prints both SNDRs on the same outputs beside it.
+
+Review of the start-up clear
+----------------------------
+
+The clear of row 42 changes the start-up schedule, so the changed plan (the clear, its release
+and the fixture's preset held through it) went to one reviewer with the specification and
+nothing else, after it had been built. The reviewer reported three findings, worked by
+reasoning and one scratch script of the IIR. Each was then read against the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 45
+     - If the start-up bench held its +0.7 V preset through the clear like the other benches,
+       the first outputs would read 0.7/9 and 0.7/27 of it, 6.2 and 2.1 LSB, and the row
+       would never test the clear.
+     - would void the startup row
+     - None needed. The start-up bench sets its preset by .ic alone and leaves it to the
+       clear (camshare/startup.py passes hold=False), so the clear must remove it.
+     - Project row startup at every corner; the bench's deck has preset_hold=0.
+   * - 46
+     - Holding the preset through the clear fights it: H_X, SHARE_X and RST_X are all on
+       while a 1 ohm switch holds the history, so the lines and units settle between the
+       preset and VCM, and the switch absorbs H_X's charge as it opens. The 3 ns from F0 to
+       the switch opening has no stated budget. The reviewer also read the switch as an ideal
+       element standing between the IP's blocks.
+     - could bias every preset bench
+     - Not changed. The lines are precharged to VREFP before each share and every unit
+       samples afresh in frame 0 (A) or 1 (B), so what the clear left on them is overwritten
+       before it reaches the history; frame 0 holds no share. The clear ends at F0 plus the
+       controller's 1.5 ns at ss_cold and the switch driver's 0.25 ns, inside the 3 ns. The
+       switch is bench stimulus on one node, open (1e15 ohm) before the first sample and in
+       no signal path, as the .ic preset was; it stands in for no block. The charge that H_X
+       leaves as the clear ends is seen by the start-up row, which holds no preset.
+     - A whole-circuit run at tt with a 0.3 V preset read the history within 0.15 mV of it
+       from the switch opening to R0 (scratch deck from deck.whole_circuit, array
+       extracted). Every preset bench's figures at every corner.
+   * - 47
+     - A slip that drops RST_B, SHARE_B and HIST_B from the clear would pass logic_startup
+       (nothing unknown, DVALID on time) and the start-up row (bank B's differential charge
+       is zero at a zero input), though a reset in mid-run with bank B holding a sample would
+       leave 12.4 and 4.2 LSB on the first outputs.
+     - could hide a slip
+     - None needed. tests/rtl/schedule_tb.sv already requires every clear output high and
+       the input switches open from the fall of RST_N to F0 on its running bench, mid-run
+       resets among them, and its start-up cases require all seven clear outputs for DVALID.
+     - The logic bench; with rst_b left out of the clear it reads 28 schedule and 3510
+       start-up failures (run as a scratch check, not kept). No transistor bench resets in
+       mid-run.

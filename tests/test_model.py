@@ -33,12 +33,10 @@ def ideal_caps(line=0.0):
 
 
 def flat_response(odd_delay=0.0):
-    """Held values of the tone decks where every slot samples the tone as it is, odd slots
-    optionally odd_delay (s) late, through the ideal taps' unit weight."""
-    omega = 2 * np.pi * blocks.RESPONSE_FREQUENCY
-    times = blocks.sample_times() + np.where(np.arange(16) % 2 == 1, odd_delay, 0.0)
-    return {"cos": blocks.RESPONSE_SWING * np.cos(omega * times),
-            "sin": blocks.RESPONSE_SWING * np.sin(omega * times)}
+    """Every slot samples the input as it is; odd slots optionally odd_delay (s) late."""
+    frequencies = blocks.RESPONSE_STEP * np.arange(1, blocks.RESPONSE_POINTS + 1)
+    delays = np.where(np.arange(16) % 2 == 1, odd_delay, 0.0)
+    return frequencies, np.exp(-2j * np.pi * np.multiply.outer(delays, frequencies))
 
 
 def ideal_parameters(residue=0.0, noise_uv=0.0, tap_error=None, response=None):
@@ -50,7 +48,7 @@ def ideal_parameters(residue=0.0, noise_uv=0.0, tap_error=None, response=None):
              "share_levels": LEVELS, "share_held": LEVELS * 16 * UNIT / (1.5 * 16 * UNIT),
              "residue": (np.array([-0.8, 0.0, 0.8]), residue * np.array([-0.8, 0.0, 0.8]), residue * np.array([-0.8, 0.0, 0.8])),
              "sample_settle_lsb": 0.0, "dac_settle_lsb": 0.0, "comparator_noise_uv": noise_uv,
-             "response_held": flat_response() if response is None else response}
+             "response": flat_response() if response is None else response}
     return model.Parameters(found, {"temp": 27, "vrefp": 1.0, "vrefn": 0.2})
 
 

@@ -300,6 +300,30 @@ take the reference switches and enables of a group of 4 (design/bottom_driver.sp
 per LSB over the group of 8 then read 1.0005, 1.0027, 0.995, 1.000 and 1.009 for b4 to b0 at
 ss_cold (`signoff sim` of dynamic on the working tree, array extracted).
 
+**Start-up clear needed a running clock.** The clear was the AND of two flops without reset
+that sampled RST_N, so it was unknown until CLK edges came under reset, never came if CLK
+started after release or the reset held no edge, and DVALID still rose in frame 1. Fix: RST_N
+sets the clear directly, two falling-edge flops release it, and it ends at the second falling
+edge after release (F0).
+
+**Every bench's history preset was cleared.** With the clear above, the fixture's own 2.3 ns
+reset pulse clears too, so the history that tones, bank, step, alias1, alias15 and dynamic
+preset with .ic was at VCM by F0 (a +0.7 V preset read 0.000 mV there, startup deck at tt with
+the fixture's pulse, array extracted), and each frame would have kept a third of the preset's
+error. Starting from the clear instead would add four to six frames to every deck. Fix: the
+fixture holds the preset through the clear with a 1 ohm switch that opens 3 ns after F0; the
+start-up bench leaves its preset to the clear. A 0.3 V preset then read within 0.15 mV from
+the switch opening to R0 (scratch deck at tt).
+
+**One held ratio for every corner.** The presets and the history's common mode took 0.627, read
+at tt, at every corner. Fix: each whole-circuit bench reads the ratio at its own corner before
+it starts. A ratio from the AC probes alone, bank A's unit tops over line A at its share, read
+0.591 at tt with the probes at VCM and 0.599 at the common mode that gives, against 0.622 to
+0.628 from the alias and dynamic benches' own held gains, because it leaves out what S_k gives
+the shared node. So the ratio is the taps decks' share over the level, which has that charge in
+it, times the share capacitance over the line's at the share; the capacitive reading only sets
+the probes' common mode.
+
 **Controller not loaded under a path with capitals.** A dynamic run in a scratch copy under
 /tmp/expA stopped with "frame 2: DVALID is low where a code is due": ngspice lowercases the
 netlist, the controller's path in d_cosim's sim_args too, so it looked for /tmp/expa, warned
@@ -386,6 +410,42 @@ section steps 0.933 of its weight against the group of 8, which leaves 36.5 dB w
 costs 0.7 dB more (37.3 dB with a linear share). The comparator's noise costs about 0.6 dB.
 So the bridge, open as bridge_weight, sets this row. Not fixed yet; the row stays in
 signoff/pending with its figure.
+
+**The small-signal response overstated the sampling low-pass.** The first AC run of each unit's
+sampling path, at VCM, gave every slot 0.923 of the input at 40 MHz and 0.78 at 75 MHz at
+ss_cold (0.9994 and 0.9975 at tt), which would lift k = 15 by 2 dB, where the alias15 bench at
+ss_cold reads no such loss (36.04 dB against the model's 35.87 dB in the clean-clone run of
+c461b71). At VCM the transmission gates are at their weakest, and a tone at -1 dBFS spends most
+of its time away from there. Fix: the model takes each slot's response against the mean of the
+16 at each frequency, which keeps the even and odd slots' difference that k = 8 shows, and
+leaves the common part to the taps and alias decks.
+
+**The tone decks' responses drifted with the slot.** A second try read each slot's response
+from the taps deck run on a 40.078 MHz tone, a cosine and a sine. The phases read -11.2 degrees
+at slot 0 and -13.6 at slot 14 at ss_cold, a ramp over the slots, with amplitudes above 1 on
+some slots, and the model's k = 15 edge at ss_cold fell to 30.7 dB. Cause: each unit is read at
+234 ns while the line goes on tracking the tone, and what its open S_k passes of that moving
+line is common to all the units, not a slot's own response; one frequency cannot tell the two
+apart. Dropped for the AC run above.
+
+**ngspice's notes split the printed responses.** The AC deck printed each slot's response as it
+went, and the operating point of the next slot printed "Starting dynamic gmin stepping" to
+stderr into the same log, which cut 14 of 2560 lines. Fix: the deck saves four nodes per slot,
+keeps every slot's plot, and prints all of them once the last analysis is done.
+
+**Macro in the comparator deck timed out.** With the static macro left in for the common-mode
+probes, the comparator bench at tt ran past its 10 minutes: its hundreds of transistors rode
+through the long transients, and the operating point failed on floating unit tops. Fix: the
+macro sits in `.if (probe == 1)` with rshunt, and `alterparam probe=0` with `reset` removes it
+after the AC probes (benches/conversion_cm.sp).
+
+**The comparator's noise fell at its working common mode.** At 0.72 V the input pair's gm/ID is
+28 to 39 % lower than at 0.6 V, yet the noise estimate fell 6 to 14 %. The deck multiplies gm at
+a held operating point by the integration time from the strobe edge, which fell 1.3 to 1.6 times
+while the current rose 2 to 4 times. The usual form (noise power over 1/(gm/ID C dV)) predicts
++18 to +28 % instead; with that noise the model's worst-of-200 SNDR loses 0.16 dB at tt and
+0.23 dB at ff_hot, so the pair was not resized under either reading. The in-deck common mode
+is 7 to 13 mV below a whole-circuit reading before F5, because it leaves out switch charge.
 
 ## Comparator and clock buffer
 
