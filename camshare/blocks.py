@@ -320,6 +320,55 @@ def read_caps(logs):
     return caps
 
 
+# the taps deck's own share capacitance
+
+# The taps bench's control sources with its units on the line and every other line switch
+# open; the history joins for the second reading.
+TAPS_HELD = {"vrst": "0", "vin": "0", "vpre": "0", "vshare": "{vdd}", "vhist": "0"}
+
+
+def taps_caps_deck(header, netlist, common):
+    """The taps bench held static at its share, with AC probes on its line.
+
+    Its line is printed as taps_held with the history switch open and as taps_share with it
+    closed, at the common mode that caps_share probes the analog top at.
+    """
+    text = bench_text("benches/taps.sp", header, netlist, {"level": "0"})
+    body = text.split("\n.control")[0].splitlines()
+    lines, found = ["camshare model: taps deck line capacitances at the share"], set()
+    for line in body[1:]:
+        words = line.split()
+        name = words[0].lower() if words else ""
+        if name == ".ic":
+            continue
+        if name in TAPS_HELD:
+            line = f"{words[0]} {words[1]} 0 {TAPS_HELD[name]}"
+            found.add(name)
+        lines.append(line)
+    missing = set(TAPS_HELD) - found
+    if missing:
+        raise RuntimeError(f"benches/taps.sp: no control source {', '.join(sorted(missing))}")
+    lines += [".csparam vdd_level={vdd}", f".param common={common:.6f}"]
+    lines += [f"{probe_name(node)} {node} 0 dc {{common}} ac 0" for node in ("line_p", "line_n")]
+    lines.append(".control")
+    for side in ("p", "n"):
+        lines += measure_lines(f"line_{side}", [], f"taps_held_{side}")
+    lines.append("alter @vhist[dc]=$&vdd_level")
+    for side in ("p", "n"):
+        lines += measure_lines(f"line_{side}", [], f"taps_share_{side}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_taps_caps(log):
+    """What the taps deck's line holds and shares (fF), averaged over the p and n sides."""
+    caps = {name: 0.5 * (one(log, f"{name}_p_self") + one(log, f"{name}_n_self")) for name in ("taps_held", "taps_share")}
+    if not 0 < caps["taps_held"] < caps["taps_share"]:
+        raise RuntimeError(f"the taps deck holds {caps['taps_held']:g} fF and shares {caps['taps_share']:g} fF, "
+                           "which no circuit gives")
+    return caps
+
+
 # MIM instances of the array netlist, for the mismatch draws
 
 def array_mims(netlist):
@@ -350,6 +399,7 @@ def array_mims(netlist):
 def decks(header, netlist, common):
     """Every block deck of the model {name: text}."""
     runs = caps_decks(header, netlist, common)
+    runs["caps_taps"] = taps_caps_deck(header, netlist, common)
     history = f"{common:.6f}"
     for index, level in enumerate(TAP_LEVELS):
         runs[f"taps{index}"] = bench_text("benches/taps.sp", header, netlist,
@@ -390,6 +440,7 @@ def read_residue(log):
 def parameters(logs, netlist):
     """Every parameter of the model from the block logs, with the array's MIMs."""
     found = {"caps": read_caps(logs), "mims": array_mims(netlist)}
+    found["caps"].update(read_taps_caps(logs["caps_taps"]))
     taps = [read_taps(logs[f"taps{index}"]) for index in range(len(TAP_LEVELS))]
     found["tap_levels"] = np.array([level for level, _ in taps])
     found["tap_held"] = np.array([held for _, held in taps])

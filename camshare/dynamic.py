@@ -24,14 +24,19 @@ record the seventh harmonic lands where the bank image does. So decks 2 and 3 st
 later (outputs 9 to 16, where output 16 is output 0 three cycles on), and each bank converts the
 same magnitudes of the tone, half of its outputs on each phase set, which keeps the SNDR and
 the printed fits comparable between the banks.
+
+The model's block decks run beside the whole-circuit ones, and the model, without noise or
+mismatch, converts the same tone from the same starting histories. model_held_gap_lsb holds its
+held charge at the node against the transistors', each in LSB of its own bank's steps.
 """
 
 import cmath
 import math
+from pathlib import Path
 
 import numpy as np
 
-from camshare import bank, blocks, deck, frames, measure, tones, wave
+from camshare import bank, blocks, deck, frames, measure, model, tones, wave
 
 TONE = 15e6 / 16                  # 0.9375 MHz, 3 cycles in 16 outputs
 OUTPUTS = 16
@@ -314,6 +319,91 @@ def code_figures(codes, ideal):
             "ideal_sndr_db": measure.sndr_db(times, measure.ideal_codes(ideal), TONE)}
 
 
+# the model on the same tone
+
+def model_runs(header, netlist, common):
+    """The model's block decks {name: (text, log)}, to run beside the whole-circuit decks."""
+    return {name: (text, f"{name}.log") for name, text in blocks.decks(header, netlist, common).items()}
+
+
+def model_parameters(folder, runs, netlist):
+    logs = {name: (Path(folder) / log).read_text(errors="replace") for name, (_, log) in runs.items()}
+    return model.Parameters(blocks.parameters(logs, netlist), model.corner_inputs())
+
+
+def model_outputs(parameters, code, histories):
+    """The model's held charge at the comparator node (fC) and code of each output, in deck order.
+
+    The model runs without noise or mismatch at trim code code, on each deck's own tone from
+    that deck's starting history (differential volts before frame 1).
+    """
+    if len(histories) != DECKS:
+        raise ValueError(f"{len(histories)} starting histories where {DECKS} decks are run")
+    banks = {name: one.copy() for name, one in parameters.banks.items()}
+    converter = model.Converter(parameters, banks, code, noise=False)
+    read = [frame - 1 for frame in READ]
+    charges, codes = [], []
+    for index, history in enumerate(histories):
+        source = model.tone(TONE, tones.AMPLITUDE, start_phase(index))
+        charges += list(converter.run(source, READ[-1], quantize=False, history=history)[read])
+        codes += list(converter.run(source, READ[-1], history=history)[read])
+    return np.array(charges), np.array(codes)
+
+
+def model_steps(parameters):
+    """The model's DAC step of each decision (fC), by bank."""
+    return {name: parameters.banks[name].weights(parameters.vref) for name in "ab"}
+
+
+def in_lsb(values, steps):
+    """Comparator-node values over their own bank's LSB step, taken from the group of 8's step."""
+    values = np.asarray(values, dtype=float)
+    if values.shape != (OUTPUTS,) or not np.all(np.isfinite(values)):
+        raise ValueError(f"expected {OUTPUTS} finite comparator-node values")
+    result = np.empty(OUTPUTS)
+    banks = np.array(output_banks())
+    for name in "ab":
+        first = float(np.asarray(steps[name], dtype=float)[0])
+        if not first > 0:
+            raise ValueError(f"bank {name.upper()}: its first DAC step is {first:g}, which no DAC gives")
+        chosen = banks == name
+        result[chosen] = values[chosen] / first * DECISION_LSB[0]
+    return result
+
+
+def held_gap_figures(nodes, steps, charges, charge_steps):
+    """The model's held charge at the comparator node against the transistors', each in LSB of
+    its own bank's steps: the rms difference over the outputs and each bank's fitted amplitude.
+
+    nodes and steps are the transistors' (V, from before F5 and decision_steps), charges and
+    charge_steps the model's (fC).
+    """
+    transistors, modelled = in_lsb(nodes, steps), in_lsb(charges, charge_steps)
+    result = {"model_held_gap_lsb": float(np.sqrt(np.mean((modelled - transistors) ** 2)))}
+    times = output_times()
+    banks = np.array(output_banks())
+    for name in "ab":
+        chosen = banks == name
+        ours = measure.sine_fit(times[chosen], transistors[chosen], TONE)[0]
+        theirs = measure.sine_fit(times[chosen], modelled[chosen], TONE)[0]
+        if not ours > 0:
+            raise RuntimeError(f"bank {name.upper()} holds no tone at the comparator node: check the record")
+        result[f"model_held_amplitude_diff_{name}_pct"] = 100 * (theirs / ours - 1)
+    return result
+
+
+def step_lines(steps, charge_steps):
+    """The model's and the transistors' DAC steps per decision, in LSB of each bank's group of 8."""
+    lines = []
+    for name in "ab":
+        ours = np.asarray(steps[name]) / steps[name][0] * DECISION_LSB[0]
+        theirs = np.asarray(charge_steps[name]) / charge_steps[name][0] * DECISION_LSB[0]
+        lines.append(f"bank {name.upper()} DAC steps per decision, LSB: model "
+                     + " ".join(f"{value:.3f}" for value in theirs) + ", transistors "
+                     + " ".join(f"{value:.3f}" for value in ours))
+    return lines
+
+
 def main():
     folder, header, netlist, ratio, common = blocks.signoff_circuit()
     decks = {}
@@ -326,7 +416,8 @@ def main():
                                   tones.sources(TONE, phase), STOP, SAVES, f"part{index}.txt", common,
                                   ratio * steady_held(phase, 0))
         decks[f"part{index}"] = (text, f"part{index}.txt")
-    deck.run_all(folder, decks)
+    runs = model_runs(header, netlist, common)
+    deck.run_all(folder, {**decks, **runs})
     records = [wave.read_wrdata(folder / output, SAVES) for _, output in decks.values()]
     held, nodes, codes = join(records)
     ideal = ideal_held()
@@ -347,6 +438,21 @@ def main():
     result.update(held_figures(held, ideal))
     result["step_fit_gain_diff_pct"] = bank_figures(referred, ideal)["bank_gain_diff_pct"]
     result.update(code_figures(codes, ideal))
+
+    # the model on the same outputs
+    parameters = model_parameters(folder, runs, netlist)
+    for line in parameters.describe():
+        print(line)
+    histories = [ratio * steady_held(start_phase(index), 0) for index in range(DECKS)]
+    charges, model_codes = model_outputs(parameters, bank.fused_code(), histories)
+    charge_steps = model_steps(parameters)
+    print(f"model held charge at the comparator node, LSB: {' '.join(f'{value:.3f}' for value in in_lsb(charges, charge_steps))}")
+    print(f"transistors' held charge at the comparator node, LSB: {' '.join(f'{value:.3f}' for value in in_lsb(nodes[:, 0], steps))}")
+    print(f"model codes: {' '.join(str(code) for code in model_codes)}")
+    for line in step_lines(steps, charge_steps):
+        print(line)
+    result.update(held_gap_figures(nodes[:, 0], steps, charges, charge_steps))
+    result["model_sndr_db"] = measure.sndr_db(output_times(), model_codes, TONE)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
 

@@ -77,18 +77,21 @@ class Parameters:
             raise RuntimeError("the tap weights need three or more levels")
         # held(x) = p3 x^3 + ... + p0 for each slot, exact through the levels
         self.tap_poly = np.array([np.polyfit(levels, held[:, slot], len(levels) - 1) for slot in range(blocks.UNITS)])
-        # The share runs give what bank A holds after one share at its own code; over the capacitive
-        # share T / sum(C_m) it is the level that each unit brings, S_k's injection net of its take-back.
-        share_levels, share_held = found["share_levels"], found["share_held"]
-        if len(share_levels) < 3:
-            raise RuntimeError("the bank's share needs three or more levels")
-        bank_a = self.banks["a"]
-        self.share_poly = np.polyfit(share_levels, share_held * bank_a.share[LINE_A_CODE] / bank_a.top.sum(),
-                                     len(share_levels) - 1)
         self.residue_levels, residue_a, residue_b = found["residue"]
         order = np.argsort(self.residue_levels)
         self.residue_levels = self.residue_levels[order]
         self.residue = {"a": residue_a[order], "b": residue_b[order]}
+        # The share runs give what bank A holds after one share at its own code; times the taps
+        # deck's own share capacitance, less its line's residue, over sum(C_m) it is the level that
+        # each unit brings, S_k's injection net of its take-back. The deck's history node lacks the
+        # analog top's wire and bank B's H_X, so T_A would give the units about 1 % too much.
+        share_levels, share_held = found["share_levels"], found["share_held"]
+        if len(share_levels) < 3:
+            raise RuntimeError("the bank's share needs three or more levels")
+        units = self.banks["a"].top.sum()
+        residue = (self.caps["taps_held"] - units) * np.interp(share_levels, self.residue_levels, self.residue["a"])
+        self.share_poly = np.polyfit(share_levels, (share_held * self.caps["taps_share"] - residue) / units,
+                                     len(share_levels) - 1)
         self.settle = found["sample_settle_lsb"] * measure.LSB / SETTLE_STEP
         self.dac_settle = found["dac_settle_lsb"] / DAC_STEP_LSB
         self.comparator_noise = found["comparator_noise_uv"] * 1e-6
@@ -112,6 +115,9 @@ class Parameters:
                          + " ".join(f"{step} {value:.2f}" for step, value in zip(STEPS, one_bank.weights(self.vref)))
                          + f" fC, LSB section {self.lsb_weight(name):.4f} of its weight against the group of 8")
         lines.append("caps_share: line B by trim code, held " + " ".join(f"{value:.2f}" for value in caps["held_b"]) + " fF")
+        lines.append(f"caps_taps: the taps deck's line shares {caps['taps_share']:.2f} fF and holds "
+                     f"{caps['taps_held']:.2f} fF, against bank A's {self.banks['a'].share[LINE_A_CODE]:.2f} and "
+                     f"{self.banks['a'].held[LINE_A_CODE]:.2f} fF on the analog top")
         lines.append("taps, share: the level each unit brings over the input level, "
                      + ", ".join(f"{np.polyval(self.share_poly, level) / level:.5f} at {level:g} V" for level in blocks.TAP_LEVELS))
         lines.append(f"taps: held voltage over input level at {', '.join(f'{level:g}' for level in blocks.TAP_LEVELS)} V, "
@@ -293,15 +299,16 @@ class Converter:
 
     # conversion of a record
 
-    def run(self, source, count, rng=None, quantize=True):
+    def run(self, source, count, rng=None, quantize=True, history=0.0):
         """Outputs of frames 1 to count for an input source(times) -> differential volts.
 
-        With quantize, the codes; else the held charge over bank A's LSB step, unquantized.
-        source may return an extra leading axis (several inputs at once).
+        With quantize, the codes; else the held charge (fC) on the comparator node before the
+        conversion, every group at VCM. source may return an extra leading axis (several inputs
+        at once). history is the differential history voltage before frame 1.
         """
         if self.noise and rng is None:
             raise ValueError("a noisy run needs its own random generator")
-        lsb_charge = self.banks["a"].weights(self.parameters.vref)[0] / DAC_STEP_LSB
+        start = history
         history = None
         outputs = []
         for frame in range(1, count + 1):
@@ -316,7 +323,7 @@ class Converter:
             if self.noise:
                 charge = charge + rng.normal(size=charge.shape) * np.sqrt(2 * self.kt() * self.line(name))
             if history is None:
-                history = np.zeros_like(charge)
+                history = np.zeros_like(charge) + start
             held = (charge + self.history(name) * history) / self.share(name)
             if self.noise:
                 held = held + rng.normal(size=held.shape) * np.sqrt(2 * self.kt() / self.share(name))
@@ -325,7 +332,7 @@ class Converter:
             if self.noise:
                 # the comparator and LSB node resets
                 node = node + rng.normal(size=node.shape) * np.sqrt(2 * self.kt() * (one.node - self.held(name)))
-            outputs.append(self.convert(name, node, rng) if quantize else node / lsb_charge)
+            outputs.append(self.convert(name, node, rng) if quantize else node)
         return np.stack(outputs, axis=-1)
 
     def convert(self, name, node, rng):

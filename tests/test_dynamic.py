@@ -293,6 +293,70 @@ class TransferGain(unittest.TestCase):
             dynamic.transfer_gains(nodes, codes, dynamic.ideal_held())
 
 
+class HeldGap(unittest.TestCase):
+    STEPS = {"a": binary(4.0e-3), "b": binary(4.1e-3)}
+    CHARGE_STEPS = {"a": binary(7.1), "b": binary(6.9)}
+
+    def readings(self, model_gains=(1.0, 1.0)):
+        """Transistor node values and model charges of the ideal held values, each in its own bank's steps."""
+        lsb = dynamic.ideal_held() / measure.LSB
+        banks = dynamic.output_banks()
+        nodes = np.array([value * self.STEPS[name][0] / 32 for value, name in zip(lsb, banks)])
+        charges = np.array([value * self.CHARGE_STEPS[name][0] / 32 * model_gains["ab".index(name)]
+                            for value, name in zip(lsb, banks)])
+        return nodes, charges
+
+    def test_equal_holds_read_no_gap(self):
+        nodes, charges = self.readings()
+        result = dynamic.held_gap_figures(nodes, self.STEPS, charges, self.CHARGE_STEPS)
+        self.assertAlmostEqual(result["model_held_gap_lsb"], 0.0, places=9)
+        self.assertAlmostEqual(result["model_held_amplitude_diff_a_pct"], 0.0, places=9)
+        self.assertAlmostEqual(result["model_held_amplitude_diff_b_pct"], 0.0, places=9)
+
+    def test_one_percent_in_either_bank_and_either_way(self):
+        lsb = dynamic.ideal_held() / measure.LSB
+        chosen = np.array(dynamic.output_banks()) == "b"
+        expected = math.sqrt(np.sum((0.01 * lsb[chosen]) ** 2) / dynamic.OUTPUTS)
+        nodes, charges = self.readings((1.0, 1.01))
+        result = dynamic.held_gap_figures(nodes, self.STEPS, charges, self.CHARGE_STEPS)
+        self.assertAlmostEqual(result["model_held_gap_lsb"], expected, places=9)
+        self.assertAlmostEqual(result["model_held_amplitude_diff_a_pct"], 0.0, places=9)
+        self.assertAlmostEqual(result["model_held_amplitude_diff_b_pct"], 1.0, places=9)
+        nodes, charges = self.readings((0.99, 1.0))
+        result = dynamic.held_gap_figures(nodes, self.STEPS, charges, self.CHARGE_STEPS)
+        self.assertAlmostEqual(result["model_held_amplitude_diff_a_pct"], -1.0, places=9)
+        self.assertAlmostEqual(result["model_held_amplitude_diff_b_pct"], 0.0, places=9)
+        self.assertAlmostEqual(result["model_held_gap_lsb"],
+                               math.sqrt(np.sum((0.01 * lsb[~chosen]) ** 2) / dynamic.OUTPUTS), places=9)
+
+    def test_each_bank_takes_its_own_step(self):
+        nodes, charges = self.readings()
+        swapped = {"a": self.CHARGE_STEPS["b"], "b": self.CHARGE_STEPS["a"]}
+        result = dynamic.held_gap_figures(nodes, self.STEPS, charges, swapped)
+        self.assertAlmostEqual(result["model_held_amplitude_diff_a_pct"], 100 * (7.1 / 6.9 - 1), places=6)
+        self.assertGreater(result["model_held_gap_lsb"], 0.5)
+
+    def test_garbled_inputs_fail(self):
+        nodes, charges = self.readings()
+        with self.assertRaises(ValueError):
+            dynamic.held_gap_figures(nodes[:15], self.STEPS, charges, self.CHARGE_STEPS)
+        bad = charges.copy()
+        bad[3] = float("nan")
+        with self.assertRaises(ValueError):
+            dynamic.held_gap_figures(nodes, self.STEPS, bad, self.CHARGE_STEPS)
+        with self.assertRaises(ValueError):
+            dynamic.held_gap_figures(nodes, {"a": -self.STEPS["a"], "b": self.STEPS["b"]}, charges, self.CHARGE_STEPS)
+        with self.assertRaises(RuntimeError):
+            dynamic.held_gap_figures(np.zeros(dynamic.OUTPUTS), self.STEPS, charges, self.CHARGE_STEPS)
+
+    def test_step_lines_give_each_decision_in_lsb(self):
+        lines = dynamic.step_lines(self.STEPS, {"a": binary(7.1) * np.array([1, 1, 1, 0.96, 0.96, 0.96]),
+                                                "b": binary(6.9)})
+        self.assertEqual(lines[0], "bank A DAC steps per decision, LSB: model 32.000 16.000 8.000 3.840 1.920 0.960, "
+                                   "transistors 32.000 16.000 8.000 4.000 2.000 1.000")
+        self.assertTrue(lines[1].startswith("bank B"))
+
+
 class Sndr(unittest.TestCase):
     def test_ideal_quantizer_matches_its_own_figure(self):
         ideal = dynamic.ideal_held()

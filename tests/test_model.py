@@ -2,7 +2,7 @@ import unittest
 
 import numpy as np
 
-from camshare import blocks, measure, model
+from camshare import blocks, dynamic, measure, model
 
 UNIT = 25.0
 LEVELS = np.array(blocks.TAP_LEVELS)
@@ -29,19 +29,30 @@ def ideal_caps(line=0.0):
     codes = np.arange(16)
     caps["held_b"] = bank_total + line + 2.0 * (codes - 4)
     caps["share_b"] = caps["held_b"] + 0.5 * (bank_total + line)
+    caps["taps_held"] = caps["held_a"]
+    caps["taps_share"] = caps["share_a"]
     return caps
 
 
-def ideal_parameters(residue=0.0, noise_uv=0.0, tap_error=None):
+CORNER = {"temp": 27, "vrefp": 1.0, "vrefn": 0.2}
+
+
+def ideal_found(residue=0.0, noise_uv=0.0, tap_error=None, taps_history=1.0):
+    """Block readings of an ideal converter; the taps deck's history is taps_history of the analog top's."""
     held = np.tile(LEVELS[:, None], (1, 16))
     if tap_error is not None:
         held = held * (1 + np.asarray(tap_error))
-    found = {"caps": ideal_caps(), "mims": [("ta0_p", "ba8_p", 16.0), ("vss", "vss", 16.0)],
-             "tap_levels": LEVELS, "tap_held": held,
-             "share_levels": LEVELS, "share_held": LEVELS * 16 * UNIT / (1.5 * 16 * UNIT),
-             "residue": (np.array([-0.8, 0.0, 0.8]), residue * np.array([-0.8, 0.0, 0.8]), residue * np.array([-0.8, 0.0, 0.8])),
-             "sample_settle_lsb": 0.0, "dac_settle_lsb": 0.0, "comparator_noise_uv": noise_uv}
-    return model.Parameters(found, {"temp": 27, "vrefp": 1.0, "vrefn": 0.2})
+    caps = ideal_caps()
+    caps["taps_share"] = caps["taps_held"] + taps_history * (caps["share_a"] - caps["held_a"])
+    return {"caps": caps, "mims": [("ta0_p", "ba8_p", 16.0), ("vss", "vss", 16.0)],
+            "tap_levels": LEVELS, "tap_held": held,
+            "share_levels": LEVELS, "share_held": LEVELS * 16 * UNIT / caps["taps_share"],
+            "residue": (np.array([-0.8, 0.0, 0.8]), residue * np.array([-0.8, 0.0, 0.8]), residue * np.array([-0.8, 0.0, 0.8])),
+            "sample_settle_lsb": 0.0, "dac_settle_lsb": 0.0, "comparator_noise_uv": noise_uv}
+
+
+def ideal_parameters(**options):
+    return model.Parameters(ideal_found(**options), CORNER)
 
 
 def nominal(parameters, code=4, noise=False):
@@ -76,6 +87,60 @@ class IdealModel(unittest.TestCase):
         code, measured = model.trimmed(parameters, {name: one.copy() for name, one in parameters.banks.items()})
         self.assertEqual(code, 4)
         self.assertLess(max(abs(value) for value in measured[4]), 1e-9)
+
+
+class TapsShare(unittest.TestCase):
+    def test_the_taps_decks_own_share_sets_the_gain(self):
+        # the taps deck shares with 3 % less or more history, so its share reads higher or lower
+        for taps_history in (0.97, 1.03):
+            parameters = ideal_parameters(taps_history=taps_history)
+            charges = nominal(parameters).steady_charges(0.4)
+            self.assertAlmostEqual(charges["a"] / (16 * UNIT * 0.4), 1.0, places=9)
+            _, gain = model.sndr(nominal(parameters), None)
+            self.assertAlmostEqual(gain, 1.0, delta=0.002)
+
+    def test_the_analog_tops_share_would_read_high(self):
+        found = ideal_found(taps_history=0.97)
+        found["caps"]["taps_share"] = found["caps"]["share_a"]
+        ratio = nominal(model.Parameters(found, CORNER)).steady_charges(0.4)["a"] / (16 * UNIT * 0.4)
+        self.assertAlmostEqual(ratio, 1.5 / (1 + 0.5 * 0.97), places=9)
+
+    def test_the_taps_runs_line_residue_is_taken_out(self):
+        # the taps run's line of 40 fF keeps 2 % of its level, which the model adds as its 17th tap
+        line = 40.0
+        found = ideal_found(residue=0.02)
+        for name in ("held_a", "share_a", "taps_held", "taps_share", "held_b", "share_b"):
+            found["caps"][name] = found["caps"][name] + line
+        found["share_held"] = LEVELS * (16 * UNIT + 0.02 * line) / found["caps"]["taps_share"]
+        converter = nominal(model.Parameters(found, CORNER))
+        self.assertAlmostEqual(converter.sampled("a", np.full(16, 0.4)), 16 * UNIT * 0.4, places=6)
+
+
+class DynamicTone(unittest.TestCase):
+    def histories(self):
+        return [dynamic.steady_held(dynamic.start_phase(index), 0) for index in range(dynamic.DECKS)]
+
+    def test_ideal_model_holds_the_ideal_values(self):
+        parameters = ideal_parameters()
+        charges, codes = dynamic.model_outputs(parameters, 4, self.histories())
+        held = dynamic.in_lsb(charges, dynamic.model_steps(parameters)) * measure.LSB
+        self.assertTrue(np.allclose(held, dynamic.ideal_held(), atol=1e-9))
+        self.assertEqual(codes.tolist(), measure.ideal_codes(dynamic.ideal_held()).tolist())
+
+    def test_starting_history_is_taken(self):
+        parameters = ideal_parameters()
+        histories = self.histories()
+        histories[2] += 0.09
+        charges, _ = dynamic.model_outputs(parameters, 4, histories)
+        held = dynamic.in_lsb(charges, dynamic.model_steps(parameters)) * measure.LSB
+        moved = held - dynamic.ideal_held()
+        # a history error decays by a third a share: frames 2 to 5 keep 1/9 to 1/243 of it
+        self.assertTrue(np.allclose(moved[8:12], 0.09 / 3 ** np.arange(2, 6), atol=1e-9))
+        self.assertTrue(np.allclose(np.delete(moved, range(8, 12)), 0.0, atol=1e-9))
+
+    def test_wrong_number_of_histories_fails(self):
+        with self.assertRaises(ValueError):
+            dynamic.model_outputs(ideal_parameters(), 4, self.histories()[:3])
 
 
 class Mechanisms(unittest.TestCase):
@@ -132,6 +197,37 @@ class BenchText(unittest.TestCase):
     def test_missing_parameter_is_refused(self):
         with self.assertRaises(RuntimeError):
             blocks.bench_text("benches/taps.sp", "header.spice", "cells.spice", {"nokit": "1"})
+
+    def test_taps_deck_is_held_at_its_share(self):
+        text = blocks.taps_caps_deck("header.spice", "cells.spice", 0.75)
+        lines = text.splitlines()
+        for source, level in (("vrst", "0"), ("vin", "0"), ("vpre", "0"), ("vshare", "{vdd}"), ("vhist", "0")):
+            self.assertEqual([line for line in lines if line.split()[:1] == [source]],
+                             [f"{source} {source[1:]}_a 0 {level}"])
+        self.assertNotIn("tran", text.lower().split(".control")[1].split())
+        self.assertNotIn(".ic ", text)
+        self.assertLess(text.index("taps_held_n"), text.index("alter @vhist[dc]"))
+        self.assertLess(text.index("alter @vhist[dc]"), text.index("taps_share_p"))
+        self.assertIn("vp_line_p line_p 0 dc {common} ac 0", lines)
+
+    def test_taps_deck_without_its_controls_is_refused(self):
+        original = blocks.bench_text
+        try:
+            blocks.bench_text = lambda *args: original(*args).replace("vhist hist_a", "vh hist_a")
+            with self.assertRaisesRegex(RuntimeError, "vhist"):
+                blocks.taps_caps_deck("header.spice", "cells.spice", 0.75)
+        finally:
+            blocks.bench_text = original
+
+    def test_taps_capacitances_are_read(self):
+        log = "taps_held_p_self = 909.4\ntaps_held_n_self = 909.6\ntaps_share_p_self = 1351.7\ntaps_share_n_self = 1351.9\n"
+        caps = blocks.read_taps_caps(log)
+        self.assertAlmostEqual(caps["taps_held"], 909.5, places=9)
+        self.assertAlmostEqual(caps["taps_share"], 1351.8, places=9)
+        with self.assertRaises(RuntimeError):
+            blocks.read_taps_caps(log.replace("1351.7", "-1351.7").replace("1351.9", "-1351.9"))
+        with self.assertRaises(RuntimeError):
+            blocks.read_taps_caps(log.replace("taps_share_n_self = 1351.9\n", ""))
 
     def test_printed_values(self):
         log = "x = 1\n  share_held  =  -2.5e-01\nshare_held = 3\n"
