@@ -240,11 +240,13 @@ def capacitive_ratio(logs):
 
 def shared_ratio(logs):
     """Steady-state held value over the input: the taps decks' share with the history at zero,
-    over the level, times the share over the line without the history. It takes in what S_k
-    leaves on the shared node, which the capacitances alone miss."""
-    held, share = line_caps(logs["ratio_share"])
+    over the level, times the taps deck's own share capacitance, over line A's capacitance at
+    the share on the analog top without the history. It takes in what S_k leaves on the shared
+    node, which the capacitances alone miss."""
+    held, _ = line_caps(logs["ratio_share"])
+    share = 2 * read_taps_caps(logs["ratio_taps_caps"])["taps_share"]
     if not 0 < held < share:
-        raise RuntimeError(f"line A reads {held / 2:g} fF at the share and {share / 2:g} fF with the history")
+        raise RuntimeError(f"line A reads {held / 2:g} fF at the share and the taps deck {share / 2:g} fF with the history")
     levels = [one(logs[f"ratio_taps{index}"], "share_level") for index in range(len(RATIO_LEVELS))]
     values = [one(logs[f"ratio_taps{index}"], "share_held") for index in range(len(RATIO_LEVELS))]
     slope = (values[1] - values[0]) / (levels[1] - levels[0])
@@ -277,7 +279,8 @@ def held_state(folder, header, netlist, vcm, vrefp):
     texts = ratio_decks(header, netlist, vcm)
     first = capacitive_ratio(run_logs(Path(folder) / "ratio_first", texts))
     start = deck.held_common_mode(vcm, vrefp, first)
-    texts = {"ratio_share": ratio_decks(header, netlist, start)["ratio_share"]}
+    texts = {"ratio_share": ratio_decks(header, netlist, start)["ratio_share"],
+             "ratio_taps_caps": taps_caps_deck(header, netlist, start)}
     for index, level in enumerate(RATIO_LEVELS):
         texts[f"ratio_taps{index}"] = bench_text("benches/taps.sp", header, netlist,
                                                  {"level": f"{level:g}", "v(hist_p)": f"{start:.6f}",

@@ -69,16 +69,18 @@ class ProjectPath(unittest.TestCase):
 class HeldRatio(unittest.TestCase):
     def logs(self, top, held, share=1500.0, slope=0.66):
         tops = "\n".join(f"ta{slot}_{side}_self = {top}" for slot in range(16) for side in "pn")
-        lines = "".join(f"held_a_{side}_self = {held}\nshare_a_{side}_self = {share}\n" for side in "pn")
+        lines = "".join(f"held_a_{side}_self = {held}\nshare_a_{side}_self = {held + 1.0}\n" for side in "pn")
         taps = {f"ratio_taps{index}": f"share_level = {level}\nshare_held = {slope * level}\n"
                 for index, level in enumerate(blocks.RATIO_LEVELS)}
-        return {"ratio_tops": tops, "ratio_share": lines, **taps}
+        caps = "".join(f"taps_held_{side}_self = {held}\ntaps_share_{side}_self = {share}\n" for side in "pn")
+        return {"ratio_tops": tops, "ratio_share": lines, "ratio_taps_caps": caps, **taps}
 
     def test_capacitive_ratio_is_the_tops_over_the_line(self):
         self.assertAlmostEqual(blocks.capacitive_ratio(self.logs(34.5, 880.0)), 16 * 34.5 / 880.0)
 
     def test_shared_ratio_is_the_share_slope_over_the_history_part(self):
-        # the history at zero holds share / held of the steady-state value
+        # the history at zero holds share / held of the steady-state value, with the taps
+        # deck's own share capacitance and the analog top's line
         self.assertAlmostEqual(blocks.shared_ratio(self.logs(34.5, 880.0, 1500.0, 0.4)), 0.4 * 1500.0 / 880.0)
 
     def test_common_mode_follows_the_ratio(self):
@@ -95,7 +97,7 @@ class HeldRatio(unittest.TestCase):
 
     def test_a_missing_reading_fails(self):
         logs = self.logs(34.5, 880.0)
-        logs["ratio_share"] = "held_a_p_self = 880\nheld_a_n_self = 880\nshare_a_p_self = 1500\n"
+        logs["ratio_taps_caps"] = "taps_held_p_self = 880\ntaps_held_n_self = 880\ntaps_share_p_self = 1500\n"
         with self.assertRaises(RuntimeError):
             blocks.shared_ratio(logs)
 

@@ -19,6 +19,7 @@ odd frames, and share one history. The terms are:
 |---|---|---|
 | C_m | sampling capacitance of unit m: its MIM, track and S_k junction | caps_tops (AC probe on each top, switches open) |
 | s_m | what unit m brings of its level x: the bank's net level F(x) plus the unit's own departure from the bank's mean, less the settling error | taps at four levels, with the share that follows |
+| h_m(f) | unit m's sampling response at the input frequency f, against the mean of the 16 slots: x is taken as the real part of h_m(f) times the tone's phasor at the sampling instant | response (AC of each unit's path through IN_X and S_k, 0.5 to 80 MHz) |
 | c_X r_X | the line-side capacitance times what the precharge leaves of the line's level, a 17th tap | caps_share, line_reset at five levels |
 | T_X, T'_X | everything that shares with and without the history, by trim code for line B | caps_share |
 | W_j | DAC step of group j, 0.8 V on its bottoms: main-node coupling plus the LSB node's through the bridge, C_b / C_L | caps_convert |
@@ -33,6 +34,16 @@ F(x) = y T_A / sum C_m for a history that starts at zero. Its cubic through the 
 keeps the compression that the transistors show: the share holds 0.4342 of the level at 0.2 V
 and 0.4208 at -0.72 V at tt, and the whole circuit's held values on the 312.5 kHz tone of the
 tones bench fall by 1.8 % from 0.26 to 0.67 V.
+
+Every even slot of a bank sits on the group of 8's bottom node and every odd slot on another
+group's, so a difference of their sampling paths alternates slot by slot and lands at k = 8.
+The response deck closes IN_A, CLK and one S_k at a time on the analog top and reads each
+unit's top less its bottom over the input, 0.5 to 80 MHz. At ss_cold the odd slots lead the
+even ones by 0.6 to 1.2 degrees at 40 MHz, which brings the model's k = 8 rejection without
+mismatch from 50.3 to about 40.7 dB, near what the transistors read there. Only the slots'
+differences are taken: the run is small-signal at VCM, where the switches are weakest, and its
+common part (0.92 of the input at 40 MHz at ss_cold) is more than the alias benches see on a
+tone at -1 dBFS, so the common response stays with the taps and alias decks.
 
 The SAR compares Q, less the DAC steps already taken, with zero at each strobe, b6 first, with
 VCM-based switching. The comparator's noise is an estimate, because ngspice has no periodic
@@ -64,7 +75,7 @@ model's rejection of 5.3125 MHz against 312.5 kHz against the transistors' (mode
 
 ## What it leaves out
 
-The model does not take the bank's settling through IN_X and S_k at high input frequencies
-beyond the settling error of the sampling bench, charge injection of H_X, SEL_X and the node
+The model does not take the part of the bank's response through IN_X and S_k at high input
+frequencies that is common to every slot, beyond the settling error of the sampling bench, charge injection of H_X, SEL_X and the node
 resets beyond what the share run shows, the p and n lines' difference (line_pn_match in
 signoff/pending) or bank B's own tap pattern (bank B takes bank A's).
