@@ -40,7 +40,8 @@ group's, so a difference of their sampling paths alternates slot by slot and lan
 The response deck closes IN_A, CLK and one S_k at a time on the analog top and reads each
 unit's top less its bottom over the input, 0.5 to 80 MHz. At ss_cold the odd slots lead the
 even ones by 0.6 to 1.2 degrees at 40 MHz, which brings the model's k = 8 rejection without
-mismatch from 50.3 to about 40.7 dB, near what the transistors read there. Only the slots'
+mismatch from 50.3 to 40.0 dB at +78.125 kHz (model bench at ss_cold on the working tree), near
+the 40 dB that a whole-circuit run outside the project read there. Only the slots'
 differences are taken: the run is small-signal at VCM, where the switches are weakest, and its
 common part (0.92 of the input at 40 MHz at ss_cold) is more than the alias benches see on a
 tone at -1 dBFS, so the common response stays with the taps and alias decks.
