@@ -597,7 +597,11 @@ project's own run that covers it.
      - Every whole-circuit bench first reads the ratio at its own corner (camshare/blocks.py,
        held_state): the taps decks' share over the level, times the taps deck's share
        capacitance over line A's capacitance at the share on the analog top, with the
-       probes at the common mode that a first, capacitive reading gives.
+       probes at the common mode that a first, capacitive reading gives. It reads 0.627 at
+       tt. The history's common mode that the whole circuit settles to sits a few mV above
+       vcm + (1 - r)(VREFP - vcm) (0.7565 V at tt against 0.7492 V, scratch whole-circuit
+       decks), from switch charge that the formula leaves out; that part of the preset's
+       error decays by a third at each share.
      - Each whole-circuit bench prints its ratio and common mode; tests/test_deck.py.
    * - 42
      - The clear's two flops had no reset, so the line resets, SHARE_X, H_X and CRST were
