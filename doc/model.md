@@ -18,7 +18,7 @@ odd frames, and share one history. The terms are:
 | Term | Meaning | Block run |
 |---|---|---|
 | C_m | sampling capacitance of unit m: its MIM, track and S_k junction | caps_tops (AC probe on each top, switches open) |
-| s_m | what unit m brings of its level x: the bank's net level F(x) plus the unit's own departure from the bank's mean, less the settling error | taps at four levels, with the share that follows |
+| s_m | what unit m brings of its level x: the bank's net level F(x) plus the unit's own departure from the bank's mean, less the settling error | taps at four levels, with the share that follows, and caps_taps (AC probe on the taps deck's line at its share) |
 | h_m(f) | unit m's sampling response at the input frequency f, against the mean of the 16 slots: x is taken as the real part of h_m(f) times the tone's phasor at the sampling instant | response (AC of each unit's path through IN_X and S_k, 0.5 to 80 MHz) |
 | c_X r_X | the line-side capacitance times what the precharge leaves of the line's level, a 17th tap | caps_share, line_reset at five levels |
 | T_X, T'_X | everything that shares with and without the history, by trim code for line B | caps_share |
@@ -30,7 +30,8 @@ F(x) needs the share and not only the held unit. S_k gives part of its channel c
 unit as it opens at the end of the sample (the unit holds 5 to 9 % more than its level at tt)
 and takes channel charge back from the shared node as it closes at F2. The taps bench
 therefore runs on into the conversion frame and reads the line before F4, and
-F(x) = y T_A / sum C_m for a history that starts at zero. Its cubic through the four levels
+F(x) = (y T - c r(x)) / sum C_m for a history that starts at zero, where T is the taps deck's
+own line at its share and c r(x) the charge its precharge leaves. Its cubic through the four levels
 keeps the compression that the transistors show: the share holds 0.4342 of the level at 0.2 V
 and 0.4208 at -0.72 V at tt, and the whole circuit's held values on the 312.5 kHz tone of the
 tones bench fall by 1.8 % from 0.26 to 0.67 V.
@@ -73,6 +74,43 @@ codes of a 1.00098 MHz tone at -1 dBFS (205 cycles in 1024 outputs) after the mo
 Without mismatch the bench prints the rejection at every k and the SNDR, with and without
 noise. The tones bench runs the same block decks beside its transistor runs and holds the
 model's rejection of 5.3125 MHz against 312.5 kHz against the transistors' (model_gap_db).
+
+## Held charge against the transistors
+
+The dynamic bench runs the same block decks beside its four whole-circuit decks, and the model
+converts the same 16 outputs of the 0.9375 MHz tone from the same starting histories, without
+noise or mismatch at the fused code. model_held_gap_lsb is the rms difference of the held charge
+at the comparator node before F5, each in LSB of its own bank's group-of-8 step (the
+transistors' from the node's steps in the same conversions, the model's from caps_convert).
+Both SNDRs on those outputs and each bank's amplitude difference are printed beside it.
+
+The model used to hold 1.1 % more than the transistors, because F(x) took the taps run's share
+back out with bank A's share capacitance on the analog top. The taps bench's history node has
+neither the history wire nor bank B's H_X, so in the dynamic bench at tt on c60a4ec its line
+shares 1351.78 fF against 1366.53 fF on the analog top, with 910.27 fF held on both (caps_taps
+against caps_share), and every unit's level came out 1.09 % high.
+
+| Dynamic bench (model, schematic blocks, array extracted) | model_held_gap_lsb | Amplitude A | Amplitude B | SNDR, model | SNDR, transistors |
+|---|---|---|---|---|---|
+| tt on d3318d1, F(x) over T_A | 0.326 LSB | +1.14 % | +1.19 % | 41.90 dB | 41.31 dB |
+| tt on d3318d1, F(x) over the taps deck's share | 0.078 LSB | +0.03 % | +0.06 % | 41.31 dB | 41.31 dB |
+| ff_hot on d3318d1, F(x) over the taps deck's share | 0.178 LSB | +0.57 % | +0.56 % | 37.96 dB | 37.15 dB |
+| tt on c60a4ec | 0.080 LSB | +0.01 % | +0.01 % | 41.31 dB | 40.36 dB |
+
+The amplitudes are the model's over the transistors'. At tt on c60a4ec the codes differ on one
+output of the 16 (output 4, held at 4.03 LSB on the transistors and 3.94 LSB in the model,
+either side of the threshold at 4), and that one code moves the record's SNDR by 0.95 dB. The
+model bench's sndr_db at tt went from 37.225 to 37.267 dB with the taps deck's share on
+d3318d1, and reads 38.624 dB on c60a4ec. On dbaa15e, where the fixture's reset still cleared
+the preset history, the row read 1.63 LSB at tt, and the model run from a zero history on the
+same records read 0.083 LSB, so the row also catches a history that the decks lose.
+
+At ff_hot on d3318d1 the line is close (the model's held line voltage is 0.22 % above the
+transistors'), but the transistors' comparator node takes the line's charge 0.59 % more diluted
+than T'_X over the node capacitance of caps_convert, while their group-of-8 step is only 0.24 %
+below the model's. At tt the two are 0.39 and 0.49 % and nearly cancel. We have not traced
+this further. caps_convert probes the node with the comparator static, so the comparator's
+input capacitance while it converts is one candidate that no block run gives the model yet.
 
 ## What it leaves out
 
