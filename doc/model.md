@@ -96,6 +96,7 @@ against caps_share), and every unit's level came out 1.09 % high.
 | tt on d3318d1, F(x) over the taps deck's share | 0.078 LSB | +0.03 % | +0.06 % | 41.31 dB | 41.31 dB |
 | ff_hot on d3318d1, F(x) over the taps deck's share | 0.178 LSB | +0.57 % | +0.56 % | 37.96 dB | 37.15 dB |
 | tt on c60a4ec | 0.080 LSB | +0.01 % | +0.01 % | 41.31 dB | 40.36 dB |
+| ff_hot on c60a4ec | 0.165 LSB | +0.51 % | +0.49 % | 41.37 dB | 41.37 dB |
 
 The amplitudes are the model's over the transistors'. At tt on c60a4ec the codes differ on one
 output of the 16 (output 4, held at 4.03 LSB on the transistors and 3.94 LSB in the model,
@@ -105,12 +106,13 @@ d3318d1, and reads 38.624 dB on c60a4ec. On dbaa15e, where the fixture's reset s
 the preset history, the row read 1.63 LSB at tt, and the model run from a zero history on the
 same records read 0.083 LSB, so the row also catches a history that the decks lose.
 
-At ff_hot on d3318d1 the line is close (the model's held line voltage is 0.22 % above the
-transistors'), but the transistors' comparator node takes the line's charge 0.59 % more diluted
-than T'_X over the node capacitance of caps_convert, while their group-of-8 step is only 0.24 %
-below the model's. At tt the two are 0.39 and 0.49 % and nearly cancel. We have not traced
-this further. caps_convert probes the node with the comparator static, so the comparator's
-input capacitance while it converts is one candidate that no block run gives the model yet.
+The row still fails at ff_hot. There the line is close (the model's held line voltage is 0.22 %
+above the transistors' on c60a4ec), but the transistors' comparator node takes the line's
+charge 0.58 % more diluted than T'_X over the node capacitance of caps_convert, while their
+group-of-8 step is only 0.29 % below the model's. At tt the two are 0.38 and 0.50 % and nearly
+cancel. We have not traced this further, and ss_cold has not been run. caps_convert probes
+the node with the comparator static, so the comparator's input capacitance while it converts
+is one candidate that no block run gives the model yet.
 
 ## What it leaves out
 
