@@ -574,7 +574,8 @@ project's own run that covers it.
        formula). The dynamic bench at ss_cold also showed the group of 2 settling short,
        which read as a heavy LSB section, so groups under four units are driven as four.
      - Project row lsb_weight: the dynamic bench's steps, both banks, within 1.25 % of 1 at
-       every corner. The model bench prints lsb_section_weight from caps_convert.
+       every corner; 1.006, 1.001 and 1.003 (bank A) in the clean-clone run of 8c738e4. The
+       model bench prints lsb_section_weight from caps_convert (1.0004, 1.0006 and 0.9993).
    * - 40
      - The comparator decks held both inputs at VCM, where the comparator node sits near
        0.72 to 0.74 V while converting with the lines precharged to VREFP, so the noise that
@@ -647,7 +648,9 @@ project's own run that covers it.
        decks and the model on its own tone and outputs.
      - Project row model_held_gap: the rms difference of the held charge at the comparator
        node, each in LSB of its own bank's steps, at most 0.1 LSB at every corner; the
-       dynamic bench prints both SNDRs on the same outputs beside it.
+       dynamic bench prints both SNDRs on the same outputs beside it. It reads 0.080, 0.050
+       and 0.165 LSB at tt, ss_cold and ff_hot in the clean-clone run of 8c738e4, and stands
+       in signoff/pending for ff_hot, where the model holds 0.5 % more.
 
 Review of the start-up clear
 ----------------------------

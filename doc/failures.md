@@ -324,6 +324,13 @@ the shared node. So the ratio is the taps decks' share over the level, which has
 it, times the share capacitance over the line's at the share; the capacitive reading only sets
 the probes' common mode.
 
+**CI over 90 minutes.** The clean-clone run of 8c738e4 took 5687 s on 8 cores, against 3584 s
+for c461b71; tones at ss_cold took 48 minutes. Every whole-circuit bench now reads the held
+ratio at its corner before it starts (about 3 to 5 minutes of AC and taps decks), so each
+corner's ratio is read once for each of about 24 whole-circuit runs, and dynamic runs the
+model's 14 block decks beside its own. Not fixed yet: the ratio could be read once per corner
+and shared between the benches.
+
 **Controller not loaded under a path with capitals.** A dynamic run in a scratch copy under
 /tmp/expA stopped with "frame 2: DVALID is low where a code is due": ngspice lowercases the
 netlist, the controller's path in d_cosim's sim_args too, so it looked for /tmp/expa, warned
@@ -410,6 +417,24 @@ section steps 0.933 of its weight against the group of 8, which leaves 36.5 dB w
 costs 0.7 dB more (37.3 dB with a linear share). The comparator's noise costs about 0.6 dB.
 So the bridge, open as bridge_weight, sets this row. Not fixed yet; the row stays in
 signoff/pending with its figure.
+
+**Model held gain 1.1 % high.** The model took what each unit brings of its level as the taps
+run's held level times bank A's share capacitance on the analog top. The taps bench's history
+node is lighter, with no history wire and no H_B, so its line shares 1351.78 fF against
+1366.53 fF, with 910.27 fF held on both (caps_taps against caps_share at tt), and every unit's
+level came out 1.09 % high (1.12 % at ff_hot). The dynamic bench's model_held_gap read
+0.326 LSB at tt. Fix: a caps_taps deck probes the taps bench's own line at its share, and the
+model divides by that, less the line's residue. The row then read 0.080 LSB at tt.
+
+**Model held charge 0.5 % high at ff_hot (open).** With the fix above model_held_gap still reads
+0.165 LSB at ff_hot (dynamic bench on c60a4ec, array extracted, and the same in the clean-clone
+run of 8c738e4, where tt and ss_cold read 0.080 and 0.050 LSB), the model's held amplitude
+0.51 and 0.49 % over the transistors' for banks A and B. The line's held voltage agrees within
+0.22 %, but the transistors' comparator node takes the line's charge 0.58 % more diluted than
+caps_convert gives, and their group-of-8 step is 0.29 % below the model's; at tt the two are
+0.38 and 0.50 % and nearly cancel. One candidate is the comparator's input capacitance while
+it evaluates, which caps_convert probes static. Not traced yet; the row stays in
+signoff/pending. This is the first attempt on this row.
 
 **The small-signal response overstated the sampling low-pass.** The first AC run of each unit's
 sampling path, at VCM, gave every slot 0.923 of the input at 40 MHz and 0.78 at 75 MHz at
