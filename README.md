@@ -90,8 +90,8 @@ configuration) on a clean clone of commit 8c738e4 with an empty HOME (signoff 1.
 the shared lock, which ended SIGNOFF OPEN for signoff/camshare.toml (only the pending items
 open, the lock check passed, the four planted faults caught) and SIGNOFF PASS for
 signoff/cdac_array.toml, in 5687 s on 8 cores. That is over the 90 minutes that CI is kept
-under: tones took 48 minutes at ss_cold, and every whole-circuit bench now reads the held ratio
-at its corner before it starts, each corner's ratio once for each bench. The capacitor array is simulated from its
+under (doc/failures.md, CI over 90 minutes): tones took 48 minutes at ss_cold, and the dynamic
+bench, the last to start, ran from minute 67 to 88 of the sign-off. The capacitor array is simulated from its
 extraction (Magic, capacitance only) in every bench that holds it: tones, step, bank, alias15,
 alias1, dynamic, startup, line_reset, taps and model. The other blocks are schematics, with
 estimated wire loads for the wires that run outside the array (bank lines, history,
@@ -150,10 +150,10 @@ groups under four units are driven as four, every whole-circuit bench reads the 
 its own corner (0.627, 0.642 and 0.606 at tt, ss_cold and ff_hot, against 0.627 at every
 corner before), the start-up clear is set by RST_N itself, the comparator decks run at the
 node's common mode, and the model takes the taps deck's own share capacitance and each slot's
-sampling response. The LSB section's weight in the dynamic bench moved from 0.970, 1.021 and
-0.937 to 1.006, 1.001 and 1.003 (row lsb_weight), the model's SNDR from 37.22, 38.52 and
-35.80 dB to 38.62, 38.38 and 38.50 dB, and gain from 0.20, -0.26 and 1.37 % to 0.44, -0.26 and
-2.15 %. `make trim` on the new circuit found code 4 again for no mismatch and seeds 1 and 2.
+sampling response. In this run against that one, the LSB section's weight in the dynamic
+bench (array extracted) moved from 0.970, 1.021 and 0.937 to 1.006, 1.001 and 1.003 (row
+lsb_weight), the model's SNDR from 37.22, 38.52 and 35.80 dB to 38.62, 38.38 and 38.50 dB, and
+gain (array extracted) from 0.20, -0.26 and 1.37 % to 0.44, -0.26 and 2.15 %. `make trim` on the new circuit found code 4 again for no mismatch and seeds 1 and 2.
 
 The controller's logic bench checks the schedule at every edge and 1165 codes against its own
 reference of the SAR, FORCE mode included, with no failure, its three start-up cases find no

@@ -241,8 +241,8 @@ The controller is apart from these. The flow bench's estimate from OpenSTA in th
 Results, on the routed controller with its extracted wiring and its default
 activity of 0.1 toggles a cycle on the data inputs and the clock at 80 MHz, is 1010 uW at the
 slow corner (1.08 V, 125 C) and 1540 uW at the fast corner (1.32 V, -40 C), more than ten
-times the analog power. In an earlier run of 600 cells about 60 % of it was the flops'
-internal power, which their clock pins set, and a third the clock tree. It is an estimate from the Liberty views, not a simulation.
+times the analog power. In the clean-clone run of c461b71 (600 cells) about 60 % of it was
+the flops' internal power, which their clock pins set, and a third the clock tree. It is an estimate from the Liberty views, not a simulation.
 
 ## Area
 

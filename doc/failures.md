@@ -325,11 +325,14 @@ it, times the share capacitance over the line's at the share; the capacitive rea
 the probes' common mode.
 
 **CI over 90 minutes.** The clean-clone run of 8c738e4 took 5687 s on 8 cores, against 3584 s
-for c461b71; tones at ss_cold took 48 minutes. Every whole-circuit bench now reads the held
-ratio at its corner before it starts (about 3 to 5 minutes of AC and taps decks), so each
-corner's ratio is read once for each of about 24 whole-circuit runs, and dynamic runs the
-model's 14 block decks beside its own. Not fixed yet: the ratio could be read once per corner
-and shared between the benches.
+for c461b71. The sign-off ran about eight bench corners at a time: tones (34 to 48 minutes),
+bank (24 to 32) and step (17 to 23) first, then model, alias15 and alias1 (14 to 18), startup
+(8 to 13) and last dynamic (17 to 20 minutes, from minute 67 to 88), with few runs beside it
+at the end. Each bench took a few minutes more than in the run of c461b71: the held ratio's
+decks took 1 to 4 minutes at the start of each of 24 whole-circuit runs, and dynamic now runs
+the model's 14 block decks beside its own. Which share of the 35 extra minutes each of these
+and the order of the benches make was not measured. Not fixed yet; reading the ratio once per
+corner and sharing it between the benches is one remedy, not tried.
 
 **Controller not loaded under a path with capitals.** A dynamic run in a scratch copy under
 /tmp/expA stopped with "frame 2: DVALID is low where a code is due": ngspice lowercases the
